@@ -1,0 +1,37 @@
+# chequer mixer: build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/mixer.toml
+
+.PHONY: all check test signoff sim tables logic-reset clean
+all: mixcal-cosim
+
+include rtl/mixcal.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+	cat signoff/pending
+
+check: test signoff
+
+# the whole IP from reset through calibration into mixing, at typical
+sim: all
+	signoff sim $(CONFIG) chip --corner typ
+
+# generated tables, committed with their generators
+tables:
+	$(PYTHON) scripts/lo_table.py
+	$(PYTHON) scripts/trim_table.py
+
+clean:
+	rm -rf build
+
+# Icarus reset test of mixcal: prints unknown_outputs for the logic_reset row
+logic-reset:
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -Wno-timescale -o build/tests/mixcal_reset_tb.vvp tests/rtl/mixcal_reset_tb.sv rtl/mixcal.sv
+	vvp -n build/tests/mixcal_reset_tb.vvp | tee build/tests/mixcal_reset_tb.log | grep -E '^(unknown_outputs|failures) = [0-9]+$$'
+	! grep -q FAIL build/tests/mixcal_reset_tb.log

@@ -1,0 +1,73 @@
+chequer mixer calibration: reset and offset search with a quiet input, then the residual offset
+.include spice/array.spice
+.include spice/trimdac.spice
+.include spice/mixer.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period=10n t0=5n
+.param release=172n cycles=106
+.csparam tstop={t0+cycles*period}
+
+* supplies of the IP, one a block group
+Vsw vdd_sw 0 {vdd}
+Vclk_supply vdd_clk 0 {vdd}
+Vdig vdd_dig 0 {vdd}
+Vcmp vdd_cmp 0 {vdd}
+* bench drivers
+Vtb vdd_tb 0 {vdd}
+
+* common-mode reference from the receiver
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 50
+
+* quiet IF source, 200 ohm a side, at high impedance until done because the stage ahead is still off
+Vip srcp 0 {vcm}
+Vin srcn 0 {vcm}
+Rsp srcp inp_s 200
+Ssp inp_s inp done 0 source_on
+Rsn srcn inn_s 200
+Ssn inn_s inn done 0 source_on
+.model source_on sw(vt={0.5*vdd} vh=0.1 ron=1 roff=10meg)
+
+* clock with real edges through the driver's impedance
+Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
+Rck clk_src clk 50
+
+* power-up reset, released in the low half of the clock
+Vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
+Xrst rst_n rst_src vdd_tb 0 sg13g2_buf_1
+
+* LO codes from the synthesizer, launched after each rising clk edge
+Alo [lo3_d lo2_d lo1_d lo0_d] lo_source
+.model lo_source d_source(input_file="$ROOT/benches/data/lo_codes.txt")
+
+* calibration logic, its inputs through bridges, its outputs through bridges into the IP's buffers
+Ain [rst_n clk cmp] [rst_d clk_d cmp_d] to_logic
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+Acal [rst_d clk_d cmp_d lo3_d lo2_d lo1_d lo0_d]
++ [done_d hold_d az_d sense_d pd_d sign_d mag3_d mag2_d mag1_d mag0_d code3_d code2_d code1_d code0_d]
++ mixcal_logic
+.model mixcal_logic d_cosim simulation="$ROOT/build/mixcal_cosim.so" delay=10p
+Aout [done_d hold_d az_d sense_d pd_d sign_d mag3_d mag2_d mag1_d mag0_d code3_d code2_d code1_d code0_d]
++ [done_a hold az sense pd tsign tmag3 tmag2 tmag1 tmag0 lo3 lo2 lo1 lo0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+Xdone done done_a vdd_dig 0 sg13g2_buf_1
+
+* device under test
+Xmix inp inn vcm outp outn clk lo3 lo2 lo1 lo0
++ hold az sense pd tsign tmag3 tmag2 tmag1 tmag0 cmp
++ vdd_sw vdd_clk vdd_dig vdd_cmp 0 mixer
+
+* IF load, 2 pF between the outputs
+XCL outp outn cap_cmim w=36.5u l=36.5u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10
+save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)
+tran 0.5n $&tstop uic
+wrdata calibration.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)
+.endc
+.end

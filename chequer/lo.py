@@ -1,0 +1,75 @@
+"""The 4-bit sampled-sine LO code table and its XSPICE d_source file."""
+
+import math
+
+import numpy as np
+
+from chequer import equation, tones
+
+PERIOD = 10e-9
+LO_FREQUENCY = 9.5e6
+IF_FREQUENCY = 10e6
+LAUNCH = 0.2e-9
+RECORD = 200
+
+# Fixed so that every run uses one table. With it no sample lands on a
+# decision level, and the ideal spurs stay at least 37 dB down for any IF phase.
+PHASE = 0.005  # rad
+
+LEVELS = 16
+
+
+def codes(cycles, phase=PHASE, frequency=LO_FREQUENCY, period=PERIOD):
+    """Code n[k] of cycle k; the weight (15 - 2n)/15 follows cos(2 pi f k T + phase).
+
+    The cosine is cut into 16 equal intervals, n = floor(8 - 8 cos), so the weights
+    are the odd levels +-1/15 to +-15/15 and code n is symmetric with 15 - n.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles}")
+    cosine = np.cos(2 * np.pi * frequency * period * np.arange(int(cycles)) + phase)
+    return np.clip(np.floor(LEVELS / 2 * (1 - cosine)), 0, LEVELS - 1).astype(int)
+
+
+def weights(code_list):
+    return (equation.CELLS - 2 * np.asarray(code_list, dtype=float)) / equation.CELLS
+
+
+def ideal_spur_rejection_db(ci, cout, if_phase=0.0, phase=PHASE):
+    """Spur rejection of the code table alone, mixing a 10 MHz tone through the equation."""
+    index = np.arange(2 * RECORD)
+    vin = np.cos(2 * np.pi * IF_FREQUENCY * PERIOD * index + if_phase)
+    output = equation.reference_output(codes(2 * RECORD, phase), vin, ci, cout)
+    # the first record lets the start-up transient die out
+    return tones.spur_rejection_db(output[RECORD:])
+
+
+def bits(code):
+    return [(int(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def dsource_table(code_list, t0=5e-9, period=PERIOD, launch=LAUNCH, command=None):
+    """Lines of a d_source input file driving [lo3 lo2 lo1 lo0], code k launched at t0 + k T + launch."""
+    code_list = np.asarray(code_list)
+    if code_list.ndim != 1 or len(code_list) == 0:
+        raise ValueError("no codes")
+    if np.any((code_list < 0) | (code_list > LEVELS - 1)):
+        raise ValueError("codes must lie in 0..15")
+    if not (math.isfinite(t0) and t0 >= 0):
+        raise ValueError(f"t0 must be at least 0, got {t0}")
+
+    lines = ["* Generated file, do not edit." + (f" Made by: {command}" if command else "")]
+    lines.append(
+        f"* LO codes for [lo3 lo2 lo1 lo0], code k launched at {t0 * 1e9:g} ns + k {period * 1e9:g} ns"
+        f" + {launch * 1e9:g} ns, {len(code_list)} cycles"
+    )
+    lines.append("* time lo3 lo2 lo1 lo0")
+
+    def row(time, code):
+        return f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits(code))
+
+    # the first code is also held from time 0, so the register never captures an unknown
+    lines.append(row(0.0, code_list[0]))
+    for k, code in enumerate(code_list):
+        lines.append(row(t0 + k * period + launch, code))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. The runs are the
+benches named, at the corner given, on the schematic.
+
+Simulation time of the first netlist
+   The first whole-IP netlist took 28 s a cycle at typ, so the core bench alone would have run
+   for hours. Cause: a 0.1 ns maximum step, reltol 1e-4, and about 1,500 PSP devices, each costing
+   about 10 us an iteration. Fix: the output-side dummies of the share switches became one line of
+   one finger a cell (every cell opens exactly one share switch onto each output, whatever the
+   code), the plate-side dummies serve both polarities of a plate, the trim bits join the plates of
+   their units, and the benches run with a 0.5 ns maximum step and reltol 1e-3. A cycle now
+   takes about 5 s. The effect of halving the step is recorded in the README.
+
+Failed operating point of the whole IP
+   ngspice could not find an operating point of the whole IP ("timestep too small" after gmin
+   and source stepping). Cause: the latches and the non-overlap loop have no unique DC solution.
+   Fix: the IP benches start from zero with uic, as a power-up, and the first cycles are left out
+   of every record.
+
+Sampling time constant at slow_cold
+   The cell bench gave 2.85 ns at 0.6 V a side against the plan's 2.4 ns, with a 7 um PMOS.
+   Cause: at 1.08 V and -40 C both devices of the transmission gate are barely on at mid-range,
+   and the dummies and plate parasitics add to Ci. Fix: the sampling PMOS went to 13 um
+   (2.33 ns); 11 um gave 2.45 ns.
+
+Trim LSB
+   With 1.95 um units the trimdac bench gave a 1.59 mV LSB at typ. Cause: the plate parasitics
+   of each unit and its switches add to its charge. Fix: 1.9 um units.
+
+ph1b edge
+   The timing bench gave 175 ps ph1b edges at typ against 150 ps. Cause: the 13 um sampling
+   PMOS put about 1.2 pF on ph1b, and the pre-driver was 3 um. Fix: larger NAND, pre-drivers and
+   24 um / 48 um final drivers on ph1 and ph1b.
+
+Comparator offset that followed the last decision
+   0.6 mV of offset depended on the previous decision. Cause: the SR latch loaded the two
+   StrongARM outputs unequally in each state. Fix: identical buffers between the StrongARM and
+   the SR latch.
+
+Comparator mirror ratio
+   The preamp tail mirror gave 2.6 instead of 2. Cause: the threshold moves with finger width.
+   Fix: every mirror device uses 4 um fingers.
+
+Comparator power in power-down
+   7.5 uW in power-down. Cause: the sense decode kept switching about 50 fF of switch gates with
+   ph1. Fix: pd also gates the sense NAND, now a NAND3 (0.1 uW).
+
+Comparator kickback onto the offset storage
+   0.64 mV offset at slow_cold. Cause: the StrongARM kept strobing during auto-zero and its
+   reset kick landed on the storage capacitors as az opened. Fix: az also holds the latch in reset.
+
+Comparator error from the phase-2 step
+   0.29 mV error after a 6 mV phase-2 step. Cause: the preamp gates kept the charge of the last
+   phase 1, which then shared onto the array output. Fix: the preamp inputs are shorted together
+   whenever the sense pair is open. Tying them to vcm instead was too slow at slow_cold and gave
+   a common-mode step every phase 1.

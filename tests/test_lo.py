@@ -1,0 +1,139 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chequer import lo, tones
+
+ROOT = Path(__file__).resolve().parent.parent
+CI = 152e-15
+COUT = 2e-12
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import lo_table  # noqa: E402
+
+
+# code table
+
+def test_sixteen_odd_levels_symmetric():
+    codes = lo.codes(200)
+    assert codes.dtype.kind == "i"
+    assert sorted(set(codes)) == list(range(16))
+    levels = set(np.round(lo.weights(codes) * 15).astype(int))
+    assert levels == set(range(-15, 16, 2))
+    assert np.bincount(codes).tolist() == np.bincount(15 - codes).tolist()
+
+
+def test_weight_follows_cosine():
+    # equal intervals of the cosine, each weight at 15/16 of its interval centre
+    codes = lo.codes(400)
+    cosine = np.cos(2 * np.pi * 0.095 * np.arange(400) + lo.PHASE)
+    assert np.max(np.abs(lo.weights(codes) * 15 / 16 - cosine)) <= 1 / 16
+    assert codes[0] == 0
+    assert codes[5] == 15
+
+
+def test_mean_weight_zero_and_period():
+    codes = lo.codes(400)
+    assert abs(np.mean(lo.weights(codes[:200]))) < 1e-12
+    assert np.array_equal(codes[:200], codes[200:])
+
+
+def test_lo_tone_in_bin_19():
+    amplitudes = tones.bins(lo.weights(lo.codes(200)))
+    assert int(np.argmax(amplitudes)) == 19
+    assert amplitudes[19] == pytest.approx(1.0486, abs=1e-3)
+
+
+def test_ideal_spur_rejection():
+    results = [lo.ideal_spur_rejection_db(CI, COUT, phase) for phase in np.linspace(0, 2 * np.pi, 36, endpoint=False)]
+    rejection = np.array([result[0] for result in results])
+    assert np.min(rejection) > 37.0
+    assert np.median(rejection) == pytest.approx(38.1, abs=0.3)
+    assert {result[1] for result in results} <= {7, 11, 13, 87}
+
+
+@pytest.mark.parametrize("cycles", [0, -3, 2.5])
+def test_bad_cycles(cycles):
+    with pytest.raises(ValueError):
+        lo.codes(cycles)
+
+
+# d_source file
+
+def data_rows(text):
+    return [line.split() for line in text.splitlines() if not line.startswith("*")]
+
+
+def test_bit_order_both_ways():
+    rows = data_rows(lo.dsource_table([1, 8, 11], t0=5e-9))
+    assert rows[1][1:] == ["0s", "0s", "0s", "1s"]
+    assert rows[2][1:] == ["1s", "0s", "0s", "0s"]
+    assert rows[3][1:] == ["1s", "0s", "1s", "1s"]
+
+
+def test_launch_times():
+    rows = data_rows(lo.dsource_table([3, 4, 5], t0=7e-9))
+    times = [float(row[0]) for row in rows]
+    np.testing.assert_allclose(times, [0.0, 7.2e-9, 17.2e-9, 27.2e-9], rtol=0, atol=1e-18)
+    assert rows[0][1:] == rows[1][1:]
+
+
+def test_bad_table():
+    with pytest.raises(ValueError):
+        lo.dsource_table([16])
+    with pytest.raises(ValueError):
+        lo.dsource_table([])
+    with pytest.raises(ValueError):
+        lo.dsource_table([1], t0=-1e-9)
+
+
+def test_script_writes_both_files(tmp_path):
+    lo_table.main(["--t0", "6e-9", "--cycles", "30", "--data", str(tmp_path)])
+    text = (tmp_path / "lo_codes.txt").read_text()
+    assert text.startswith("* Generated file")
+    assert "python3 scripts/lo_table.py --t0 6e-9 --cycles 30" in text.splitlines()[0]
+    rows = data_rows(text)
+    assert len(rows) == 31
+    assert float(rows[-1][0]) == pytest.approx(6e-9 + 29 * 10e-9 + 0.2e-9, abs=1e-18)
+    codes = [int(line) for line in (tmp_path / "lo_codes.csv").read_text().split()]
+    assert codes == lo.codes(30).tolist()
+    assert [int("".join(state[0] for state in row[1:]), 2) for row in rows[1:]] == codes
+
+
+@pytest.mark.parametrize("arguments", [["--cycles", "0"], ["--t0", "-1e-9"], ["--cycles", "x"]])
+def test_script_bad_arguments(tmp_path, arguments):
+    with pytest.raises(SystemExit):
+        lo_table.main(arguments + ["--data", str(tmp_path)])
+
+
+def test_ngspice_reads_table(tmp_path):
+    # bit order and launch time as the installed ngspice plays the file back
+    assert shutil.which("ngspice"), "ngspice is needed for this check"
+    (tmp_path / "lo_codes.txt").write_text(lo.dsource_table([0, 1, 8, 11], t0=5e-9))
+    (tmp_path / "deck.sp").write_text(
+        "d_source check\n"
+        "a1 [lo3 lo2 lo1 lo0] lo\n"
+        '.model lo d_source(input_file="lo_codes.txt")\n'
+        "a2 [lo3 lo2 lo1 lo0] [b3 b2 b1 b0] dac\n"
+        ".model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)\n"
+        "r3 b3 0 1k\nr2 b2 0 1k\nr1 b1 0 1k\nr0 b0 0 1k\n"
+        ".control\nset num_threads=1\ntran 0.1n 40n\n"
+        "let code = 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)\n"
+        "meas tran code1 find code at=16n\nmeas tran code2 find code at=26n\nmeas tran code3 find code at=36n\n"
+        "meas tran launch when v(b0)=0.5 rise=1\n.endc\n.end\n"
+    )
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=":
+            figures[fields[0]] = float(fields[2])
+    assert figures["code1"] == pytest.approx(1)
+    assert figures["code2"] == pytest.approx(8)
+    assert figures["code3"] == pytest.approx(11)
+    assert figures["launch"] == pytest.approx(15.2e-9, abs=20e-12)
