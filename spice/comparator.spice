@@ -53,7 +53,7 @@ XMbias_off nbias pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XM1a o1n gp tail1 vss sg13_lv_nmos w=16u l=0.5u  $ gm/ID 23 at typ, 35 at slow_cold
 XM1b o1p gn tail1 vss sg13_lv_nmos w=16u l=0.5u
 XMtail1 tail1 nbias vss vss sg13_lv_nmos w=16u l=1u ng=4  $ 2x mirror, 1.6 uA/um for a 0.15 V vdsat
-XRload1a vdd o1n vss rppd w=1u l=80u  $ 21 kohm, 0.25 V drop, gain 5.1 at typ, also lowers the stage 2 tail for headroom
+XRload1a vdd o1n vss rppd w=1u l=80u  $ 21 kohm, 0.25 V drop, gain 4.9 at typ, lowers the stage 2 tail for headroom
 XRload1b vdd o1p vss rppd w=1u l=80u
 
 * preamp stage 2, 12 uA a side
@@ -76,8 +76,7 @@ XMreset_pn ln azb vtap vdd sg13_lv_pmos w=1u l=0.13u
 
 * StrongARM latch, resets while clock is low
 XMlatch_tail ltail clock vss vss sg13_lv_nmos w=4u l=0.13u
-* The latch offset dominates after auto-zero, from the input pair and the cross-coupled pairs alike.
-* The pair is off while the preamp settles, so its area costs the preamp no time.
+* The StrongARM sets the offset left after auto-zero, so its pairs are sized for area.
 XMlatch_ina da lp ltail vss sg13_lv_nmos w=16u l=0.3u ng=4  $ 1.8 mV vth sigma, high gm/ID refers the cross-coupled pairs down
 XMlatch_inb db ln ltail vss sg13_lv_nmos w=16u l=0.3u ng=4
 XMlatch_na xa xb da vss sg13_lv_nmos w=6u l=0.3u ng=2  $ 2.9 mV vth sigma, 2 nm of L mismatch is 0.7 % here
