@@ -23,7 +23,7 @@ Sampling time constant at slow_cold
    The cell bench gave 2.85 ns at 0.6 V a side against the plan's 2.4 ns, with a 7 um PMOS.
    Cause: at 1.08 V and -40 C both devices of the transmission gate are barely on at mid-range,
    and the dummies and plate parasitics add to Ci. Fix: the sampling PMOS went to 13 um
-   (2.33 ns); 11 um gave 2.45 ns.
+   (2.39 ns with the final share switches); 11 um gave 2.45 ns.
 
 Trim LSB
    With 1.95 um units the trimdac bench gave a 1.59 mV LSB at typ. Cause: the plate parasitics
@@ -56,3 +56,20 @@ Comparator error from the phase-2 step
    phase 1, which then shared onto the array output. Fix: the preamp inputs are shorted together
    whenever the sense pair is open. Tying them to vcm instead was too slow at slow_cold and gave
    a common-mode step every phase 1.
+
+Trim LSB at slow_cold
+   The trimdac bench gave a 2.43 mV LSB at slow_cold against 1.54 mV at typ. Cause: in steady
+   state the cells remove the trim charge each cycle only as far as sampling and sharing settle,
+   and the share switches (2.3 um PMOS) settled to about 70% in phase 2 at slow_cold. The trim
+   step grows as the inverse of that. Fix: 6 um share PMOS with matching dummies and gating
+   (1.80 mV at slow_cold, 1.50 mV at typ).
+
+Comparator offset with mismatch
+   With 6 mismatch samples the input-referred offset after auto-zero reached 0.51 mV at typ
+   (sigma 0.37 mV) against the 0.4 mV budget. Cause: the StrongARM input and cross-coupled pairs
+   (4u/0.2u and 2u/0.13u) referred through a preamp gain of about 18; everything ahead of the
+   latch stayed under 0.09 mV. A first fix (8u/0.2u input pair, 3u/0.2u cross pairs) gave
+   0.90 mV on new draws; the second (16u/0.3u input pair, 6u/0.3u cross pairs, 296 fF storage,
+   stage-1 gain 4.9) gave a sigma of 0.28 mV and worst samples of 0.63, 0.76 and 0.70 mV at typ,
+   slow_cold and fast_hot. The row stays open; the next step is more preamp gain from more
+   preamp current.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID and switch tables of the kit's sg13_lv devices, from ngspice DC sweeps."""
+"""gm/ID, switch and delay tables of the kit's sg13_lv devices, from ngspice sweeps."""
 import argparse
 import os
 import subprocess
@@ -103,6 +103,51 @@ wrdata out.txt {saves(kind)}
     return data[:, 0], conductance, cgate
 
 
+def delay_table(corner, folder):
+    """Delay and 10-90% edge of a 1 um / 2 um inverter driven by its like, into loads in fF."""
+    _, vdd, _, _ = CORNERS[corner]
+    loads = (5, 20, 50, 100, 200)
+    stages = []
+    for index, load in enumerate(loads):
+        stages.append(f"XN{index}a m{index} in 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+                      f"XP{index}a m{index} in vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+                      f"XN{index}b out{index} m{index} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+                      f"XP{index}b out{index} m{index} vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+                      f"C{index} out{index} 0 {load}f\n")
+    vectors = " ".join(f"v(m{index}) v(out{index})" for index in range(len(loads)))
+    text = header(corner) + f"""
+Vdd vdd 0 {vdd}
+Vin in 0 pulse(0 {vdd} 1n 50p 50p 5n 10n)
+{''.join(stages)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 12n
+wrdata out.txt v(in) {vectors}
+.endc
+.end
+"""
+    data = run_deck(text, folder)
+    time = data[:, 0]
+
+    def crossing(values, level, rising, after):
+        above = values >= level
+        for index in range(1, len(values)):
+            if time[index] > after and above[index] != above[index - 1] and above[index] == rising:
+                fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+                return time[index - 1] + fraction * (time[index] - time[index - 1])
+        raise RuntimeError("no crossing")
+
+    rows = []
+    for index, load in enumerate(loads):
+        driver, output = data[:, 2 + 2 * index], data[:, 3 + 2 * index]
+        start = crossing(driver, vdd / 2, False, 1e-9)
+        delay = crossing(output, vdd / 2, True, 1e-9) - start
+        edge = crossing(output, 0.9 * vdd, True, 1e-9) - crossing(output, 0.1 * vdd, True, 1e-9)
+        rows.append((load, delay, edge))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=CORNERS, default="typ")
@@ -125,6 +170,10 @@ def main():
                 cells = "  ".join(f"{g * 1e6:6.1f}" for g in conductance)
                 print(f"{kind}  {length:4.2f}  {cells}  {cgate[mid] * 1e15:6.2f}"
                       f"  {cgate[mid] / max(conductance[mid], 1e-12) * 1e12:8.2f}")
+        print(f"\n# delay table at {args.corner}: 1 um / 2 um inverter, rising output")
+        print("load_fF  delay_ps  edge_10_90_ps")
+        for load, delay, edge in delay_table(args.corner, folder):
+            print(f"{load:6d}  {delay * 1e12:8.1f}  {edge * 1e12:8.1f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ XWB bot vss cparasitic c=6f
 
 * sampling switches (phase 1)
 * 2.9 kohm at 0.6 V, slow_cold, with the dummies and plate parasitics: 2 x 2.9k x 152f,
-* plus a cell's share of the 200 ohm source, gives 2.3 ns (7 um PMOS gave 2.85 ns, 11 um 2.45 ns)
+* plus a cell's share of the 200 ohm source, gives 2.39 ns (7 um PMOS gave 2.85 ns, 11 um 2.45 ns)
 XNS1 inp ph1 top vss sg13_lv_nmos w=4u l=0.3u ng=2
 XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u ng=2
 XNS2 inn ph1 bot vss sg13_lv_nmos w=4u l=0.3u ng=2
