@@ -1,12 +1,11 @@
 """Post of the calibration bench: offset before trim, residual offset after done, calibration time."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import calibration, record, waveform
+from chequer import calibration, posts, record, waveform
 
 SIGN_EDGE = 3         # rising edge after release at which mixcal takes the sign
 BEFORE_SIGN = 4       # phase-1 samples averaged ahead of the sign decision
@@ -50,9 +49,7 @@ def measure(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in measure(folder, record.supply()).items():
-        print(f"{name} = {value:.6g}")
+    posts.report(measure(posts.folder(), record.supply()))
 
 
 if __name__ == "__main__":

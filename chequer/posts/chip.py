@@ -1,12 +1,11 @@
 """Post of the chip bench: gain and spurs after calibration, supply power, calibration time."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import calibration, equation, record, tones, waveform
+from chequer import calibration, equation, posts, record, tones, waveform
 
 AMPLITUDE = 200e-3
 TONE_START = 975e-9
@@ -56,10 +55,7 @@ def measure(folder, vdd, codes):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures = measure(folder, record.supply(), record.load_codes())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    posts.report(measure(posts.folder(), record.supply(), record.load_codes()))
 
 
 if __name__ == "__main__":

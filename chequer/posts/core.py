@@ -1,12 +1,11 @@
 """Post of the core bench: conversion gain at 50 mV, compression at 400 mV, output common mode."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import equation, record, tones, waveform
+from chequer import equation, posts, record, tones, waveform
 
 SETTLE = 12
 LENGTH = 200
@@ -35,10 +34,7 @@ def measure(folder, vdd, codes):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures = measure(folder, record.supply(), record.load_codes())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    posts.report(measure(posts.folder(), record.supply(), record.load_codes()))
 
 
 if __name__ == "__main__":

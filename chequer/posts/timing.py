@@ -1,12 +1,11 @@
 """Post of the timing bench: non-overlap at the switch gates, phase edges, cross-bit margins."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import record, waveform
+from chequer import posts, record, waveform
 
 CELLS = 15
 SKIP = 3   # cycles of power-up left out
@@ -106,9 +105,7 @@ def measure(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in measure(folder, record.supply()).items():
-        print(f"{name} = {value:.6g}")
+    posts.report(measure(posts.folder(), record.supply()))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Post of the trimdac bench: the output offset of every code, its LSB, steps and range."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import record, waveform
+from chequer import posts, record, waveform
 
 CYCLES_PER_CODE = 6
 CODES = [(0, magnitude) for magnitude in range(16)] + [(1, 15)]
@@ -50,9 +49,7 @@ def measure(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in measure(folder, record.supply()).items():
-        print(f"{name} = {value:.6g}")
+    posts.report(measure(posts.folder(), record.supply()))
 
 
 if __name__ == "__main__":
