@@ -11,9 +11,9 @@ include rtl/mixcal.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# the pending list is printed whatever the verdict
 signoff: all
-	signoff run $(CONFIG)
-	cat signoff/pending
+	status=0; signoff run $(CONFIG) || status=$$?; cat signoff/pending; exit $$status
 
 check: test signoff
 
