@@ -11,7 +11,7 @@ Simulation time of the first netlist
    one finger a cell (every cell opens exactly one share switch onto each output, whatever the
    code), the plate-side dummies serve both polarities of a plate, the trim bits join the plates of
    their units, and the benches run with a 0.5 ns maximum step and reltol 1e-3. A cycle now
-   takes about 5 s. The effect of halving the step is recorded in the README.
+   takes 5 to 10 s. The effect of halving the step is recorded in the README.
 
 Failed operating point of the whole IP
    ngspice could not find an operating point of the whole IP ("timestep too small" after gmin

@@ -41,9 +41,14 @@ def main():
             previous = table[entry["row"]].get(corner)
             # with mismatch samples keep the worst against the limit
             spec = specs.get(entry["row"], {})
-            worse = (lambda a, b: a > b) if "max" in spec or "min" not in spec else (lambda a, b: a < b)
-            if previous is None or worse(abs(value) if "max" in spec else value, previous):
-                table[entry["row"]][corner] = abs(value) if "max" in spec else value
+            if "max" in spec:
+                value, worse = abs(value), value > (previous or 0)
+            elif "min" in spec:
+                worse = previous is None or value < previous
+            else:
+                worse = previous is None or abs(value) > abs(previous)
+            if previous is None or worse:
+                table[entry["row"]][corner] = value
     if not table:
         sys.exit("no values in the run")
 

@@ -70,7 +70,55 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/mixer.toml`, the one that `.ci/run` made
+on a clean clone of commit b3b37c2 on 2026-12-23. Every figure is from the schematic, with
+estimated wire loads and no extracted layout. Rows with mismatch give the worst of their six
+fixed-seed samples; the comparator row has its samples at typ only. The table was made by
+`scripts/results_table.py` from that run's `spec/values.csv`. Empty cells are rows that run at
+one corner, or that are not measured yet (signoff/pending gives the reason for each).
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function_typical | at most 1.5 dB | 0.00742 |  |  |
+| function_corners | at most 1.5 dB | 0.00742 | 0.544 | 0.149 |
+| conversion_gain | at most 1.5 dB | 0.0173 | 0.76 | 0.17 |
+| spur | at least 26 dB | 37.7 |  |  |
+| offset_residual | at most 2.5 mV | 0.127 | 0.0572 | 0.151 |
+| offset_untrimmed | reported mV | -0.179 | -0.0867 | -0.228 |
+| calibration_time | at most 64 cycles | 41 | 41 | 41 |
+| compression | at most 1.0 dB | 0.00352 | 0.612 | 0.0291 |
+| power | at most 1.0 mW |  |  |  |
+| model_agreement | at most 0.5 dB |  |  |  |
+| model_spur | at least 32 dB |  |  |  |
+| logic_bench | at most 0 failures |  |  |  |
+| logic_reset | at most 0 outputs | 0 |  |  |
+| logic_routing | at most 0 violations |  |  |  |
+| logic_setup_slack | at least 0 ns |  |  |  |
+| logic_hold_slack | at least 0 ns |  |  |  |
+| sampling_time_constant | at most 2.4 ns | 1.47 | 2.39 | 1.26 |
+| hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
+| comparator_offset | at most 0.4 mV | 0.633 |  |  |
+| nonoverlap | at least 0.15 ns | 0.378 | 0.609 | 0.265 |
+| cross_bit_margin | at least 0 ns | 0.802 | 1.3 | 0.573 |
+
+The whole IP calibrates in 41 cycles at every corner and mixes with a 200 mV tone at each of them.
+At typ the chip bench puts the largest spur 37.7 dB below the difference tone (bin 7) and the
+transistors draw 0.51 mW, of which the clock generator takes 0.38 mW (its drivers charge every
+switch gate). The power row itself stays open, because its figure must add mixcal's power from
+its flow's report, which is not built yet. Conversion gain is worst at slow_cold (0.76 dB below
+the equation), where the transmission gates are barely on at mid-range; the phase-1 output common
+mode is 0.59 to 0.61 V (core and chip benches).
+
+Block figures (sampling time constant, gap, edges, trim steps, comparator operating points) are
+in `runs/first_cut.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
+(runs/first_cut.md says on which netlist).
+
+### Simulation time
+
+A clock cycle of the whole IP costs about 5 to 10 s of CPU with the kit's PSP models, so the CI
+run is far over its 30-minute aim. The run above took 87 minutes on 8 cores, of which the
+benches took (CPU minutes, longest single run): core 232 (80), calibration 264 over 18 runs (17),
+chip 126 (43), timing 11, comparator 5, cell and hold under 1.
 
 ## Using it
 
