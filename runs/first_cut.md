@@ -29,6 +29,8 @@ whole-IP figures of every row come from the signoff run that the README names.
 | slow_cold | 0.609 | 0.763 | 1.30 | 0.89 | 0.122 / 0.158 / 0.162 |
 | fast_hot | 0.265 | 0.335 | 0.57 | 0.40 | 0.077 / 0.095 / 0.092 |
 
+The slow_cold and fast_hot runs had an intermediate comparator netlist, which loads ph1 and the
+strobe only; the nonoverlap and cross_bit_margin rows of the README come from the final netlist.
 The gap stays above its 150 ps floor, but at slow_cold it is 0.76 ns against the plan's 0.6 ns
 ceiling, and the ph1b and ph2 edges are 158 and 162 ps against 150 ps. Both take time out of
 phase 1 and phase 2 and are left for the corner work.
@@ -51,10 +53,10 @@ the larger StrongARM pairs). With 6 mismatch samples the three recorded attempts
 samples of 0.51 mV (typ, first sizes), 0.90 mV (typ, second) and 0.63, 0.76, 0.70 mV (typ,
 slow_cold, fast_hot, the sizes now in the file).
 
-## Calibration with mismatch, typ (calibration bench)
+## Calibration with mismatch (calibration bench)
 
-Two of the six samples finished before the run was stopped to free the machine for CI:
-offset_untrimmed_mv 0.079 and -0.179, offset_residual_mv 0.052 and 0.127, cal_cycles 41.
+The six samples at each corner are in the README's sign-off run: cal_cycles 41 in every sample,
+untrimmed offsets within 0.23 mV and residual offsets within 0.16 mV.
 
 ## Time step
 
