@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from chequer import waveform  # noqa: E402
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # The locked corners of the specification
@@ -130,20 +133,19 @@ wrdata out.txt v(in) {vectors}
     data = run_deck(text, folder)
     time = data[:, 0]
 
-    def crossing(values, level, rising, after):
-        above = values >= level
-        for index in range(1, len(values)):
-            if time[index] > after and above[index] != above[index - 1] and above[index] == rising:
-                fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-                return time[index - 1] + fraction * (time[index] - time[index - 1])
-        raise RuntimeError("no crossing")
+    def first(edges):
+        later = edges[edges > 1e-9]
+        if not len(later):
+            raise RuntimeError("no crossing")
+        return later[0]
 
     rows = []
     for index, load in enumerate(loads):
         driver, output = data[:, 2 + 2 * index], data[:, 3 + 2 * index]
-        start = crossing(driver, vdd / 2, False, 1e-9)
-        delay = crossing(output, vdd / 2, True, 1e-9) - start
-        edge = crossing(output, 0.9 * vdd, True, 1e-9) - crossing(output, 0.1 * vdd, True, 1e-9)
+        start = first(waveform.falling_edges(time, driver, vdd / 2))
+        delay = first(waveform.rising_edges(time, output, vdd / 2)) - start
+        edge = (first(waveform.rising_edges(time, output, 0.9 * vdd))
+                - first(waveform.rising_edges(time, output, 0.1 * vdd)))
         rows.append((load, delay, edge))
     return rows
 

@@ -3,24 +3,19 @@
 import argparse
 import csv
 import sys
+import tomllib
 from collections import defaultdict
-from pathlib import Path
 
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 
 
-def limits(config_text):
-    """Row name to its limit text, from the locked limits and the project's configuration."""
-    rows, current = {}, None
-    for line in config_text.splitlines():
-        line = line.strip()
-        if line.startswith("[[spec]]"):
-            current = {}
-        elif current is not None and "=" in line:
-            key, value = (part.strip() for part in line.split("=", 1))
-            current[key] = value.strip('"')
-            if key == "name":
-                rows[value.strip('"')] = current
+def limits(paths):
+    """Row name to its [[spec]] table, from the locked limits and the project's configuration."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                rows[spec["name"]] = spec
     return rows
 
 
@@ -29,9 +24,7 @@ def main():
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", nargs="+", default=["signoff/mixer.limits.toml", "signoff/mixer.toml"])
     args = parser.parse_args()
-    specs = {}
-    for path in args.config:
-        specs.update(limits(Path(path).read_text()))
+    specs = limits(args.config)
 
     table = defaultdict(dict)
     with open(args.values) as handle:
@@ -42,7 +35,8 @@ def main():
             # with mismatch samples keep the worst against the limit
             spec = specs.get(entry["row"], {})
             if "max" in spec:
-                value, worse = abs(value), value > (previous or 0)
+                value = abs(value)
+                worse = previous is None or value > previous
             elif "min" in spec:
                 worse = previous is None or value < previous
             else:
