@@ -1,8 +1,9 @@
-// Power-up offset calibration of the chequer mixer. After reset we end the comparator's auto-zero,
-// let the sense path settle, take the trim sign from the first decision and then search the four
-// magnitude bits from the MSB down, waiting WAIT cycles of output settling before each bit's
-// decision. When the search ends, done rises, the trim is held, the comparator is powered down and
-// lo_code passes lo through; until then lo_code alternates between 7 and 8.
+// Power-up offset calibration of the chequer mixer. rst_n is asserted at once and released through
+// a two-flop synchroniser on clk. After release we end the comparator's auto-zero, let the sense
+// path settle, take the trim sign from the first decision and then search the four magnitude bits
+// from the MSB down, waiting WAIT cycles of output settling before each bit's decision. When the
+// search ends, done rises, the trim is held, the comparator is powered down and lo_code passes lo
+// through; until then lo_code is 7 in reset and alternates between 8 and 7 after release.
 
 module mixcal #(
     parameter int WAIT = 7
@@ -39,10 +40,24 @@ module mixcal #(
     logic [WAIT_WIDTH-1:0] wait_count;
     logic [3:0]            bit_select;
     logic                  lo_alternate;
+    logic [1:0]            reset_sync;
+    logic                  run_n;
+
+    // Reset synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign run_n = reset_sync[1];
 
     // Sequence
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // az is written on every edge, so a state flop that leaves reset one edge late cannot leave the
+    // comparator in auto-zero for good.
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             state      <= AUTOZERO;
             wait_count <= '0;
             bit_select <= 4'b1000;
@@ -54,11 +69,10 @@ module mixcal #(
             trim_mag   <= 4'b0000;
             done       <= 1'b0;
         end else begin
+            az <= 1'b0;
+
             case (state)
-                AUTOZERO: begin
-                    az    <= 1'b0;
-                    state <= SENSE_ON;
-                end
+                AUTOZERO: state <= SENSE_ON;
 
                 SENSE_ON: begin
                     sense <= 1'b1;
@@ -115,8 +129,8 @@ module mixcal #(
     end
 
     // LO code
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n)
             lo_alternate <= 1'b0;
         else if (!done)
             lo_alternate <= ~lo_alternate;

@@ -41,5 +41,8 @@ def test_mixcal_reset_and_calibration():
     assert figure(log, "failures") == 0
     assert "PASS: mixcal reset and calibration" in log
 
-    # Every offset of the list must have been calibrated
-    assert sum(line.startswith("offset") for line in log.splitlines()) == 15
+    # Every offset of the list must have been calibrated, the last nine with the reset released
+    # at points across the clock period or with one flop late
+    calibrations = [line for line in log.splitlines() if line.startswith("offset")]
+    assert len(calibrations) == 24
+    assert sum("late flop 0" not in line for line in calibrations) == 3

@@ -4,7 +4,8 @@
 module mixcal_reset_tb;
 
     localparam int  WAIT = 7;  // the default of mixcal
-    localparam int  DONE_EDGE = 4 + 4 * (WAIT + 2);
+    localparam int  SYNC = 2;  // edges of the reset synchroniser
+    localparam int  DONE_EDGE = SYNC + 4 + 4 * (WAIT + 2);
     localparam int  MAX_CAL_CYCLES = 64;
     localparam real SETTLE_FACTOR = 0.5;
 
@@ -92,8 +93,14 @@ module mixcal_reset_tb;
     endtask
 
     // One calibration from reset against an offset in LSB
-    task automatic calibrate(input real offset, input bit in_range);
+    // rst_n rises release_ns after a rising clk edge. With late = LATE_STATE or LATE_AZ that flop
+    // misses the first edge after the synchroniser releases, as a flop in its recovery window may.
+    localparam int LATE_NONE = 0, LATE_STATE = 1, LATE_AZ = 2;
+
+    task automatic calibrate(input real offset, input bit in_range, input real release_ns = 5.0,
+                             input int late = LATE_NONE);
         int  done_edge = -1;
+        int  run_edge;
         real residual;
         logic [3:0] expected_lo;
 
@@ -106,12 +113,19 @@ module mixcal_reset_tb;
         repeat (16) @(negedge clk);
         check_reset_values("before release");
 
-        // Release at mid-low, so edge 0 is a full half cycle later
+        @(posedge clk);
+        #(release_ns);
         rst_n = 1'b1;
         for (int edge_index = 0; edge_index <= MAX_CAL_CYCLES; edge_index++) begin
             lo = 4'($random(seed));
+            if (edge_index == SYNC && late == LATE_STATE)
+                force dut.state = dut.state.first();
+            if (edge_index == SYNC && late == LATE_AZ)
+                force dut.az = 1'b1;
             @(posedge clk);
             #1;
+            release dut.state;
+            release dut.az;
             check_known($sformatf("after edge %0d", edge_index));
 
             if (done && done_edge < 0)
@@ -119,22 +133,30 @@ module mixcal_reset_tb;
             if (done_edge >= 0)
                 break;
 
-            expected_lo = edge_index[0] ? 4'd7 : 4'd8;
+            // the forced runs only need az to clear and the search to end right
+            if (late != LATE_NONE) begin
+                if (edge_index > SYNC && az !== 1'b0)
+                    fail($sformatf("az still high after edge %0d with a late flop", edge_index));
+                continue;
+            end
+
+            run_edge = edge_index - SYNC;
+            expected_lo = (run_edge < 0) ? 4'd7 : (run_edge[0] ? 4'd7 : 4'd8);
             if (lo_code !== expected_lo)
                 fail($sformatf("lo_code %0d after edge %0d, expected %0d", lo_code, edge_index,
                                expected_lo));
-            if (az !== 1'b0)
-                fail($sformatf("az high after edge %0d", edge_index));
+            if (az !== (run_edge < 0))
+                fail($sformatf("az %b after edge %0d", az, edge_index));
             if (hold !== 1'b1 || pd !== 1'b0)
                 fail($sformatf("hold or pd wrong after edge %0d", edge_index));
-            if (sense !== (edge_index >= 1))
+            if (sense !== (run_edge >= 1))
                 fail($sformatf("sense %b after edge %0d", sense, edge_index));
-            if (edge_index < 4 && trim_mag !== 4'b0000)
-                fail($sformatf("trim moved before edge 4 (edge %0d)", edge_index));
-            if (edge_index < 3 && trim_sign !== 1'b0)
-                fail($sformatf("trim_sign set before edge 3 (edge %0d)", edge_index));
-            if (edge_index == 4 && trim_mag[3] !== 1'b1)
-                fail("magnitude MSB not set at edge 4");
+            if (run_edge < 4 && trim_mag !== 4'b0000)
+                fail($sformatf("trim moved before run edge 4 (edge %0d)", edge_index));
+            if (run_edge < 3 && trim_sign !== 1'b0)
+                fail($sformatf("trim_sign set before run edge 3 (edge %0d)", edge_index));
+            if (run_edge == 4 && trim_mag[3] !== 1'b1)
+                fail("magnitude MSB not set at run edge 4");
         end
 
         // cal_cycles counts the rising edges from the rst_n rise through the one that raises done
@@ -142,8 +164,9 @@ module mixcal_reset_tb;
             fail("done never rose");
             return;
         end
-        if (done_edge != DONE_EDGE)
-            fail($sformatf("done rose at edge %0d, expected %0d", done_edge, DONE_EDGE));
+        if (done_edge != DONE_EDGE + (late == LATE_STATE))
+            fail($sformatf("done rose at edge %0d, expected %0d", done_edge,
+                           DONE_EDGE + (late == LATE_STATE)));
         if (done_edge + 1 > MAX_CAL_CYCLES)
             fail($sformatf("cal_cycles %0d above %0d", done_edge + 1, MAX_CAL_CYCLES));
         if (hold !== 1'b0 || sense !== 1'b0 || pd !== 1'b1 || az !== 1'b0)
@@ -160,8 +183,8 @@ module mixcal_reset_tb;
         if (!in_range && trim_mag !== 4'd15)
             fail($sformatf("trim %0d below full scale beyond range", trim_mag));
 
-        $display("offset %6.2f LSB: trim_sign %b trim_mag %2d residual %6.3f LSB, done at edge %0d",
-                 offset, trim_sign, trim_mag, residual, done_edge);
+        $display("offset %6.2f LSB, release %4.2f ns after a rise, late flop %0d: trim_sign %b trim_mag %2d residual %6.3f LSB, done at edge %0d",
+                 offset, release_ns, late, trim_sign, trim_mag, residual, done_edge);
 
         quiet_test();
     endtask
@@ -222,6 +245,17 @@ module mixcal_reset_tb;
         calibrate(-18.0, 1'b0);
         calibrate(60.0, 1'b0);
         calibrate(-60.0, 1'b0);
+
+        // reset released at points across the clock period, and with one flop late
+        calibrate(-7.4, 1'b1, 0.05);
+        calibrate(7.4, 1'b1, 2.5);
+        calibrate(-7.4, 1'b1, 4.95);
+        calibrate(7.4, 1'b1, 5.05);
+        calibrate(-7.4, 1'b1, 7.5);
+        calibrate(7.4, 1'b1, 9.95);
+        calibrate(-11.6, 1'b1, 9.95, LATE_STATE);
+        calibrate(11.6, 1'b1, 0.05, LATE_AZ);
+        calibrate(-3.5, 1'b1, 4.95, LATE_AZ);
 
         async_reset_test();
 
