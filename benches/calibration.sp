@@ -2,10 +2,9 @@ chequer mixer calibration: reset and offset search with a quiet input, then the 
 .include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=10n t0=5n
-.param release=172n cycles=106
+.param release=172n cycles=82
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group

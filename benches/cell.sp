@@ -1,5 +1,4 @@
 chequer mixer cell: sampling time constant over the input range
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param level=0.6 step=10m
 
 Vdd vdd 0 {vdd}

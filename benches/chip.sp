@@ -2,10 +2,9 @@ chequer mixer chip: reset, calibration through mixcal, then mixing a 200 mV tone
 .include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=10n t0=5n amplitude=200m
-.param release=172n tone_start=975n cycles=312
+.param release=172n tone_start=675n cycles=282
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -20,7 +19,7 @@ Vtb vdd_tb 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
 
-* IF source, 200 ohm a side, quiet until 80 cycles after reset release
+* IF source, 200 ohm a side, quiet until 8 cycles after done
 Vip srcp 0 sin({vcm} {amplitude/2} 10meg {tone_start} 0 0)
 Vin srcn 0 sin({vcm} {-amplitude/2} 10meg {tone_start} 0 0)
 Rsp srcp inp 200

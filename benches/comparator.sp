@@ -1,5 +1,4 @@
 comparator bench: offset after auto-zero, preamp gain and settling, reset leakage, power
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * run settings, changed between runs by alterparam
 .param incm=0.6 naz=3 vres=0 vtrk0=0 tsw=0 tpd=1 dstep=2m vjump=6m

@@ -2,7 +2,6 @@ chequer mixer core: conversion gain and compression, trim at 0, comparator off, 
 .include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=10n t0=5n amplitude=50m phase=0.3
 .param cycles=214

@@ -1,5 +1,4 @@
 chequer mixer hold: on-resistance of the input hold pair
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}

@@ -2,7 +2,6 @@ chequer mixer timing: non-overlap gap, edges, and the cross bits against the gat
 .include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=10n t0=5n amplitude=50m phase=0.3
 .param cycles=14

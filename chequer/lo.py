@@ -12,9 +12,10 @@ IF_FREQUENCY = 10e6
 LAUNCH = 0.2e-9
 RECORD = 200
 
-# Fixed so that every run uses one table. With it no sample lands on a
-# decision level, and the ideal spurs stay at least 37 dB down for any IF phase.
-PHASE = 0.005  # rad
+# The spur of the ideal codes moves from 33.3 to 39.2 dB with the LO phase against the clock.
+# We use the worst table of a 40000-point sweep at the chip bench's IF phase (scripts/lo_table.py
+# --search), so the spur row is judged at its hardest case.
+PHASE = 0.0003141592653589793  # rad
 
 LEVELS = 16
 
@@ -42,6 +43,25 @@ def ideal_spur_rejection_db(ci, cout, if_phase=0.0, phase=PHASE):
     output = equation.reference_output(codes(2 * RECORD, phase), vin, ci, cout)
     # the first record lets the start-up transient die out
     return tones.spur_rejection_db(output[RECORD:])
+
+
+def if_phase(t0, tone_start, period=PERIOD, frequency=IF_FREQUENCY):
+    """Cosine phase of the IF, sin(2 pi f (t - tone_start)), sampled as phase 1 of cycle k + 1 ends.
+
+    Code k shares in cycle k + 1, whose input is sampled about half a period after edge k + 1.
+    """
+    instant = t0 + period + period / 2
+    return 2 * math.pi * frequency * (instant - tone_start) - math.pi / 2
+
+
+def worst_phase(ci, cout, phase_of_if, points=40000):
+    """LO phase in [0, 2 pi) of the table whose ideal spur rejection is least, and that rejection."""
+    if int(points) != points or points < 1:
+        raise ValueError(f"points must be a positive integer, got {points}")
+    phases = 2 * math.pi * np.arange(int(points)) / points
+    rejection = [ideal_spur_rejection_db(ci, cout, phase_of_if, phase)[0] for phase in phases]
+    worst = int(np.argmin(rejection))
+    return float(phases[worst]), float(rejection[worst])
 
 
 def bits(code):

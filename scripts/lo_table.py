@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chequer import lo  # noqa: E402
+from chequer import lo, record  # noqa: E402
+
+# the chip bench's timing, which sets the IF phase of its record
+CHIP_TONE_START = 975e-9
 
 
 def main(argv=None):
@@ -17,11 +20,19 @@ def main(argv=None):
     parser.add_argument("--t0", type=float, default=5e-9, help="first clk rise in s (default 5e-9)")
     parser.add_argument("--cycles", type=int, default=400, help="number of codes (default 400)")
     parser.add_argument("--data", type=Path, default=ROOT / "benches" / "data", help="output folder")
+    parser.add_argument("--search", action="store_true",
+                        help="only print the LO phase of the worst ideal spur at the chip bench's IF phase")
     arguments = parser.parse_args(argv)
     if arguments.cycles < 1:
         parser.error("--cycles must be at least 1")
     if not arguments.t0 >= 0:
         parser.error("--t0 must be at least 0")
+
+    phase_of_if = lo.if_phase(arguments.t0, CHIP_TONE_START)
+    if arguments.search:
+        phase, rejection = lo.worst_phase(record.CI, record.COUT, phase_of_if)
+        print(f"worst LO phase {phase!r} rad: ideal spur rejection {rejection:.2f} dB")
+        return
 
     command = "python3 scripts/lo_table.py" + "".join(
         f" {shlex.quote(word)}" for word in (sys.argv[1:] if argv is None else argv)

@@ -11,6 +11,8 @@ from chequer import lo, tones
 ROOT = Path(__file__).resolve().parent.parent
 CI = 152e-15
 COUT = 2e-12
+CI_DRAWN = 151.6e-15
+COUT_DRAWN = 2.0217e-12
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import lo_table  # noqa: E402
@@ -45,15 +47,37 @@ def test_mean_weight_zero_and_period():
 def test_lo_tone_in_bin_19():
     amplitudes = tones.bins(lo.weights(lo.codes(200)))
     assert int(np.argmax(amplitudes)) == 19
-    assert amplitudes[19] == pytest.approx(1.0486, abs=1e-3)
+    assert amplitudes[19] == pytest.approx(1.0506, abs=1e-3)
 
 
-def test_ideal_spur_rejection():
-    results = [lo.ideal_spur_rejection_db(CI, COUT, phase) for phase in np.linspace(0, 2 * np.pi, 36, endpoint=False)]
-    rejection = np.array([result[0] for result in results])
-    assert np.min(rejection) > 37.0
-    assert np.median(rejection) == pytest.approx(38.1, abs=0.3)
-    assert {result[1] for result in results} <= {7, 11, 13, 87}
+def test_table_is_the_worst_phase():
+    # the chip bench's record: the table in use is no better than any of 2000 other LO phases
+    chip_if = lo.if_phase(5e-9, lo_table.CHIP_TONE_START)
+    in_use, spur_bin = lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if)
+    assert in_use == pytest.approx(33.28, abs=0.05)
+    assert spur_bin == 7
+    sweep = [lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if, phase)[0]
+             for phase in np.linspace(0, 2 * np.pi, 2000, endpoint=False)]
+    assert in_use <= min(sweep)
+    assert max(sweep) - in_use > 5.0
+
+
+def test_worst_phase_search():
+    chip_if = lo.if_phase(5e-9, lo_table.CHIP_TONE_START)
+    phase, rejection = lo.worst_phase(CI_DRAWN, COUT_DRAWN, chip_if, points=50)
+    assert 0 <= phase < 2 * np.pi
+    assert rejection == pytest.approx(lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if, phase)[0])
+    others = [lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if, 2 * np.pi * k / 50)[0] for k in range(50)]
+    assert rejection == min(others)
+    with pytest.raises(ValueError):
+        lo.worst_phase(CI_DRAWN, COUT_DRAWN, chip_if, points=0)
+
+
+def test_if_phase_of_record():
+    # a tone starting half a period before the sample of code 0 is at its peak there: cos phase 0
+    assert lo.if_phase(5e-9, 5e-9 + 15e-9 - 25e-9) % (2 * np.pi) == pytest.approx(0, abs=1e-9)
+    # a later start moves the phase back by 2 pi f of the delay
+    assert lo.if_phase(5e-9, 1e-9) - lo.if_phase(5e-9, 0) == pytest.approx(-2 * np.pi * 10e6 * 1e-9)
 
 
 @pytest.mark.parametrize("cycles", [0, -3, 2.5])

@@ -135,3 +135,45 @@ def test_trimdac_levels(tmp_path):
     assert figures["trim_lsb_mv"] == pytest.approx(1.5, abs=1e-6)
     assert figures["trim_range_negative_mv"] == pytest.approx(-22.5, abs=1e-6)
     assert figures["trim_zero_offset_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def chip_record(path, offset=0.0, cycles=chip.FIRST + chip.LENGTH + 2):
+    """A calibration that ends at 590 ns, then the equation's output with the 200 mV tone."""
+    mixer_record(path, cycles=cycles, amplitude=chip.AMPLITUDE, phase=0.0, offset=offset,
+                 tone_start=chip.TONE_START)
+    wave = waveform.read(path)
+    time = wave.time
+    ramp = lambda at: VDD * np.clip((time - at) / 100e-12, 0, 1)
+    columns = {"time": time, "v(outp)": wave["v(outp)"], "v(outn)": wave["v(outn)"],
+               "v(xmix.ph1)": wave["v(xmix.ph1)"], "v(clk)": clock_like(time, 0.0, 5e-9),
+               "v(rst_n)": ramp(172e-9), "v(done)": ramp(590e-9)}
+    for current in chip.SUPPLIES.values():
+        columns[current] = -1e-4 * np.ones_like(time)
+    write(path, columns)
+
+
+def test_chip_spur_measured_and_ideal(tmp_path):
+    # on the equation's own output both spurs agree; an output offset lowers only the measured one
+    chip_record(tmp_path / "chip.txt")
+    clean = chip.measure(tmp_path, VDD, record.load_codes())
+    assert clean["gain_error_db"] == pytest.approx(0, abs=1e-3)
+    assert clean["spur_rejection_db"] == pytest.approx(clean["spur_ideal_db"], abs=0.01)
+    assert 30 < clean["spur_ideal_db"] < 36
+    assert clean["cal_cycles"] == 42
+    assert clean["power_transistors_mw"] == pytest.approx(4 * 0.12, rel=0.01)
+
+    chip_record(tmp_path / "chip.txt", offset=5e-3)
+    offset = chip.measure(tmp_path, VDD, record.load_codes())
+    assert offset["spur_ideal_db"] == pytest.approx(clean["spur_ideal_db"], abs=1e-6)
+    assert offset["spur_bin"] == 0
+    assert offset["spur_rejection_db"] < clean["spur_rejection_db"] - 5
+
+
+def test_chip_record_before_done_fails(tmp_path):
+    chip_record(tmp_path / "chip.txt")
+    wave = waveform.read(tmp_path / "chip.txt")
+    columns = {name: wave[name] for name in wave.names}
+    columns["v(done)"] = VDD * np.clip((wave.time - 1.0e-6) / 100e-12, 0, 1)
+    write(tmp_path / "chip.txt", columns)
+    with pytest.raises(ValueError, match="before calibration is done"):
+        chip.measure(tmp_path, VDD, record.load_codes())

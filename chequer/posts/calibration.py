@@ -7,10 +7,10 @@ import numpy as np
 
 from chequer import calibration, posts, record, waveform
 
-SIGN_EDGE = 3         # rising edge after release at which mixcal takes the sign
+SIGN_EDGE = 5         # rising edge after release at which mixcal takes the sign, two synchroniser edges and three
 BEFORE_SIGN = 4       # phase-1 samples averaged ahead of the sign decision
 SETTLE_AFTER_DONE = 5
-RESIDUAL_SAMPLES = 42
+RESIDUAL_SAMPLES = 16
 
 
 def phase1_samples(wave, vdd, read_ahead):

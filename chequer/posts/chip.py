@@ -8,8 +8,8 @@ import numpy as np
 from chequer import calibration, equation, posts, record, tones, waveform
 
 AMPLITUDE = 200e-3
-TONE_START = 975e-9
-FIRST = 110
+TONE_START = 675e-9
+FIRST = 80
 LENGTH = 200
 SUPPLIES = {"array_trim_hold": "i(vsw)", "clockgen": "i(vclk_supply)",
             "logic_buffers": "i(vdig)", "comparator": "i(vcmp)"}
@@ -40,6 +40,8 @@ def measure(folder, vdd, codes):
     rejection, worst = tones.spur_rejection_db(result.output)
     figures["spur_rejection_db"] = rejection
     figures["spur_bin"] = worst
+    # the equation on the same codes and input: the spur that the LO table alone leaves
+    figures["spur_ideal_db"], figures["spur_ideal_bin"] = tones.spur_rejection_db(result.reference)
     figures["common_mode_v"] = float(np.mean(result.common))
 
     start, stop = result.sampled[0], result.sampled[-1]
