@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 
-.PHONY: all check test signoff sim tables logic-reset clean
+.PHONY: all check test signoff sim tables logic-reset crossings clean
 all: mixcal-cosim
 
 include rtl/mixcal.mk
@@ -28,6 +28,10 @@ tables:
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the corners, outside CI; results in runs/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # Icarus reset test of mixcal: prints unknown_outputs for the logic_reset row
 logic-reset:

@@ -4,7 +4,8 @@ chequer mixer calibration: reset and offset search with a quiet input, then the 
 .include spice/mixer.spice
 
 .param period=10n t0=5n
-.param release=172n cycles=82
+.param release=174.85n cycles=82
+.param leak_ua=0
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -32,7 +33,7 @@ Ssn inn_s inn done 0 source_on
 Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
-* power-up reset, released in the low half of the clock
+* power-up reset, released about 50 ps before a rising clk edge at mixcal, the hardest case for its synchroniser
 Vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 Xrst rst_n rst_src vdd_tb 0 sg13g2_buf_1
 
@@ -52,6 +53,9 @@ Aout [done_d hold_d az_d sense_d pd_d sign_d mag3_d mag2_d mag1_d mag0_d code3_d
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 Xdone done done_a vdd_dig 0 sg13g2_buf_1
 
+* leakage into outp from outside the IP, for the offset cases; exactly zero unless a row sets it
+Ileak 0 outp {leak_ua*1u}
+
 * device under test
 Xmix inp inn vcm outp outn clk lo3 lo2 lo1 lo0
 + hold az sense pd tsign tmag3 tmag2 tmag1 tmag0 cmp
@@ -64,7 +68,7 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
 save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)
 tran 0.5n $&tstop uic
 wrdata calibration.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)

@@ -61,7 +61,7 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
 save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) i(vsw) i(vclk_supply) i(vdig) i(vcmp)
 tran 0.5n $&tstop uic
 wrdata chip.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) i(vsw) i(vclk_supply) i(vdig) i(vcmp)

@@ -50,7 +50,7 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
 save v(outp) v(outn) v(xmix.ph1)
 tran 0.5n $&tstop uic
 wrdata core_small.txt v(outp) v(outn) v(xmix.ph1)
