@@ -5,7 +5,7 @@ chequer mixer calibration: reset and offset search with a quiet input, then the 
 
 .param period=10n t0=5n
 .param release=174.85n cycles=82
-.param leak_ua=0
+.param couple_v=0
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -53,8 +53,16 @@ Aout [done_d hold_d az_d sense_d pd_d sign_d mag3_d mag2_d mag1_d mag0_d code3_d
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 Xdone done done_a vdd_dig 0 sg13g2_buf_1
 
-* leakage into outp from outside the IP, for the offset cases; exactly zero unless a row sets it
-Ileak 0 outp {leak_ua*1u}
+* Coupling from a clock line outside the IP onto the outputs, for the offset cases. Each rising
+* clk edge lifts outp and lowers outn until the falling one, so the outputs carry an offset in
+* phase 1 as clock feedthrough would; about 15 mV at typ for 1.1 V. The swing is zero unless a
+* row sets it.
+Vcouple_p couple_p_src 0 pulse(0 {couple_v} {t0-50p} 100p 100p {period/2-100p} {period})
+Vcouple_n couple_n_src 0 pulse(0 {-couple_v} {t0-50p} 100p 100p {period/2-100p} {period})
+Rcouple_p couple_p_src couple_p 50
+Rcouple_n couple_n_src couple_n 50
+XCcouple_p couple_p outp cap_cmim w=3u l=3u
+XCcouple_n couple_n outn cap_cmim w=3u l=3u
 
 * device under test
 Xmix inp inn vcm outp outn clk lo3 lo2 lo1 lo0

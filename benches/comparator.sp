@@ -17,9 +17,10 @@ Vstrobe strobesrc 0 PULSE(0 {vdd} 4.85n 0.1n 0.1n 5.2n 10n)
 Xph1 ph1 ph1src vddd 0 sg13g2_buf_4
 Xstrobe strobe strobesrc vddd 0 sg13g2_buf_4
 
-* static controls through kit buffers, changed 0.3 ns after the clk edge as by mixcal
-Vaz azsrc 0 PWL(0 {vdd} {naz*10n+0.3n} {vdd} {naz*10n+0.4n} 0)
-Vsense sensesrc 0 PWL(0 0 {naz*10n+10.3n} 0 {naz*10n+10.4n} {vdd})
+* static controls through kit buffers, timed as in the IP: the clk edge comes 0.8 ns before ph1
+* rises, and mixcal's outputs move 0.18 ns after it, so az falls while the strobe is still high
+Vaz azsrc 0 PWL(0 {vdd} {naz*10n-0.67n} {vdd} {naz*10n-0.57n} 0)
+Vsense sensesrc 0 PWL(0 0 {naz*10n+9.33n} 0 {naz*10n+9.43n} {vdd})
 Vpd pdsrc 0 PWL(0 0 {tpd} 0 {tpd+0.1n} {vdd})
 Xaz az azsrc vddd 0 sg13g2_buf_1
 Xsense sense sensesrc vddd 0 sg13g2_buf_1

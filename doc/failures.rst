@@ -49,7 +49,11 @@ Comparator power in power-down
 
 Comparator kickback onto the offset storage
    0.64 mV offset at slow_cold. Cause: the StrongARM kept strobing during auto-zero and its
-   reset kick landed on the storage capacitors as az opened. Fix: az also holds the latch in reset.
+   reset kick landed on the storage capacitors as az opened. Fix: az also gates the strobe, so the
+   latch stays in reset while az is high. Note that in the IP az falls 0.18 ns after the clk edge
+   while the strobe stays high until 0.89 ns, so the latch fires once as auto-zero ends. The
+   review of the first cut (C8 in the design review) found the offset unmoved by it at slow_cold
+   (0.758 against 0.76 mV), and the comparator bench now times az and the strobe as the IP does.
 
 Comparator error from the phase-2 step
    0.29 mV error after a 6 mV phase-2 step. Cause: the preamp gates kept the charge of the last
@@ -73,3 +77,24 @@ Comparator offset with mismatch
    stage-1 gain 4.9) gave a sigma of 0.28 mV and worst samples of 0.63, 0.76 and 0.70 mV at typ,
    slow_cold and fast_hot. The row stays open; the next step is more preamp gain from more
    preamp current.
+
+Reset released one edge apart
+   Icarus, with the az flop's first edge after release forced one cycle late, left az high for
+   good: the latch stayed gated, cmp stayed 0 and every magnitude bit was kept (trim 15 codes,
+   residual 22.7 mV), while done rose on time. Cause: rst_n reached every flop of mixcal
+   unsynchronised, and az was cleared only in the state that leaves auto-zero. Fix: a two-flop
+   reset synchroniser (asserts at once, releases on clk), and az written low on every edge after
+   release. The reset test now releases rst_n at six points of the clock period and forces the
+   state flop or the az flop one edge late.
+
+Offset from a leakage current
+   A leakage current of 6.7 uA into outp (about +19 mV before trim) left 3.17 mV after
+   calibration at typ, and -6.7 uA left -3.12 mV. Cause: a DC current into a held output ramps it
+   through phase 1 (about 1.7 mV/ns differential, because each output has only 0.14 pF to ground
+   and the current also lifts the common mode to 0.67 V), so the comparator, which tracks the
+   output with a 1 ns preamp, decides on an earlier value than the phase-1 reading, and one bit was
+   dropped at +1.07 mV. The running LO after done then moved the offset by 0.8 mV more. A
+   leakage of microamperes onto the outputs is far outside what the IP is designed for, so the
+   offset cases now couple a clock line onto the outputs through 14 fF, an offset that holds
+   through phase 1 as the IP's own clock feedthrough does.
+
