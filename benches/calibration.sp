@@ -53,16 +53,16 @@ Aout [done_d hold_d az_d sense_d pd_d sign_d mag3_d mag2_d mag1_d mag0_d code3_d
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 Xdone done done_a vdd_dig 0 sg13g2_buf_1
 
-* Coupling from a clock line outside the IP onto the outputs, for the offset cases. Each rising
-* clk edge lifts outp and lowers outn until the falling one, so the outputs carry an offset in
-* phase 1 as clock feedthrough would; about 15 mV at typ for 1.1 V. The swing is zero unless a
-* row sets it.
-Vcouple_p couple_p_src 0 pulse(0 {couple_v} {t0-50p} 100p 100p {period/2-100p} {period})
-Vcouple_n couple_n_src 0 pulse(0 {-couple_v} {t0-50p} 100p 100p {period/2-100p} {period})
+* Coupling from a clock line outside the IP onto the outputs, for the offset cases. The line
+* rises 0.75 ns after the clk edge, after the share switches have opened and about when phase 1
+* begins, and falls 2 ns into phase 2, while the cells share. The outputs then carry an offset
+* through phase 1 as the IP's own clock feedthrough does. The swing is zero unless a row sets it.
+Vcouple_p couple_p_src 0 pulse(0 {couple_v} {t0+0.75n} 100p 100p 6.15n {period})
+Vcouple_n couple_n_src 0 pulse(0 {-couple_v} {t0+0.75n} 100p 100p 6.15n {period})
 Rcouple_p couple_p_src couple_p 50
 Rcouple_n couple_n_src couple_n 50
-XCcouple_p couple_p outp cap_cmim w=3u l=3u
-XCcouple_n couple_n outn cap_cmim w=3u l=3u
+XCcouple_p couple_p outp cap_cmim w=4.3u l=4.3u
+XCcouple_n couple_n outn cap_cmim w=4.3u l=4.3u
 
 * device under test
 Xmix inp inn vcm outp outn clk lo3 lo2 lo1 lo0

@@ -95,6 +95,6 @@ Offset from a leakage current
    output with a 1 ns preamp, decides on an earlier value than the phase-1 reading, and one bit was
    dropped at +1.07 mV. The running LO after done then moved the offset by 0.8 mV more. A
    leakage of microamperes onto the outputs is far outside what the IP is designed for, so the
-   offset cases now couple a clock line onto the outputs through 14 fF, an offset that holds
+   offset cases now couple a clock line onto the outputs through 28 fF, an offset that holds
    through phase 1 as the IP's own clock feedthrough does.
 

@@ -11,9 +11,9 @@ sharing itself is a first-order low-pass:
 
 At every power-up the input is held at vcm and a successive-approximation search (mixcal, in
 SystemVerilog) sets a 5-bit sign-magnitude capacitor trim until the comparator sees no output
-offset. While it searches, mixcal drives the LO code itself and alternates 7 and 8, so the array
-weight alternates between +1/15 and -1/15 and errors common to the cells average out as they do
-under a running LO.
+offset. Until done rises mixcal drives the LO code itself: 7 in reset, then 8 and 7 in turn from
+the first edge after its reset synchroniser releases. The array weight then alternates between
+-1/15 and +1/15, so errors common to the cells average out as they do under a running LO.
 
 ## Block diagram
 
@@ -61,12 +61,16 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 
 | Rising clk edges after rst_n rises | mixcal | Analog state |
 |---|---|---|
-| before | reset | hold on, az on, sense off, trim 0, LO code 7 and 8 alternating |
-| 0 | az off | |
-| 1 to 2 | sense on | preamp settles |
-| 3 | sign from cmp | cmp = 1 (outp above outn) sets trim_sign = 1, which pulls outp down |
-| 4 to 39 | magnitude bits 3 to 0 | each bit set, WAIT = 7 cycles, kept unless cmp has flipped |
-| 40 | done | hold off, sense off, comparator powered down, trim held, LO code passed through |
+| before | reset | hold on, az on, sense off, trim 0, LO code 7 |
+| 0 to 1 | reset synchroniser | as in reset |
+| 2 | az off | LO code 8, then 7 and 8 in turn |
+| 3 to 4 | sense on | preamp settles |
+| 5 | sign from cmp | cmp = 1 (outp above outn) sets trim_sign = 1, which pulls outp down |
+| 6 to 41 | magnitude bits 3 to 0 | each bit set, WAIT = 7 cycles, kept unless cmp has flipped |
+| 42 | done | hold off, sense off, comparator powered down, trim held, LO code passed through |
+
+rst_n is asserted at once and released through two flip-flops on clk, so a release inside a flop's
+recovery window costs at most one cycle. az is written on every edge after release.
 
 ## Results
 
