@@ -57,5 +57,6 @@ set probes = ( v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.ph2b) v(xmix.cross1) 
 save $probes
 tran 0.05n $&tstop uic
 wrdata timing.txt $probes
+rusage time
 .endc
 .end
