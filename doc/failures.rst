@@ -73,3 +73,23 @@ Comparator offset with mismatch
    stage-1 gain 4.9) gave a sigma of 0.28 mV and worst samples of 0.63, 0.76 and 0.70 mV at typ,
    slow_cold and fast_hot. The row stays open; the next step is more preamp gain from more
    preamp current.
+
+Non-overlap measured at the NMOS gate lines only
+   The timing bench timed phase 1 against rep and crs alone and gave 0.265 ns as the least gap
+   at fast_hot. Cause: the PMOS gate lines (ph1b, rep_b, crs_b) switch up to about 100 ps ahead
+   of the NMOS lines, so an overlap at a PMOS gate would have passed. Fix: the post takes the
+   gate lines of both devices of every switch, and fails when a line still conducts in the middle
+   of the other phase. The same first-cut netlist then gave 0.239 ns at fast_hot and 0.654 ns
+   as the largest gap at slow_cold.
+
+Largest gap and edges at slow_cold
+   With the gate lines of both devices, the first-cut clock generator gave a 0.654 ns gap from the
+   end of phase 2 to the start of phase 1 at slow_cold, against 0.6 ns, and 158 and 162 ps
+   edges on ph1b and ph2 against 150 ps. Cause: phase 1 waits for the dummy cell's rep, which
+   falls about 150 ps after the signal cells' lines, and then on four slow stages (the repn inverter
+   at 154 ps, the NAND at 134 ps on 2 um stacks). The drivers were sized for the present
+   switches only. A first fix (skewed repn, 4 um NAND stacks, 36 / 72 um ph1b driver) gave
+   0.563 ns, but with 1.5 times the sampling and share switches the ph1b edge reached 150 ps and
+   the gap 0.586 ns. Fix: 6 um NAND stacks, a 16 / 32 um w1 stage feeding ph1b, ph1 and the
+   strobe, and 48 / 96, 32 / 64, 24 / 48 and 9 / 18 um final drivers on ph1b, ph1, ph2 and ph2b.
+   The figures are in the record "Clock generator runs".

@@ -110,7 +110,9 @@ the equation), where the transmission gates are barely on at mid-range; the phas
 mode is 0.59 to 0.61 V (core and chip benches).
 
 Block figures (sampling time constant, gap, edges, trim steps, comparator operating points) are
-in `runs/first_cut.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
+in `runs/first_cut.md`. The clock generator has since been resized, and the nonoverlap row now
+takes the gate lines of both switch devices, so its figures above are those of the first cut. The
+present gap, edges and clock power are in `runs/clock.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
 (runs/first_cut.md says on which netlist).
 
 ### Simulation time
