@@ -52,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3
-* gate lines of both devices, the list of chequer/posts/timing.py
+* gate lines of both devices and the clock supply, as listed by chequer/posts/timing.py
 set probes = ( v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.ph2b) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1.rep_b) v(xmix.xar.x1.crs) v(xmix.xar.x1.crs_b) v(xmix.xar.rep2) v(xmix.xar.x2.rep_b) v(xmix.xar.x2.crs) v(xmix.xar.x2.crs_b) v(xmix.xar.rep3) v(xmix.xar.x3.rep_b) v(xmix.xar.x3.crs) v(xmix.xar.x3.crs_b) v(xmix.xar.rep4) v(xmix.xar.x4.rep_b) v(xmix.xar.x4.crs) v(xmix.xar.x4.crs_b) v(xmix.xar.rep5) v(xmix.xar.x5.rep_b) v(xmix.xar.x5.crs) v(xmix.xar.x5.crs_b) v(xmix.xar.rep6) v(xmix.xar.x6.rep_b) v(xmix.xar.x6.crs) v(xmix.xar.x6.crs_b) v(xmix.xar.rep7) v(xmix.xar.x7.rep_b) v(xmix.xar.x7.crs) v(xmix.xar.x7.crs_b) v(xmix.xar.rep8) v(xmix.xar.x8.rep_b) v(xmix.xar.x8.crs) v(xmix.xar.x8.crs_b) v(xmix.xar.rep9) v(xmix.xar.x9.rep_b) v(xmix.xar.x9.crs) v(xmix.xar.x9.crs_b) v(xmix.xar.rep10) v(xmix.xar.x10.rep_b) v(xmix.xar.x10.crs) v(xmix.xar.x10.crs_b) v(xmix.xar.rep11) v(xmix.xar.x11.rep_b) v(xmix.xar.x11.crs) v(xmix.xar.x11.crs_b) v(xmix.xar.rep12) v(xmix.xar.x12.rep_b) v(xmix.xar.x12.crs) v(xmix.xar.x12.crs_b) v(xmix.xar.rep13) v(xmix.xar.x13.rep_b) v(xmix.xar.x13.crs) v(xmix.xar.x13.crs_b) v(xmix.xar.rep14) v(xmix.xar.x14.rep_b) v(xmix.xar.x14.crs) v(xmix.xar.x14.crs_b) v(xmix.xar.rep15) v(xmix.xar.x15.rep_b) v(xmix.xar.x15.crs) v(xmix.xar.x15.crs_b) i(vclk_supply) )
 save $probes
 tran 0.05n $&tstop uic
