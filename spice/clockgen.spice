@@ -17,13 +17,13 @@ XPR repn rep vdd vdd sg13_lv_pmos w=3u l=0.13u
 * cross-coupled NAND pair
 * phase 1 waits for the replica gate of the dummy cell to fall, so the gap holds at the cell switches
 * the late input of each NAND sits next to its output
-* NAND A drives 48 um of w1: 2 um stacks took 134 ps at slow_cold, 6 um stacks 90 ps
+* NAND A: 2 um stacks into 22 um of gates took 134 ps at slow_cold, 6 um stacks into the 48 um of w1 90 ps
 XNA1 x1 repn na1 vss sg13_lv_nmos w=6u l=0.13u ng=3
 XNA2 na1 clkd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 XPA1 x1 clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XPA2 x1 repn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * phase 2 waits for the ph1b line to rise
-* NAND B drives 10.5 um of y3 and w2 (1 um stacks took 99 ps at slow_cold, 2 um 85 ps)
+* NAND B: 1 um stacks into 7.5 um of gates took 99 ps at slow_cold, 2 um stacks into 10.5 um 85 ps
 XNB1 x2 ph1bd nb1 vss sg13_lv_nmos w=2u l=0.13u
 XNB2 nb1 clkn vss vss sg13_lv_nmos w=2u l=0.13u
 XPB1 x2 clkn vdd vdd sg13_lv_pmos w=1.6u l=0.13u
