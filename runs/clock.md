@@ -85,6 +85,13 @@ largest gap under 0.6 ns and the least gap over 0.15 ns. In 8-cycle runs at slow
 with a 36 / 72 um ph1b driver held the present load (0.111 ns), but gave 0.150 ns on ph1b and a
 0.586 ns gap with the larger switches, which is why the ph1b driver is 48 / 96 um.
 
+## Trim DAC with the new clocks
+
+The trimdac bench runs the clock generator with the array. At slow_cold on commit 91ee386 it gave
+a 1.78 mV LSB, steps of 1.62 to 1.89 mV and a range of +26.7 / -25.6 mV, against 1.80 mV, 1.63 to
+1.91 mV and +26.9 / -25.7 mV in the first cut. That run took 467 CPU seconds (the trimdac deck
+prints no analysis time, so this is the user time of the `signoff sim` process).
+
 ## Power
 
 The larger drivers cost clock power through their own drain and gate capacitance. At typ the
