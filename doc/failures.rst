@@ -116,3 +116,11 @@ Largest gap and edges at slow_cold
    the gap 0.586 ns. Fix: 6 um NAND stacks, a 16 / 32 um w1 stage feeding ph1b, ph1 and the
    strobe, and 48 / 96, 32 / 64, 24 / 48 and 9 / 18 um final drivers on ph1b, ph1, ph2 and ph2b.
    The figures are in the record "Clock generator runs".
+
+Offset step in the middle of phase 1
+   With the coupled line rising 2 ns into phase 1, +15.1 mV before trim left +1.98 mV after
+   calibration at typ (and -1.98 mV for the negative case). Cause: the comparator judged +0.22 mV
+   as negative and dropped bit 1, because the 15 mV step reached the preamp 3 ns before the strobe
+   and a 1 ns preamp still carried about 5% of it. The IP's own feedthrough arrives as the share
+   switches open, before the sense pair closes. Fix: the coupled line rises 0.75 ns after the clk
+   edge, as phase 1 begins. Both cases then left 0.60 mV.
