@@ -161,3 +161,54 @@ def test_ngspice_reads_table(tmp_path):
     assert figures["code2"] == pytest.approx(8)
     assert figures["code3"] == pytest.approx(11)
     assert figures["launch"] == pytest.approx(15.2e-9, abs=20e-12)
+
+
+# PWL sources
+
+def test_pwl_edges_both_ways():
+    text = lo.pwl_sources([1, 8, 11], t0=5e-9, edge=80e-12)
+    sources = [" ".join(block.split("\n+")) for block in text.split("\nV")[1:]]
+    assert [source.split()[0] for source in sources] == ["lo3_a", "lo2_a", "lo1_a", "lo0_a"]
+    # lo3: 0, 1, 1 -> one rise at code 1; lo0: 1, 0, 1 -> a fall at code 1 and a rise at code 2
+    assert "1.520000e-08 0 1.528000e-08 {vdd}" in sources[0]
+    assert "1.520000e-08 {vdd} 1.528000e-08 0 2.520000e-08 0 2.528000e-08 {vdd}" in sources[3]
+    assert sources[3].split("pwl(")[1].split()[:2] == ["0", "{vdd}"]
+
+
+def test_bad_pwl():
+    with pytest.raises(ValueError):
+        lo.pwl_sources([16])
+    with pytest.raises(ValueError):
+        lo.pwl_sources([])
+    with pytest.raises(ValueError):
+        lo.pwl_sources([1], edge=0)
+
+
+def test_ngspice_reads_pwl(tmp_path):
+    # the same codes through the PWL file as through the d_source table
+    assert shutil.which("ngspice"), "ngspice is needed for this check"
+    (tmp_path / "lo_pwl.inc").write_text(lo.pwl_sources([0, 1, 8, 11], t0=5e-9))
+    (tmp_path / "deck.sp").write_text(
+        "pwl check\n.param vdd=1\n.include lo_pwl.inc\n"
+        "r3 lo3_a 0 1k\nr2 lo2_a 0 1k\nr1 lo1_a 0 1k\nr0 lo0_a 0 1k\n"
+        ".control\nset num_threads=1\ntran 0.1n 40n\n"
+        "let code = 8*v(lo3_a) + 4*v(lo2_a) + 2*v(lo1_a) + v(lo0_a)\n"
+        "meas tran code1 find code at=16n\nmeas tran code2 find code at=26n\nmeas tran code3 find code at=36n\n"
+        "meas tran launch when v(lo0_a)=0.5 rise=1\n.endc\n.end\n"
+    )
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=":
+            figures[fields[0]] = float(fields[2])
+    assert figures["code1"] == pytest.approx(1)
+    assert figures["code2"] == pytest.approx(8)
+    assert figures["code3"] == pytest.approx(11)
+    assert figures["launch"] == pytest.approx(15.24e-9, abs=20e-12)
+
+
+def test_committed_pwl_matches_codes():
+    text = (ROOT / "benches" / "data" / "lo_pwl.inc").read_text()
+    assert text == lo.pwl_sources(lo.codes(400), command="python3 scripts/lo_table.py")
