@@ -3,8 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 
-.PHONY: all check test signoff sim tables logic-reset clean
-all: mixcal-cosim
+.PHONY: all check test signoff sim tables logic-reset layout picture clean
+all: mixcal-cosim layout
 
 include rtl/mixcal.mk
 
@@ -28,6 +28,18 @@ tables:
 
 clean:
 	rm -rf build
+
+# drawn array, redrawn from the sizes in spice/cell.spice and spice/array.spice
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/array.gds
+
+build/layout/array.gds: scripts/draw_array.py spice/cell.spice spice/array.spice
+	$(KLAYOUT_PYTHON) scripts/draw_array.py -o $@
+
+# picture of the array for doc/, committed with its generator
+picture: build/layout/array.gds
+	klayout -zz -r scripts/array_picture.py -rd gds=build/layout/array.gds -rd png=doc/array_layout.png
 
 # Icarus reset test of mixcal: prints unknown_outputs for the logic_reset row
 logic-reset:

@@ -31,30 +31,4 @@ XPDP outp ph2 outp vdd sg13_lv_pmos w=45u l=0.2u ng=15
 XNDN outn ph2b outn vss sg13_lv_nmos w=11.25u l=0.3u ng=15
 XPDN outn ph2 outn vdd sg13_lv_pmos w=45u l=0.2u ng=15
 
-* wire loads across the 4 x 4 arrangement (about 120 um of line each)
-XW1 ph1 vss cparasitic c=25f
-XW2 ph1b vss cparasitic c=25f
-XW3 ph2 vss cparasitic c=25f
-XW3B ph2b vss cparasitic c=25f
-XW4 inp vss cparasitic c=20f
-XW5 inn vss cparasitic c=20f
-XW6 outp vss cparasitic c=20f
-XW7 outn vss cparasitic c=20f
-XW8 rep vss cparasitic c=15f
-* cross lines from the decoder at the array edge
-XWC1 cross1 vss cparasitic c=8f
-XWC2 cross2 vss cparasitic c=8f
-XWC3 cross3 vss cparasitic c=8f
-XWC4 cross4 vss cparasitic c=8f
-XWC5 cross5 vss cparasitic c=8f
-XWC6 cross6 vss cparasitic c=8f
-XWC7 cross7 vss cparasitic c=8f
-XWC8 cross8 vss cparasitic c=8f
-XWC9 cross9 vss cparasitic c=8f
-XWC10 cross10 vss cparasitic c=8f
-XWC11 cross11 vss cparasitic c=8f
-XWC12 cross12 vss cparasitic c=8f
-XWC13 cross13 vss cparasitic c=8f
-XWC14 cross14 vss cparasitic c=8f
-XWC15 cross15 vss cparasitic c=8f
 .ends array

@@ -3,9 +3,6 @@
 
 * unit capacitor, top plate first
 XC top bot cap_cmim w=10u l=10u
-* plate wiring and the switched plate parasitics that the MIM model leaves to extraction
-XWT top vss cparasitic c=3f
-XWB bot vss cparasitic c=6f
 
 * sampling switches (phase 1)
 * 2.9 kohm at 0.6 V, slow_cold, with the dummies and plate parasitics: 2 x 2.9k x 152f,
