@@ -75,7 +75,8 @@ class Record:
     reference: np.ndarray   # the equation on the same codes and inputs
 
 
-def extract(wave, stimulus, codes, vdd, ph1="v(xmix.ph1)", outp="v(outp)", outn="v(outn)", select=None):
+def extract(wave, stimulus, codes, vdd, ph1="v(xmix.ph1)", outp="v(outp)", outn="v(outn)", select=None,
+            ci=CI, cout=COUT):
     """Sharing events of every whole cycle, each with the equation's value.
 
     Code k is launched after clk edge k and captured at edge k + 1, so the sharing in cycle m
@@ -101,7 +102,7 @@ def extract(wave, stimulus, codes, vdd, ph1="v(xmix.ph1)", outp="v(outp)", outn=
         raise ValueError(f"record runs past the {len(codes)} LO codes")
     vin = stimulus.vin(sampled)
     # the equation starts from rest at the first whole cycle
-    reference = equation.reference_output(codes[used], vin, CI, COUT)
+    reference = equation.reference_output(codes[used], vin, ci, cout)
     record = Record(events, sampled, vp - vn, (vp + vn) / 2, reference)
     if select is not None:
         keep = (events >= select[0]) & (events < select[0] + select[1])
