@@ -34,8 +34,10 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: build/layout/array.gds
 
-build/layout/array.gds: scripts/draw_array.py spice/cell.spice spice/array.spice
+# LU.b and the wide-line spacing are measured again by our own script, which removes a failing GDS
+build/layout/array.gds: scripts/draw_array.py scripts/layout_rules.py spice/cell.spice spice/array.spice
 	$(KLAYOUT_PYTHON) scripts/draw_array.py -o $@
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $@ || { rm -f $@; exit 1; }
 
 # picture of the array for doc/, committed with its generator
 picture: build/layout/array.gds
