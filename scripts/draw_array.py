@@ -37,17 +37,17 @@ STRAP = 1.64         # TopMetal1 may never be narrower (TM1.a)
 
 # Column lines of every cell position, left to right. Inputs and outputs sit as mirror images
 # about vcm, with supply lines between them and between the outputs and the cross lines.
-# The outputs keep an empty position either side to cut their capacitance.
-COLUMN = ["vss", "ph2b", "ph2", "ph1b", "ph1", "slot0", "slot1", "slot2", "slot3",
-          "vdd", "inp", "vss", "", "outp", "", "vcm", "", "outn", "", "vss", "inn", "vdd"]
+# Empty positions between the phase lines, and around inputs and outputs, cut their coupling.
+COLUMN = ["vss", "ph2b", "", "ph2", "", "ph1b", "", "ph1", "", "slot0", "slot1", "slot2", "slot3",
+          "vdd", "", "inp", "", "vss", "", "outp", "", "vcm", "", "outn", "", "vss", "", "inn", "", "vdd"]
 # Buses below the array, top to bottom, with the same shields
 BUSES = ["vcm", "vss", "outp", "outn", "vdd", "inp", "inn", "vss", "ph1", "ph1b", "ph2", "ph2b"]
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. Cells 1 to n keep their first
-# moment about the centre within one column pitch for every n. A search over every order at the
-# 68.85 x 38.90 um pitch found no smaller bound.
+# Thermometer order: (column, row) of cell k, and of the dummy. A search over every order at the
+# drawn pitch (77.25 x 47.90 um) found no smaller bound on the first moment of cells 1 to n about
+# the centre than this order's 82 um, half a column pitch sideways and one and a half rows up.
 PLACE = {1: (1, 2), 2: (2, 1), 3: (2, 2), 4: (1, 0), 5: (1, 3), 6: (2, 0), 7: (2, 3), 8: (0, 1),
          9: (3, 1), 10: (0, 2), 11: (3, 0), 12: (0, 3), 13: (3, 3), 14: (0, 0), 15: (3, 2), 0: (1, 1)}
 
@@ -238,11 +238,16 @@ def drop(drawing, cell, pin, track_y):
 
 
 def channel_order(nets, supply):
-    """Tracks from the devices outwards: local nets, phases, then inputs and outputs behind supply shields."""
+    """Tracks from the devices outwards: local nets, phases, then inputs and outputs behind supply
+    shields. Empty tracks between the phases, and around inputs and outputs, cut their coupling."""
     ends = ["A", "B", "C", "D", "cross"]
     local = [net for net in nets if net not in PHASES + ends + ["vdd", "vss"]]
-    phases = [net for net in PHASES if net in nets]
-    return local + phases + ["cross", supply, "A", "B", supply + "_", "gap", "C", "D", "gap_", supply + "__"]
+    phases = []
+    for net in PHASES:
+        if net in nets:
+            phases += [net, f"gap{len(phases)}"]
+    return (local + phases + ["cross", supply, "gap_a", "A", "B", "gap_b", supply + "_", "gap_c", "C", "D", "gap_d",
+                              supply + "__"])
 
 
 def draw_unit(drawing, mos, unit):
@@ -263,8 +268,9 @@ def draw_unit(drawing, mos, unit):
     p_nets = sorted({n for d in pmos for n in (d.drain, d.gate, d.source)} | {"vdd"}, key=str)
     n_tracks = channel_order(n_nets, "vss")
     p_tracks = channel_order(p_nets, "vdd")
-    columns = set(PHASES) | {"cross", "A", "B", "C", "D", "gap", "gap_", "vss", "vdd"}
-    shared = [net for net in n_tracks if net in p_tracks and net.rstrip("_") not in columns]
+    columns = set(PHASES) | {"cross", "A", "B", "C", "D", "vss", "vdd"}
+    shared = [net for net in n_tracks if net in p_tracks and net.rstrip("_") not in columns
+              and not net.startswith("gap")]
 
     left = len(COLUMN) * TRACK + 0.3
     spine_x = {net: left + 0.3 + index * TRACK for index, net in enumerate(shared)}
