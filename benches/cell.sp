@@ -1,4 +1,5 @@
 chequer mixer cell: sampling time constant over the input range
+.include spice/cell.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param level=0.6 step=10m
 

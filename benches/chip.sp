@@ -1,5 +1,4 @@
 chequer mixer chip: reset, calibration through mixcal, then mixing a 200 mV tone
-.include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,5 +1,4 @@
 chequer mixer core: conversion gain and compression, trim at 0, comparator off, no logic
-.include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

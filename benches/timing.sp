@@ -1,5 +1,4 @@
 chequer mixer timing: non-overlap gap, edges, and the cross bits against the gated phase 2
-.include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -52,8 +51,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3
-save v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.rep) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1.crs) v(xmix.xar.rep2) v(xmix.xar.x2.crs) v(xmix.xar.rep3) v(xmix.xar.x3.crs) v(xmix.xar.rep4) v(xmix.xar.x4.crs) v(xmix.xar.rep5) v(xmix.xar.x5.crs) v(xmix.xar.rep6) v(xmix.xar.x6.crs) v(xmix.xar.rep7) v(xmix.xar.x7.crs) v(xmix.xar.rep8) v(xmix.xar.x8.crs) v(xmix.xar.rep9) v(xmix.xar.x9.crs) v(xmix.xar.rep10) v(xmix.xar.x10.crs) v(xmix.xar.rep11) v(xmix.xar.x11.crs) v(xmix.xar.rep12) v(xmix.xar.x12.crs) v(xmix.xar.rep13) v(xmix.xar.x13.crs) v(xmix.xar.rep14) v(xmix.xar.x14.crs) v(xmix.xar.rep15) v(xmix.xar.x15.crs)
+save v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.rep) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1_crs) v(xmix.xar.rep2) v(xmix.xar.x2_crs) v(xmix.xar.rep3) v(xmix.xar.x3_crs) v(xmix.xar.rep4) v(xmix.xar.x4_crs) v(xmix.xar.rep5) v(xmix.xar.x5_crs) v(xmix.xar.rep6) v(xmix.xar.x6_crs) v(xmix.xar.rep7) v(xmix.xar.x7_crs) v(xmix.xar.rep8) v(xmix.xar.x8_crs) v(xmix.xar.rep9) v(xmix.xar.x9_crs) v(xmix.xar.rep10) v(xmix.xar.x10_crs) v(xmix.xar.rep11) v(xmix.xar.x11_crs) v(xmix.xar.rep12) v(xmix.xar.x12_crs) v(xmix.xar.rep13) v(xmix.xar.x13_crs) v(xmix.xar.rep14) v(xmix.xar.x14_crs) v(xmix.xar.rep15) v(xmix.xar.x15_crs)
 tran 0.05n $&tstop uic
-wrdata timing.txt v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.rep) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1.crs) v(xmix.xar.rep2) v(xmix.xar.x2.crs) v(xmix.xar.rep3) v(xmix.xar.x3.crs) v(xmix.xar.rep4) v(xmix.xar.x4.crs) v(xmix.xar.rep5) v(xmix.xar.x5.crs) v(xmix.xar.rep6) v(xmix.xar.x6.crs) v(xmix.xar.rep7) v(xmix.xar.x7.crs) v(xmix.xar.rep8) v(xmix.xar.x8.crs) v(xmix.xar.rep9) v(xmix.xar.x9.crs) v(xmix.xar.rep10) v(xmix.xar.x10.crs) v(xmix.xar.rep11) v(xmix.xar.x11.crs) v(xmix.xar.rep12) v(xmix.xar.x12.crs) v(xmix.xar.rep13) v(xmix.xar.x13.crs) v(xmix.xar.rep14) v(xmix.xar.x14.crs) v(xmix.xar.rep15) v(xmix.xar.x15.crs)
+wrdata timing.txt v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.rep) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1_crs) v(xmix.xar.rep2) v(xmix.xar.x2_crs) v(xmix.xar.rep3) v(xmix.xar.x3_crs) v(xmix.xar.rep4) v(xmix.xar.x4_crs) v(xmix.xar.rep5) v(xmix.xar.x5_crs) v(xmix.xar.rep6) v(xmix.xar.x6_crs) v(xmix.xar.rep7) v(xmix.xar.x7_crs) v(xmix.xar.rep8) v(xmix.xar.x8_crs) v(xmix.xar.rep9) v(xmix.xar.x9_crs) v(xmix.xar.rep10) v(xmix.xar.x10_crs) v(xmix.xar.rep11) v(xmix.xar.x11_crs) v(xmix.xar.rep12) v(xmix.xar.x12_crs) v(xmix.xar.rep13) v(xmix.xar.x13_crs) v(xmix.xar.rep14) v(xmix.xar.x14_crs) v(xmix.xar.rep15) v(xmix.xar.x15_crs)
 .endc
 .end

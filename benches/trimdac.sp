@@ -1,5 +1,4 @@
 chequer mixer trimdac: LSB, code steps and range against the array
-.include spice/array.spice
 .include spice/trimdac.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

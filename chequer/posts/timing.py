@@ -41,7 +41,7 @@ def measure(folder, vdd):
 
     gate_rise, gate_fall = [], []
     for k in range(1, CELLS + 1):
-        for name in (f"v(xmix.xar.rep{k})", f"v(xmix.xar.x{k}.crs)"):
+        for name in (f"v(xmix.xar.rep{k})", f"v(xmix.xar.x{k}_crs)"):
             values = wave[name]
             gate_rise.append(waveform.rising_edges(time, values, half))
             gate_fall.append(waveform.falling_edges(time, values, half))
