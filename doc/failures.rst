@@ -73,3 +73,76 @@ Comparator offset with mismatch
    stage-1 gain 4.9) gave a sigma of 0.28 mV and worst samples of 0.63, 0.76 and 0.70 mV at typ,
    slow_cold and fast_hot. The row stays open; the next step is more preamp gain from more
    preamp current.
+
+Buried layer at the well ties
+   The first one-cell trial of the array layout failed NBL.a at its three ntap1 ties. Cause: the
+   ntap1 PCell draws its own nBuLay box, and the DRC deck adds the buried layer that it derives
+   from the wide NWell of the PMOS row (shrunk by 1.5 um, grown by 0.5 um), which left slivers
+   under 1 um between the two. Fix: the drawing script places a copy of the tie without its
+   nBuLay box. DRC, LVS and extraction of the cell then passed.
+
+Ideal wire loads against LVS
+   LVS of the trial cell refused its schematic ("the schematic holds ideal elements, which can't
+   be drawn: XWT, XWB"). Cause: the cparasitic estimates of plate and line wiring inside cell and
+   array. Fix: those estimates went from spice/cell.spice and spice/array.spice with the drawing,
+   because extraction now supplies the wiring. The ones in spice/mixer.spice, outside the array,
+   stay.
+
+Input to output coupling in the array
+   The first extraction of the whole array gave 129 fF from inp to outp and 126 fF from inn to
+   outn, against 4 to 5 fF on the crossed pairs, close to a unit capacitor of feedthrough. Cause:
+   the inp column line ran beside the outp line and the inp bus beside the outp bus, and likewise
+   on the other side. Fix: a supply line between inputs and outputs among the column lines and
+   among the buses. Each input now couples 2.5 fF to each output, equal on all four pairs.
+
+Output wiring of the array
+   After the input fix the extraction still put more than 500 fF from each output to other nets
+   (264 fF to vss alone) and 245 fF between the outputs, where the schematic had estimated 20 fF
+   a side. Cause: the output tracks of every cell
+   ran its whole width in both channels beside shields at minimum space, and the column lines of
+   the outputs had neighbours 0.3 um away over 700 um. Fix: the devices on the outputs sit next
+   to the column lines, so the output tracks end there, and the outputs keep an empty track or
+   column position on either side. In the final drawing each output carries 423 fF to other nets
+   and 182 fF to the other output. The array bench takes Cout from the extracted netlist (2.41 pF
+   against 2.02 pF from the estimates).
+
+Thermometer order at the drawn pitch
+   The first thermometer order, searched on a square pitch, let the first moment of cells 1 to n
+   reach 79 um at n = 8, 10, 12 and 14 on the drawn 68.85 x 38.90 um pitch. Fix: the same search
+   at the drawn pitch, which bounded the moment by one column pitch (68.85 um). On the final
+   77.25 x 47.90 um pitch the same order is still the best that the search finds (82 um at n = 11
+   and 13).
+
+Phase and input line capacitance
+   After the output fix the extraction still gave 760 to 910 fF on each phase line and 670 fF on
+   each input, against 25 and 20 fF estimated. Most of it was coupling between neighbours at
+   minimum space, for example 297 fF from ph2 to ph1b and 247 fF from ph2 to ph2b, so the phase
+   drivers would also see the Miller effect of complementary lines. Fix: empty tracks and column
+   positions between the phase lines and around the inputs, which gave 410 to 555 fF on the phase
+   lines and 488 fF on each input. The rest comes with line length (16 cells, two channels each)
+   and stays in the extracted netlist that every bench simulates.
+
+Sampling time constant with the drawn plates
+   Open. The cell bench simulates the schematic cell, which lost its plate estimates (3 and 6 fF)
+   to LVS, and gives 2.36 ns at slow_cold. The extracted plates carry 65 fF (top) and 42 fF
+   (bottom) in every cell. With those lumped to vss in a copy of the cell, the same bench gave
+   2.70 ns at slow_cold against the 2.4 ns row. Cause: the plate tracks run the whole cell width in
+   both channels, from the share switches beside the column lines to Ci at the far end, and cross
+   every drop and spine on the way. The array bench on the extraction also lost 1.40 dB at
+   slow_cold against 0.76 dB for the schematic in the core bench. Next step: Ci beside the plate
+   devices, so that the plate tracks stay short, then the sampling switch sized again.
+
+Phase edges on the extracted array
+   Open. The timing bench on the extracted array gave phase edges of 189 ps (ph1b) and 227 ps
+   (ph2) at typ, and 249 and 315 ps at slow_cold, against the plan's 150 ps, and a least gap of
+   1.13 ns at slow_cold against 0.61 ns on the schematic. The rows (gap at least 0.15 ns, cross-bit
+   margin) still pass. Cause: 410 to 555 fF of extracted wiring on each phase line, where the
+   drivers were sized for 25 fF. Next step: shorter phase tracks with the plate fix above, then the
+   drivers sized again.
+
+Offset of the drawn array
+   Open. The trimdac bench on the extracted array at slow_cold gave -3.25 mV at code 0, where the
+   schematic's untrimmed offsets stayed within 0.23 mV. It is inside the trim range (+24.9 and
+   -22.6 mV on the same run). The cause is not separated yet. The extraction shows two
+   asymmetries, the top plate at 65 fF against 42 fF on the bottom plate, and 11.1 fF from ph2 to
+   outp against 10.2 fF to outn.

@@ -35,7 +35,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | Block | File | What it is |
 |---|---|---|
 | cell | spice/cell.spice | Ci = cap_cmim 10 x 10 um, sampling and share transmission gates with half-width dummies, NAND gating of phase 2 |
-| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines |
+| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines; drawn by scripts/draw_array.py and simulated as extracted |
 | clockgen | spice/clockgen.spice | non-overlapping two-phase clocks, phase-1 feedback from the dummy cell's gated ph2 |
 | lo_register | spice/lo_register.spice | kit flip-flops on clk, then latches open in ph1 |
 | decoder | spice/decoder.spice | NAND thermometer decode of the code |
@@ -67,6 +67,96 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | 3 | sign from cmp | cmp = 1 (outp above outn) sets trim_sign = 1, which pulls outp down |
 | 4 to 39 | magnitude bits 3 to 0 | each bit set, WAIT = 7 cycles, kept unless cmp has flipped |
 | 40 | done | hold off, sense off, comparator powered down, trim held, LO code passed through |
+
+## Array layout
+
+The array is drawn by `scripts/draw_array.py` (`make layout` writes build/layout/array.gds, and
+`make picture` renders doc/array_layout.png). It reads every W, L and ng from spice/cell.spice
+and spice/array.spice, so a resized switch is redrawn by running it again. The devices are the
+kit's PCells; gate straps, contacts and all wiring are drawn by the script.
+
+Each unit cell (77.25 x 47.90 um) has its NMOS row over a routing channel at the bottom, its
+PMOS row in one NWell under a second channel at the top, and Ci to the right. Every net has a
+Metal3 track in each channel that needs it, every source, drain and gate reaches its track by a
+Metal2 drop, and Metal4 spines join the two channels for the cell's own nets. The inputs and
+outputs sit in the outer tracks behind supply shields, with empty tracks between the phase lines.
+Substrate and well ties sit at both ends and in the middle of each row; our own script
+(`scripts/layout_rules.py`) measures LU.b and the space beside wide lines after every drawing.
+
+Vertical Metal4 column lines run through the left of every cell and end on Metal3 buses below
+the array. A cell's inp, inn, outp and outn tracks land on them by one via each, so the plate
+swap of the even cells is only a choice of via, and every cell crosses the same lines. The lines
+are mirror images about vcm (inp, vss, outp, vcm, outn, vss, inn), and the phase lines sit apart
+from the outputs behind the cross lines and vdd. The dummy cell ties all four tracks to vcm, its
+cross to vss, and brings rep out. The last column faces a strip of vss lines, so each Ci sees the
+same lines on its right. The output-side dummy lines are drawn below the buses.
+
+The thermometer order keeps the first moment of cells 1 to n about the centre within 82 um
+(half a column pitch sideways and one and a half rows up) for every n; the script prints it.
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 3 (top) | 12 | 5 | 7 | 13 |
+| 2 | 10 | 1 | 3 | 15 |
+| 1 | 8 | dummy | 2 | 9 |
+| 0 | 14 | 4 | 6 | 11 |
+
+| Port | Layer | Where |
+|---|---|---|
+| inp, inn, outp, outn, vcm, vdd, vss, ph1, ph1b, ph2, ph2b | Metal3 | buses below the array, labelled at their left end |
+| cross1 to cross15, rep | Metal4 | lower end of the column lines |
+
+Magic extracts every finger as a device, so the extracted array has 732 MOS and 16 MIM devices
+against 548 and 16 in the schematic, and 3,111 wiring capacitors. The wiring is far above the
+schematic's estimates:
+
+| Net | Extracted, fF | Estimated before, fF |
+|---|---|---|
+| ph1, ph1b, ph2, ph2b | 550, 446, 555, 410 | 25 each |
+| inp, inn | 488 each | 20 each |
+| outp, outn | 606, 604 (182 of it between them) | 20 each |
+| cross1 to cross15 | 101 | 8 |
+| Ci top plate, bottom plate (a cell) | 65, 42 | 3, 6 |
+
+### Array bench
+
+The array has its own configuration, `signoff/array.toml`, with the specification's corners and
+its one row. Its bench (`benches/array.sp`) simulates the extracted array inside the IP's own
+clock generator, LO register and decoder, with the trim DAC at code 0, the comparator powered
+down, the hold pair off, the 2 pF IF load and the mixer's wire loads on the phase lines, fed
+through 200 ohm a side. It runs 214 cycles and takes the 50 mV record as the core bench does (200
+samples after 12 settling cycles). The post reads the drawn ratio from the netlist that signoff
+simulates: Ci = 151.6 fF from the MIM units, and Cout = 2.41 pF from the IF load, the extracted
+output wiring and the mixer's own 15 fF a side.
+
+| Corner | gain_error_db | Conversion gain, dB | ngspice total time, s | Iterations |
+|---|---|---|---|---|
+| typ | 0.0061 | -5.70 | 2305 | 127,442 |
+| slow_cold | 1.40 | -7.10 | 2492 | 133,568 |
+| fast_hot | 0.31 | -5.39 | 2122 | 120,206 |
+
+The runs were alone on a core, so their total time is their CPU time. A cycle of this bench
+costs about 11 s, or about 12 us a device and Newton iteration for its 1,456 transistors (732 of
+them the extracted array's, where the schematic array had 548) and the 3,111 wiring capacitors.
+
+At slow_cold the gain is 1.40 dB below the equation, against 0.76 dB on the schematic in the core
+bench, which leaves 0.1 dB of margin. The likely cause is the plate wiring: with the extracted
+plate capacitance lumped to vss, the cell bench gives a 2.70 ns sampling time constant at
+slow_cold, above the 2.4 ns row, while the schematic cell alone gives 2.36 ns. The design failures
+(section "Sampling time constant with the drawn plates") give the next step.
+
+Since the array is drawn, `signoff/mixer.toml` lists it with its layout, so every whole-IP bench
+simulates the extraction. Inner nets of the array take flattened names there: the timing bench
+probes `v(xmix.xar.x1_crs)` to `v(xmix.xar.x15_crs)` and `v(xmix.xar.rep1)` to
+`v(xmix.xar.rep15)`. At typ it gave a least gap of 0.70 ns, a cross-bit margin of 1.17 ns and
+phase edges of 155, 189 and 227 ps (ph1, ph1b, ph2), the last two above the plan's 150 ps because
+of the extracted phase lines. At slow_cold the least gap grew to 1.13 ns (0.61 ns on the
+schematic) and the edges to 211, 249 and 315 ps, so the phases lose time that sampling and sharing
+need, which adds to the gain loss there. The trimdac bench on the extraction at slow_cold gave a
+1.66 mV LSB with a largest step of 1.80 mV (1.80 and 1.91 mV on the schematic), a range of +24.9
+and -22.6 mV, and an offset of -3.25 mV at code 0, which the schematic did not have (its
+untrimmed offsets stayed within 0.23 mV). The whole-IP figures under Results below predate the
+drawn array and have not been run on the extraction yet.
 
 ## Results
 
@@ -127,6 +217,8 @@ run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that ev
 the pending list `signoff/pending`, which CI prints.
 
     make sim      # the whole IP at typical: reset, calibration, then mixing a 200 mV tone
+    make layout   # draws the array into build/layout/array.gds and measures LU.b and wide-line spacing
+    make picture  # renders doc/array_layout.png from it
     make check    # builds everything, runs the Python and RTL tests, then signoff run on signoff/mixer.toml
 
 `make check` is the test command that CI (`.ci/run`) calls. It also needs ngspice 45, Verilator,
@@ -140,8 +232,8 @@ Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$P
 | rtl/ | mixcal and its d_cosim wrapper, with the Makefile fragment that builds the shared object |
 | benches/ | ngspice decks, one a bench; `benches/data/` holds generated code tables |
 | chequer/ | the Python measurement package: wrdata reading, coherent DFT, the charge-sharing reference, and the post of every bench |
-| scripts/ | gm/ID and switch tables (`gmid.py`), and the generators of the code tables |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests, the RTL reset test, the d_cosim test; inputs in tests/cases/ |
-| doc/ | the design review and the design failures |
+| scripts/ | gm/ID and switch tables (`gmid.py`), the generators of the code tables, the array's drawing, rule and picture scripts |
+| signoff/ | the configurations (mixer.toml for the IP, array.toml for the drawn array), the locked limits and the pending list |
+| tests/ | pytest tests, the RTL reset test, the d_cosim test; inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the design review, the design failures and the picture of the array |
 | runs/ | recorded results of long runs |
