@@ -93,7 +93,9 @@ Input to output coupling in the array
    outn, against 4 to 5 fF on the crossed pairs, close to a unit capacitor of feedthrough. Cause:
    the inp column line ran beside the outp line and the inp bus beside the outp bus, and likewise
    on the other side. Fix: a supply line between inputs and outputs among the column lines and
-   among the buses. Each input now couples 2.5 fF to each output, equal on all four pairs.
+   among the buses. Each input then coupled 2.5 fF to each output, equal on all four pairs. In
+   the final drawing the straight pairs (inp to outp, inn to outn) have 7.8 to 8.0 fF and the
+   crossed pairs 6.4 fF.
 
 Output wiring of the array
    After the input fix the extraction still put more than 500 fF from each output to other nets
@@ -144,5 +146,5 @@ Offset of the drawn array
    Open. The trimdac bench on the extracted array at slow_cold gave -3.25 mV at code 0, where the
    schematic's untrimmed offsets stayed within 0.23 mV. It is inside the trim range (+24.9 and
    -22.6 mV on the same run). The cause is not separated yet. The extraction shows two
-   asymmetries, the top plate at 65 fF against 42 fF on the bottom plate, and 11.1 fF from ph2 to
-   outp against 10.2 fF to outn.
+   asymmetries, the top plate at 65 fF against 42 fF on the bottom plate, and the phase lines
+   coupling more to outp than to outn (ph1b 11.2 against 10.7 fF, ph2 8.7 against 8.5 fF).
