@@ -3,8 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 
-.PHONY: all check test signoff sim tables logic-reset crossings clean
-all: mixcal-cosim
+.PHONY: all check test signoff sim tables logic-reset crossings layout picture clean
+all: mixcal-cosim layout
 
 include rtl/mixcal.mk
 
@@ -32,6 +32,20 @@ clean:
 # block benches at the crossings of the corners, outside CI; results in runs/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# drawn array, redrawn from the sizes in spice/cell.spice and spice/array.spice
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/array.gds
+
+# LU.b and the wide-line spacing are measured again by our own script, which removes a failing GDS
+build/layout/array.gds: scripts/draw_array.py scripts/layout_rules.py spice/cell.spice spice/array.spice
+	$(KLAYOUT_PYTHON) scripts/draw_array.py -o $@
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $@ || { rm -f $@; exit 1; }
+
+# picture of the array for doc/, committed with its generator
+picture: build/layout/array.gds
+	klayout -zz -r scripts/array_picture.py -rd gds=build/layout/array.gds -rd png=doc/array_layout.png
 
 # Icarus reset test of mixcal: prints unknown_outputs for the logic_reset row
 logic-reset:

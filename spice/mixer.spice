@@ -45,4 +45,32 @@ XW3B ph2b vss cparasitic c=30f
 XW4 rep vss cparasitic c=20f
 XW5 outp vss cparasitic c=15f
 XW6 outn vss cparasitic c=15f
+
+* Lines inside the array, as estimated for the schematic. They sit here because the array's own
+* netlist must match its layout. The drawn array carries far more (runs/array.md), and the whole IP
+* stays on these estimates until the array is drawn compactly.
+XWA1 ph1 vss cparasitic c=25f
+XWA2 ph1b vss cparasitic c=25f
+XWA3 ph2 vss cparasitic c=25f
+XWA4 ph2b vss cparasitic c=25f
+XWA5 inp vss cparasitic c=20f
+XWA6 inn vss cparasitic c=20f
+XWA7 outp vss cparasitic c=20f
+XWA8 outn vss cparasitic c=20f
+XWA9 rep vss cparasitic c=15f
+XWC1 cross1 vss cparasitic c=8f
+XWC2 cross2 vss cparasitic c=8f
+XWC3 cross3 vss cparasitic c=8f
+XWC4 cross4 vss cparasitic c=8f
+XWC5 cross5 vss cparasitic c=8f
+XWC6 cross6 vss cparasitic c=8f
+XWC7 cross7 vss cparasitic c=8f
+XWC8 cross8 vss cparasitic c=8f
+XWC9 cross9 vss cparasitic c=8f
+XWC10 cross10 vss cparasitic c=8f
+XWC11 cross11 vss cparasitic c=8f
+XWC12 cross12 vss cparasitic c=8f
+XWC13 cross13 vss cparasitic c=8f
+XWC14 cross14 vss cparasitic c=8f
+XWC15 cross15 vss cparasitic c=8f
 .ends mixer
