@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
+ARRAY_CONFIG := signoff/array.toml
 
 .PHONY: all check test signoff sim tables logic-reset crossings layout picture clean
 all: mixcal-cosim layout
@@ -11,9 +12,14 @@ include rtl/mixcal.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict
+# Both configurations run at once, so the array's DRC, LVS and extraction overlap the whole IP's
+# simulations; the pending list is printed whatever the verdicts.
 signoff: all
-	status=0; signoff run $(CONFIG) || status=$$?; cat signoff/pending; exit $$status
+	status=0; \
+	signoff run $(ARRAY_CONFIG) > build/signoff-array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$array || status=$$?; \
+	cat build/signoff-array.log; cat signoff/pending; exit $$status
 
 check: test signoff
 
