@@ -35,7 +35,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | Block | File | What it is |
 |---|---|---|
 | cell | spice/cell.spice | Ci = cap_cmim 10 x 10 um, sampling and share transmission gates with half-width dummies, NAND gating of phase 2 |
-| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines; drawn by scripts/draw_array.py and simulated as extracted |
+| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines; drawn by scripts/draw_array.py, simulated as extracted in its own configuration |
 | clockgen | spice/clockgen.spice | non-overlapping two-phase clocks, phase-1 feedback from the dummy cell's gated ph2 |
 | lo_register | spice/lo_register.spice | kit flip-flops on clk, then latches open in ph1 |
 | decoder | spice/decoder.spice | NAND thermometer decode of the code |
@@ -110,57 +110,18 @@ The thermometer order keeps the first moment of cells 1 to n about the centre wi
 | inp, inn, outp, outn, vcm, vdd, vss, ph1, ph1b, ph2, ph2b | Metal3 | buses below the array, labelled at their left end |
 | cross1 to cross15, rep | Metal4 | lower end of the column lines |
 
-Magic extracts every finger as a device, so the extracted array has 732 MOS and 16 MIM devices
-against 548 and 16 in the schematic, and 3,111 wiring capacitors. The wiring is far above the
-schematic's estimates:
+The array's own configuration, `signoff/array.toml`, checks DRC, LVS and extraction and holds
+the conversion gain of the extracted array alone (bench `array`, 214 cycles, against the equation
+for the drawn Ci and Cout, which its post reads from the simulated netlist). The extraction and
+that bench's figures are in runs/array.md.
 
-| Net | Extracted, fF | Estimated before, fF |
-|---|---|---|
-| ph1, ph1b, ph2, ph2b | 550, 446, 555, 410 | 25 each |
-| inp, inn | 488 each | 20 each |
-| outp, outn | 606, 604 (182 of it between them) | 20 each |
-| cross1 to cross15 | 101 | 8 |
-| Ci top plate, bottom plate (a cell) | 65, 42 | 3, 6 |
-
-### Array bench
-
-The array has its own configuration, `signoff/array.toml`, with the specification's corners and
-its one row. Its bench (`benches/array.sp`) simulates the extracted array inside the IP's own
-clock generator, LO register and decoder, with the trim DAC at code 0, the comparator powered
-down, the hold pair off, the 2 pF IF load and the mixer's wire loads on the phase lines, fed
-through 200 ohm a side. It runs 214 cycles and takes the 50 mV record as the core bench does (200
-samples after 12 settling cycles). The post reads the drawn ratio from the netlist that signoff
-simulates: Ci = 151.6 fF from the MIM units, and Cout = 2.41 pF from the IF load, the extracted
-output wiring and the mixer's own 15 fF a side.
-
-| Corner | gain_error_db | Conversion gain, dB | ngspice total time, s | Iterations |
-|---|---|---|---|---|
-| typ | 0.0061 | -5.70 | 2305 | 127,442 |
-| slow_cold | 1.40 | -7.10 | 2492 | 133,568 |
-| fast_hot | 0.31 | -5.39 | 2122 | 120,206 |
-
-The runs were alone on a core, so their total time is their CPU time. A cycle of this bench
-costs about 11 s, or about 12 us a device and Newton iteration for its 1,456 transistors (732 of
-them the extracted array's, where the schematic array had 548) and the 3,111 wiring capacitors.
-
-At slow_cold the gain is 1.40 dB below the equation, against 0.76 dB on the schematic in the core
-bench, which leaves 0.1 dB of margin. The likely cause is the plate wiring: with the extracted
-plate capacitance lumped to vss, the cell bench gives a 2.70 ns sampling time constant at
-slow_cold, above the 2.4 ns row, while the schematic cell alone gives 2.36 ns. The design failures
-(section "Sampling time constant with the drawn plates") give the next step.
-
-Since the array is drawn, `signoff/mixer.toml` lists it with its layout, so every whole-IP bench
-simulates the extraction. Inner nets of the array take flattened names there: the timing bench
-probes `v(xmix.xar.x1_crs)` to `v(xmix.xar.x15_crs)` and `v(xmix.xar.rep1)` to
-`v(xmix.xar.rep15)`. At typ it gave a least gap of 0.70 ns, a cross-bit margin of 1.17 ns and
-phase edges of 155, 189 and 227 ps (ph1, ph1b, ph2), the last two above the plan's 150 ps because
-of the extracted phase lines. At slow_cold the least gap grew to 1.13 ns (0.61 ns on the
-schematic) and the edges to 211, 249 and 315 ps, so the phases lose time that sampling and sharing
-need, which adds to the gain loss there. The trimdac bench on the extraction at slow_cold gave a
-1.66 mV LSB with a largest step of 1.80 mV (1.80 and 1.91 mV on the schematic), a range of +24.9
-and -22.6 mV, and an offset of -3.25 mV at code 0, which the schematic did not have (its
-untrimmed offsets stayed within 0.23 mV). The whole-IP figures under Results below predate the
-drawn array and have not been run on the extraction yet.
+The drawn lines are far above the schematic's estimates (ph1 550 fF against 25 fF, inp 488 fF
+against 20 fF, 65 and 42 fF on the plates of each Ci), because each cell is 77 x 48 um around a
+10 x 10 um capacitor. On the extracted array the phase edges and the gap broke their rows at typ,
+and the plates push the sampling time constant over its row at slow_cold. So `signoff/mixer.toml`
+still simulates the schematic array with the estimated lines, now placed in spice/mixer.spice at
+the array's ports because the array's own netlist must match its layout, and the switch to the
+extraction stays open in signoff/pending until the array is drawn compactly.
 
 ## Results
 
