@@ -21,3 +21,20 @@ With the kit's PSP models the device evaluation ("matrix load") took 92% of the 
 (298 of 323 s in the KLU run), about 13 ms an iteration for the whole IP, so the solver only
 changes the other 8%. The whole-IP benches now set `klu`. The xtrtol settings were not taken:
 7 aborts, and 3 more than doubles the sample error for a third less time.
+
+## The core bench without XSPICE
+
+ngspice cuts trtol to 1 whenever an XSPICE device is in the deck. The core bench needs none but
+the LO source, so its codes now come from PWL sources (benches/data/lo_pwl.inc, written with the
+d_source table by scripts/lo_table.py). The 50 mV record of the core bench at typ, cut to 40
+cycles, was run by hand three times on the netlist of commit 6f523a3, all with KLU:
+
+| Setting | CPU s | Accepted / rejected time points | Iterations | Largest error, mV |
+|---|---|---|---|---|
+| reference: PWL, reltol 1e-4, 0.1 ns step | 441 | | | 0 |
+| d_source and dac_bridge (trtol 1) | 315 | 4236 / 1013 | 22169 | 0.052 |
+| PWL (trtol 7) | 209 | 2538 / 223 | 15259 | 0.094 |
+
+The output reaches about 40 mV, so the larger error is 0.24% of it, under 0.03 dB of gain. The
+core and array benches use the PWL sources. The chip and calibration benches keep d_cosim for
+mixcal, and with it trtol 1.
