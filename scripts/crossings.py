@@ -61,10 +61,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="benches run at once (default 2)")
     parser.add_argument("--out", type=Path, default=ROOT / "runs" / "crossings.md")
+    parser.add_argument("benches", nargs="*", default=BENCHES, help=f"default: {' '.join(BENCHES)}")
     arguments = parser.parse_args(argv)
+    unknown = set(arguments.benches) - set(BENCHES)
+    if unknown:
+        parser.error(f"no such bench: {', '.join(sorted(unknown))}")
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(run, BENCHES))
+        results = list(pool.map(run, arguments.benches))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
