@@ -3,7 +3,7 @@ chequer mixer trimdac: LSB, code steps and range against the array
 .include spice/trimdac.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param period=10n t0=5n cycles=108
+.param period=10n t0=5n cycles=202
 .csparam tstop={t0+cycles*period}
 
 Vdd vdd 0 {vdd}
@@ -48,5 +48,6 @@ option reltol=1e-3 chgtol=1e-13 abstol=1e-10
 save v(outp) v(outn) v(ph1)
 tran 0.5n $&tstop uic
 wrdata trimdac.txt v(outp) v(outn) v(ph1)
+rusage time
 .endc
 .end

@@ -1,34 +1,40 @@
 #!/usr/bin/env python3
 """Write the trim code sequence of the trimdac bench as an XSPICE d_source table."""
 import argparse
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from chequer.posts import trimdac  # noqa: E402
 
 
-def sequence():
-    """(sign, magnitude) codes: +0 to +15, then -15."""
-    return [(0, magnitude) for magnitude in range(16)] + [(1, 15)]
-
-
-def table(cycles_per_code, t0, period, launch):
+def table(t0, period, launch):
     lines = ["* Generated file, do not edit. Made by: python3 scripts/trim_table.py",
-             f"* trim codes, each held {cycles_per_code} cycles, launched {launch * 1e9:g} ns after a clk rise",
-             "* time sign mag3 mag2 mag1 mag0",
-             "0.0 0s 0s 0s 0s 0s"]
-    for index, (sign, magnitude) in enumerate(sequence()):
-        instant = t0 + (1 + index * cycles_per_code) * period + launch
-        bits = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-        lines.append(f"{instant:.9e} " + " ".join(f"{bit}s" for bit in bits))
+             f"* trim codes from -15 to +15, the first held {trimdac.FIRST_CYCLES} cycles and the others"
+             f" {trimdac.CYCLES_PER_CODE}, launched {launch * 1e9:g} ns after a clk rise",
+             f"* the deck simulates {trimdac.record_cycles()} cycles",
+             "* time sign mag3 mag2 mag1 mag0"]
+    first_sign, first_magnitude = trimdac.CODES[0]
+    lines.append("0.0 " + " ".join(f"{bit}s" for bit in bits(first_sign, first_magnitude)))
+    for cycle, (sign, magnitude) in zip(trimdac.launch_cycles(), trimdac.CODES):
+        instant = t0 + cycle * period + launch
+        lines.append(f"{instant:.9e} " + " ".join(f"{bit}s" for bit in bits(sign, magnitude)))
     return "\n".join(lines) + "\n"
+
+
+def bits(sign, magnitude):
+    return [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles-per-code", type=int, default=6)
     parser.add_argument("--output", default=str(ROOT / "benches" / "data" / "trim_codes.txt"))
     args = parser.parse_args()
-    Path(args.output).write_text(table(args.cycles_per_code, 5e-9, 10e-9, 0.3e-9))
+    # Codes change 2.5 ns after the clk rise, inside phase 1 at every corner. At slow_cold phase 2
+    # ends up to 0.9 ns after the rise, and a code edge there moved the last share by 0.08 mV.
+    Path(args.output).write_text(table(5e-9, 10e-9, 2.5e-9))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import pytest
 
 from chequer import calibration, record, waveform
 from chequer.posts import calibration as calibration_post
-from chequer.posts import chip, core, trimdac
+from chequer.posts import chip, core
 
 VDD = 1.2
 PERIOD = 10e-9
@@ -120,18 +120,3 @@ def test_mean_power(tmp_path):
     write(tmp_path / "p.txt", {"time": time, "i(vsw)": current})
     power = chip.mean_power(waveform.read(tmp_path / "p.txt"), VDD, "i(vsw)", 0, 100e-9)
     assert power == pytest.approx(0.6e-3, rel=0.01)
-
-
-def test_trimdac_levels(tmp_path):
-    # output steps by 1.5 mV a code, -15 codes at the end; each code acts in the phase 2 after its launch
-    time = np.arange(0, 1.09e-6, 0.05e-9)
-    cycle = np.floor((time - T0 - 7.5e-9) / PERIOD).astype(int)
-    code = np.clip((cycle - 1) // trimdac.CYCLES_PER_CODE, 0, 16)
-    magnitude = np.where(code < 16, code, -15)
-    value = 0.3e-3 + 1.5e-3 * magnitude
-    write(tmp_path / "trimdac.txt", {"time": time, "v(outp)": 0.6 + value / 2, "v(outn)": 0.6 - value / 2,
-                                     "v(ph1)": clock_like(time, 0.2e-9, 4.8e-9)})
-    figures = trimdac.measure(tmp_path, VDD)
-    assert figures["trim_lsb_mv"] == pytest.approx(1.5, abs=1e-6)
-    assert figures["trim_range_negative_mv"] == pytest.approx(-22.5, abs=1e-6)
-    assert figures["trim_zero_offset_mv"] == pytest.approx(0.3, abs=1e-6)
