@@ -27,16 +27,24 @@ XBS3 st3 st3_n vdd vss sg13g2_inv_1
 XGC3 cr3_n ph2 m3 sl vdd vss sg13g2_nand3_1
 XBC3 cr3 cr3_n vdd vss sg13g2_inv_1
 
-* Bit b has 2^b unit capacitors, each with its own finger of every switch. The units of a bit
-* are always in one state, so their plates are joined. Shared diffusions make the switch
-* parasitics of a bit grow a little slower than its weight; the trim bench measures every step.
+* Bit b has 2^b unit capacitors, each with its own finger of every switch (bits 2 and 3 have
+* fewer top-plate PMOS fingers). The units of a bit are always in one state, so their plates are
+* joined. Shared diffusions make the parasitics of a bit grow a little slower than its weight,
+* so the units differ a little from bit to bit; the trim bench measures every step.
+*
+* In steady state the cells remove the trim charge only as far as they sample and share, about
+* 88% at slow_cold and fully at typ and fast_hot. The top plate of every unit therefore recharges
+* through minimum devices that settle about as far: about 1.8 ns into a unit at slow_cold through
+* the PMOS, against 1.7 ns for a cell, and 0.35 ns at typ through the NMOS. With 0.8 um PMOS
+* fingers the step was 1.80 mV at slow_cold against 1.50 mV at typ.
 
 * bit 0, 1 unit
-* unit 5.6 fF: 1.5 mV = (Ct + Cpt/2) vcm / (15 (Ci + Cp/2)), set from the simulated step (1.95 um gave 1.59 mV)
-XC0_1 a0 b0 cap_cmim w=1.9u l=1.9u
+* units set from the staircase at typ so that the weights are binary once the compression of the
+* output is fitted out (equal 1.9 um units gave a first step of 1.63 mV against a 1.50 mV LSB)
+XC0_1 a0 b0 cap_cmim w=1.845u l=1.84u
 * charge across vcm and vss in phase 1
-XNA0 a0 ph1 vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1
-XPA0 a0 ph1b vcm vdd sg13_lv_pmos w=0.8u l=0.2u ng=1
+XNA0 a0 ph1 vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPA0 a0 ph1b vcm vdd sg13_lv_pmos w=0.15u l=0.2u ng=1
 XNB0 b0 ph1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * dump across the outputs in phase 2: 0.5 ns into a unit at slow_cold
 XNS01 a0 st0 outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1
@@ -49,10 +57,10 @@ XNX02 b0 cr0 outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1
 XPX02 b0 cr0_n outp vdd sg13_lv_pmos w=0.8u l=0.2u ng=1
 
 * bit 1, 2 units
-XC1_1 a1 b1 cap_cmim w=1.9u l=1.9u
-XC1_2 a1 b1 cap_cmim w=1.9u l=1.9u
-XNA1 a1 ph1 vcm vss sg13_lv_nmos w=1u l=0.3u ng=2
-XPA1 a1 ph1b vcm vdd sg13_lv_pmos w=1.6u l=0.2u ng=2
+XC1_1 a1 b1 cap_cmim w=1.915u l=1.92u
+XC1_2 a1 b1 cap_cmim w=1.915u l=1.92u
+XNA1 a1 ph1 vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+XPA1 a1 ph1b vcm vdd sg13_lv_pmos w=0.3u l=0.2u ng=2
 XNB1 b1 ph1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 XNS11 a1 st1 outp vss sg13_lv_nmos w=1u l=0.3u ng=2
 XPS11 a1 st1_n outp vdd sg13_lv_pmos w=1.6u l=0.2u ng=2
@@ -64,12 +72,13 @@ XNX12 b1 cr1 outp vss sg13_lv_nmos w=1u l=0.3u ng=2
 XPX12 b1 cr1_n outp vdd sg13_lv_pmos w=1.6u l=0.2u ng=2
 
 * bit 2, 4 units
-XC2_1 a2 b2 cap_cmim w=1.9u l=1.9u
-XC2_2 a2 b2 cap_cmim w=1.9u l=1.9u
-XC2_3 a2 b2 cap_cmim w=1.9u l=1.9u
-XC2_4 a2 b2 cap_cmim w=1.9u l=1.9u
-XNA2 a2 ph1 vcm vss sg13_lv_nmos w=2u l=0.3u ng=4
-XPA2 a2 ph1b vcm vdd sg13_lv_pmos w=3.2u l=0.2u ng=4
+XC2_1 a2 b2 cap_cmim w=1.935u l=1.935u
+XC2_2 a2 b2 cap_cmim w=1.935u l=1.935u
+XC2_3 a2 b2 cap_cmim w=1.935u l=1.935u
+XC2_4 a2 b2 cap_cmim w=1.935u l=1.935u
+XNA2 a2 ph1 vcm vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+* three PMOS fingers for four units, because four recharged 1.2% further than bit 0 at slow_cold
+XPA2 a2 ph1b vcm vdd sg13_lv_pmos w=0.45u l=0.2u ng=3
 XNB2 b2 ph1 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
 XNS21 a2 st2 outp vss sg13_lv_nmos w=2u l=0.3u ng=4
 XPS21 a2 st2_n outp vdd sg13_lv_pmos w=3.2u l=0.2u ng=4
@@ -81,16 +90,17 @@ XNX22 b2 cr2 outp vss sg13_lv_nmos w=2u l=0.3u ng=4
 XPX22 b2 cr2_n outp vdd sg13_lv_pmos w=3.2u l=0.2u ng=4
 
 * bit 3, 8 units
-XC3_1 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_2 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_3 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_4 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_5 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_6 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_7 a3 b3 cap_cmim w=1.9u l=1.9u
-XC3_8 a3 b3 cap_cmim w=1.9u l=1.9u
-XNA3 a3 ph1 vcm vss sg13_lv_nmos w=4u l=0.3u ng=8
-XPA3 a3 ph1b vcm vdd sg13_lv_pmos w=6.4u l=0.2u ng=8
+XC3_1 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_2 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_3 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_4 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_5 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_6 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_7 a3 b3 cap_cmim w=1.94u l=1.94u
+XC3_8 a3 b3 cap_cmim w=1.94u l=1.94u
+XNA3 a3 ph1 vcm vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+* five PMOS fingers for eight units: eight put bit 3 4.5% above bit 0 at slow_cold, six 1.0%
+XPA3 a3 ph1b vcm vdd sg13_lv_pmos w=0.75u l=0.2u ng=5
 XNB3 b3 ph1 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 XNS31 a3 st3 outp vss sg13_lv_nmos w=4u l=0.3u ng=8
 XPS31 a3 st3_n outp vdd sg13_lv_pmos w=6.4u l=0.2u ng=8
