@@ -63,10 +63,12 @@ First review
      - The trim LSB formula left out the switched plate parasitics, and common switches per bit
        gave non-binary weights.
      - risk to residual offset
-     - Identical unit capacitors, each with its own finger of every switch; the unit is set from
-       the simulated step.
-     - trimdac bench (``trim_lsb_mv``, ``trim_step_max_mv``, ``trim_dnl_max_lsb``): 1.50 mV at typ,
-       1.80 mV at slow_cold, no row; residual offset passes
+     - Unit capacitors, each with its own finger of every switch, the unit of each bit set from
+       the simulated staircase. The top plates recharge through minimum switches that settle
+       about as far as the cells sample, so the step holds at slow_cold.
+     - trimdac bench, own rows trim_step_max (at most 1.59 mV) and trim_range_positive and
+       trim_range_negative (at least 22.5 mV): passes at all three corners, largest step 1.586 mV
+       at slow_cold, least range 22.54 mV at typ. Calibration not rerun with this trim DAC
    * - R7
      - One resistor-loaded stage cannot hold a gain of 15 at both slow_cold and fast_hot.
      - breaks residual offset at fast_hot

@@ -39,7 +39,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | clockgen | spice/clockgen.spice | non-overlapping two-phase clocks, phase-1 feedback from the dummy cell's gated ph2 |
 | lo_register | spice/lo_register.spice | kit flip-flops on clk, then latches open in ph1 |
 | decoder | spice/decoder.spice | NAND thermometer decode of the code |
-| trimdac | spice/trimdac.spice | 1, 2, 4 and 8 unit capacitors of 1.9 x 1.9 um, code latched in ph1 |
+| trimdac | spice/trimdac.spice | 1, 2, 4 and 8 unit capacitors of about 1.9 x 1.9 um that recharge about as far as the cells sample, code latched in ph1 |
 | hold | spice/hold.spice | input hold pair to vcm |
 | comparator | spice/comparator.spice | sense pair in ph1, auto-zero to vcm, two rppd-loaded preamp stages, output offset storage, StrongARM, SR latch |
 | mixcal | rtl/mixcal.sv | SAR search, sequence below |
@@ -110,7 +110,8 @@ the equation), where the transmission gates are barely on at mid-range; the phas
 mode is 0.59 to 0.61 V (core and chip benches).
 
 Block figures (sampling time constant, gap, edges, trim steps, comparator operating points) are
-in `runs/first_cut.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
+in `runs/first_cut.md`. The trim DAC has since been reworked, and its staircase runs at the three
+corners are in `runs/trim.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
 (runs/first_cut.md says on which netlist).
 
 ### Simulation time

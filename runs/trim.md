@@ -1,0 +1,97 @@
+# Trim DAC runs
+
+The trim DAC adds its charge to the output in every phase 2, and in steady state the cells take
+the same charge away again, each only as far as it samples and shares. The output offset of a
+code is therefore its charge divided by 15 (Ci + Cp/2) times that completeness. At slow_cold the
+cells sample and share less completely than at typ, which made the first-cut LSB 1.80 mV there
+against 1.50 mV at typ. We keep the cells as they are and let every trim unit recharge through
+switches that settle about as far as a cell samples, so the charge and its removal shrink
+together.
+
+## Completeness by corner
+
+The figures below come from the switch tables of `scripts/gmid.py` (conductance at a 0.6 V
+channel) and the phase-1 length in the trimdac records, and were the design basis before the
+runs. In the trimdac bench, as in calibration, the held input reaches each cell through the hold
+pair and its share of the 200 ohm source. The cell plates with their switches and dummies are
+about 200 fF (from the time constant of the cell bench), a trim unit about 6.7 fF.
+
+| Corner | Phase 1 | Cell sampling, tau | Cell sampling | Cell sharing | Unit recharge, tau | Unit recharge |
+|---|---|---|---|---|---|---|
+| typ | 4.50 ns | 0.59 ns | 1.00 | 1.00 | 0.35 ns | 1.00 |
+| slow_cold | 4.20 ns | 1.67 ns | 0.92 | about 0.97 | 1.8 ns | 0.90 |
+| fast_hot | 4.64 ns | 0.39 ns | 1.00 | 1.00 | 0.10 ns | 1.00 |
+
+The cell sampling resistance is two switches in series (2.82 kohm each at slow_cold, 0.79 kohm at
+typ, 0.46 kohm at fast_hot) plus the cell's share of the held source on both sides (2.7, 1.4 and
+1.0 kohm). The unit recharges through a 0.15 um PMOS (L 0.2 um, 3.6 uS at slow_cold) in parallel
+with a 0.15 um NMOS (L 0.13 um), which is nearly off at a 0.6 V channel at slow_cold but gives
+12 uS at typ. Sharing at slow_cold is taken from a trial with four times wider share switches,
+which moved the step by about 3% once their added plate capacitance is allowed for.
+
+## Results
+
+The netlist is that of commit b4f3328 (the cells as in the first cut), with the bench and post of
+commit 319735f. Each corner ran with `signoff sim ... trimdac --corner CORNER --samples 0`, from
+copies of `signoff/mixer.toml` under other names so that the three corners could run side by
+side. CPU is ngspice's total analysis time.
+
+| Corner | LSB mV | Largest step mV | Smallest step mV | Range + mV | Range - mV | Code 0 offset mV | Settling LSB | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.503 | 1.553 | 1.444 | 22.55 | 22.54 | -0.025 | 0.020 | 876 |
+| slow_cold | 1.532 | 1.586 | 1.470 | 22.97 | 22.99 | -0.025 | 0.034 | 859 |
+| fast_hot | 1.543 | 1.585 | 1.490 | 23.14 | 23.14 | -0.033 | 0.012 | 899 |
+
+Every row holds at every corner: the largest step is at most 1.59 mV and each range is at least
+22.5 mV. The margins are thin, 0.3% on the step at slow_cold and fast_hot and 0.2% on the range
+at typ, and the runs have no mismatch. The largest steps lie next to code 0, because the output
+compresses the upper codes by about 3% at typ (each enabled unit also shares the offset it
+builds), so the steps fall from about 1.55 mV near code 0 to 1.44 mV at the ends of the range.
+The LSB at slow_cold and fast_hot is still 2 to 3% above typ.
+
+The cell bench at slow_cold on the same netlist gave tau_sample_ns = 2.386 (at most 2.4), in
+21 s of CPU (measured with time, since the deck prints none).
+
+The calibration, core and chip benches were not rerun with this trim DAC.
+
+## Attempts
+
+| Run | Netlist | Largest step mV, typ / slow_cold / fast_hot | Least range mV, typ | CPU s |
+|---|---|---|---|---|
+| first cut | 1.9 um units, 0.8 um top-plate PMOS, old bench | 1.63 / 1.91 / 1.62 | 22.0 (misread, see below) | |
+| 1 | minimum top-plate switches, units 1.845, 1.905, 1.92 and 1.93 um, codes 0.3 ns after clk | 1.546 / post failed / 1.589 | 22.41 | 893 / 869 / 860 |
+| 2 | units 1.82, 1.91, 1.93 and 1.94 um, codes 2.5 ns after clk | 1.586 / 1.793 / 1.609 | 22.54 | 840 / 856 / 845 |
+| 3 | units 1.845, 1.915, 1.93 and 1.935 um, six PMOS fingers on bit 3 | 1.546 / 1.602 / 1.588 | 22.50 | 924 / 872 / 855 |
+| 4 | units 1.845 x 1.84, 1.915 x 1.92, 1.935 and 1.94 um, three and five PMOS fingers on bits 2 and 3 | 1.553 / 1.586 / 1.585 | 22.54 | 876 / 859 / 899 |
+
+The first cut's negative range was read 5 and 6 cycles after a 30-code jump, so its -22.0 mV at
+typ is short of the settled value. In run 1 the slow_cold post failed on settling, because each
+code edge fell into the end of phase 2 there (design failures, 'Trim steps disturbed at
+slow_cold'). Short runs of 40 cycles on trial netlists (codes -15, 0 and +15) came before run 1
+and took 130 to 160 s of CPU each.
+
+## Bench
+
+The trimdac bench holds the input at vcm through the hold pair, runs the array on code 0 with
+the clock generator, and walks the trim from -15 to +15 codes one code at a time. The first code
+is held 20 cycles from power-up and every other code 6, so the deck runs 202 cycles. Codes
+change 2.5 ns after the clk rise, inside phase 1 at every corner. The post takes the last
+phase-1 sample of each code and fails if it still moves by more than 0.05 LSB (0.075 mV) from
+the sample before. The negative range is printed as a magnitude, level(0) - level(-15).
+
+One run costs 840 to 925 s of CPU (ngspice's total analysis time), about 4.4 s a cycle for the
+fifteen cells, the dummy cell, the clock generator and the trim DAC.
+
+## Clock loads
+
+The cells are unchanged. The trim DAC's top-plate switches went from 7.5 um of NMOS (L 0.3 um)
+and 12 um of PMOS on ph1 and ph1b to 2.25 um of NMOS (L 0.13 um) and 1.65 um of PMOS. With the
+gate capacitance per um of the switch tables at typ, the gate loads compare with the first cut
+as below (estimates, not measured).
+
+| Line | First cut | Now | Ratio |
+|---|---|---|---|
+| ph1 | about 1.04 pF | about 1.02 pF | 0.98 |
+| ph1b | about 1.25 pF | about 1.22 pF | 0.98 |
+| ph2 | unchanged | unchanged | 1.00 |
+| ph2b | unchanged | unchanged | 1.00 |
