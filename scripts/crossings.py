@@ -13,21 +13,29 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 BENCHES = ["cell", "hold", "timing", "trimdac", "comparator"]
 CORNERS = ["fast_hot_low", "fast_wcs", "slow_bcs"]
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.*)$")
+FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>[-+0-9.eE]+)$")
 
 
-def figures_of(output, bench):
-    """Figures of every corner from the summary lines that signoff sim prints."""
+def figures_of_logs(texts):
+    """Figures printed as 'name = number' in a run's deck and post logs."""
+    values = {}
+    for text in texts:
+        for line in text.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                values[match["name"]] = match["value"]
+    return values
+
+
+def figures_of(bench):
+    """Figures of every corner that has a run folder with a log."""
     found = {}
-    for line in output.splitlines():
-        match = SUMMARY.match(line.strip())
-        if not match or match["bench"] != bench or match["corner"] not in CORNERS:
-            continue
-        values = {}
-        for item in match["figures"].split(", "):
-            name, _, value = item.partition("=")
-            values[name] = value
-        found[match["corner"]] = values
+    for corner in CORNERS:
+        folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner
+        logs = [path.read_text() for path in (folder / "run.log", folder / "post.log") if path.is_file()]
+        values = figures_of_logs(logs)
+        if values:
+            found[corner] = values
     return found
 
 
@@ -36,7 +44,7 @@ def run(bench):
     done = subprocess.run(["signoff", "sim", CONFIG, bench], cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (ROOT / "build" / f"crossings.{bench}.log").write_text(output)
-    return bench, done.returncode, figures_of(output, bench), time.time() - start
+    return bench, done.returncode, figures_of(bench), time.time() - start
 
 
 def table(bench, returncode, found, seconds):

@@ -6,14 +6,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import crossings  # noqa: E402
 
 
-def test_summary_lines_by_corner():
-    output = ("Not a sign-off.\n"
-              "hold slow_bcs: hold_resistance_ohm=171.2\n"
-              "hold fast_wcs: hold_resistance_ohm=39.8\n"
-              "cell fast_wcs: tau_sample_ns=1.1\n"
-              "hold typ: hold_resistance_ohm=60\n")
-    found = crossings.figures_of(output, "hold")
-    assert found == {"slow_bcs": {"hold_resistance_ohm": "171.2"}, "fast_wcs": {"hold_resistance_ohm": "39.8"}}
+def test_figures_of_deck_and_post_logs():
+    run_log = ("Circuit: * run at ss\nhold_resistance_ohm = 171.2\nvp = 0.616\n"
+               "Reference value :  1e-9\nmeas x = 1 at=2\n")
+    post_log = "gap_min_ns = -0.25\ngap_max_ns = 5e-1\n"
+    found = crossings.figures_of_logs([run_log, post_log])
+    assert found == {"hold_resistance_ohm": "171.2", "vp": "0.616", "gap_min_ns": "-0.25",
+                     "gap_max_ns": "5e-1"}
+    assert crossings.figures_of_logs(["garbled = x\n= 3\n"]) == {}
 
 
 def test_missing_corner_is_written_down():
