@@ -68,7 +68,8 @@ First review
        about as far as the cells sample, so the step holds at slow_cold.
      - trimdac bench, own rows trim_step_max (at most 1.59 mV) and trim_range_positive and
        trim_range_negative (at least 22.5 mV): passes at all three corners, largest step 1.586 mV
-       at slow_cold, least range 22.54 mV at typ. Calibration not rerun with this trim DAC
+       at slow_cold, least range 22.54 mV at typ. Calibration without mismatch rerun (41 cycles,
+       residual under 0.003 mV), with mismatch not rerun
    * - R7
      - One resistor-loaded stage cannot hold a gain of 15 at both slow_cold and fast_hot.
      - breaks residual offset at fast_hot

@@ -89,8 +89,8 @@ Trim LSB at slow_cold with larger sampling switches
    devices and their dummies add plate capacitance, which takes part in every share and lowers
    the LSB at every corner, so slow_cold stayed 13 to 23% above typ. Sampling is the larger part
    of the incompleteness, and sharing about 3% at slow_cold. Twice the sampling PMOS would also
-   add about 1.4 pF of switched gate, about 0.2 mW of clock power. Fix: the cells keep their sizes and
-   the trim units charge through switches that settle about as far as the cells do.
+   add about 1.4 pF of switched gate, about 0.2 mW of clock power. Fix: the cells keep their
+   sizes and the trim units charge through switches that settle about as far as the cells do.
 
 Trim charge tracking the cells
    Short runs with the top-plate switch of every trim unit cut to a 0.15 um PMOS (L 0.2 um) and a

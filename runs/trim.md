@@ -52,7 +52,12 @@ The LSB at slow_cold and fast_hot is still 2 to 3% above typ.
 The cell bench at slow_cold on the same netlist gave tau_sample_ns = 2.386 (at most 2.4), in
 21 s of CPU (measured with time, since the deck prints none).
 
-The calibration, core and chip benches were not rerun with this trim DAC.
+The calibration bench ran on the same netlist at the three corners without mismatch
+(`--samples 0`). It still calibrates in 41 cycles, the search ends at code 0 because the offsets
+without mismatch are small, and the residual offset is 0.0015, 0.0012 and 0.0027 mV at typ,
+slow_cold and fast_hot (untrimmed 0.0066, -0.0013 and 0.014 mV). Its log gives no CPU time. The
+runs took 880, 916 and 804 s of wall time, three side by side. The core and chip benches and the
+calibration samples with mismatch were not rerun with this trim DAC.
 
 ## Attempts
 
