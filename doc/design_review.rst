@@ -126,3 +126,123 @@ Second review
        flow's report. The flow is not built yet, so only ``power_transistors_mw`` is printed and
        the power row stays pending.
      - chip bench; power row pending
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review would read it, with the chip bench rerun at typ,
+the block benches at slow_cold and fast_hot, and one Icarus run of the reset release. Its cases
+and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - C1
+     - CI took 87 minutes on 8 cores, 73% of its cut-off, before the drawn array and the faults
+       add their runs.
+     - risk to every landing
+     - We measured where the time goes (runs/simulator_options.md): 92% of a whole-IP run is the
+       evaluation of the PSP devices, about 13 ms an iteration, so only fewer cycles or fewer
+       iterations help. The chip bench starts its tone 8 cycles after done (282 cycles, was 312)
+       and the calibration bench averages 16 samples after done (82 cycles, was 106); every
+       200-sample record stays. KLU was checked against a reltol 1e-4, 0.1 ns reference (samples
+       within 4 nV of SPARSE, 14% less time) and is set in the whole-IP benches; xtrtol was not
+       taken (7 aborted, 3 doubled the sample error).
+     - CI wall time and each bench's CPU time in the README
+   * - C2
+     - At slow_cold the trim LSB was 1.80 mV and the largest step 1.91 mV, because the cells remove
+       the trim charge only as far as they sample and share. One step plus the comparator's
+       0.76 mV reached 2.67 mV, and no run showed it because every calibration ended at code 0.
+     - breaks residual offset once the offset is real
+     - Every trim unit recharges its top plate through minimum switches that settle about as far
+       as a cell samples, so the trim charge and its removal shrink together at slow_cold; the
+       units of each bit were set from the simulated staircase (runs/trim.md, four attempts).
+     - trimdac bench, own rows trim_step_max (at most 1.59 mV, 2.5 mV less the comparator's worst
+       0.76 mV and 0.15 mV of settling) and trim_range_positive and trim_range_negative (at least
+       22.5 mV) at every corner: largest step 1.553, 1.586 and 1.585 mV, least range 22.54 mV.
+       Passes, with 0.3% of margin on the step. The calibration case at a step boundary at
+       slow_cold is in C3
+   * - C3
+     - Every calibration ended at trim code 0, so the search was never shown away from it.
+     - risk to residual offset
+     - The calibration bench can couple a clock line onto the outputs from outside the IP through
+       28 fF a side, which gives an offset that holds through phase 1 as the IP's own clock
+       feedthrough does. A first attempt with a leakage current into outp failed for a reason of
+       its own (doc/failures.rst).
+     - own rows offset_residual_positive and offset_residual_negative (+15.1 and -15.1 mV before
+       trim at typ, 0.60 mV left in runs by hand) and offset_residual_step_boundary (slow_cold, an
+       offset that the search sees 0.08 mV under the level of code 9, so it keeps code 8 and
+       leaves 1.33 mV while the LO alternates and 0.73 mV once it runs). The calibration bench
+       also releases rst_n about 50 ps before a clk edge. Passes in those runs; the sign-off run
+       gives the figures
+   * - C4
+     - The trimdac post read the negative end of the range 5 and 6 cycles after a jump from +15
+       to -15 codes, while the output still crept (-25.66 against -26.87 mV settled at slow_cold).
+     - wrong figures
+     - The bench walks from -15 to +15 codes one code at a time and holds each for 6 cycles (202
+       cycles). The post takes the last phase-1 sample of each code and fails if it still moves by
+       more than 0.05 LSB from the one before.
+     - post tests on ideal steps, on a first-order settling record, on unequal steps in both
+       orders and on missing or garbled records (tests/test_trimdac.py). Passes
+   * - C5
+     - The non-overlap row timed phase 1 against the NMOS gate lines only, and at slow_cold the gap
+       reached 0.76 ns against the plan's 0.6 ns ceiling with ph1b and ph2 edges of 158 and 162 ps.
+     - weak measurement
+     - The timing post takes every gate line of both devices (ph1 and ph1b, each cell's rep, rep_b,
+       crs and crs_b) and fails when a line still conducts in the middle of the other phase. The
+       clock generator got a skewed repn inverter, larger NAND stacks, a w1 stage feeding ph1b,
+       ph1 and the strobe, and larger final drivers, sized to hold with 1.5 times today's switches.
+       It draws 0.446 mW at typ against 0.381 mW.
+     - timing bench and its tests, own rows nonoverlap, nonoverlap_largest (at most 0.6 ns) and
+       edge_ph1, edge_ph1b, edge_ph2, edge_ph2b (at most 0.15 ns): largest gap 0.531 ns and
+       edges at most 0.113 ns at slow_cold, least gap 0.216 ns at fast_hot (runs/clock.md).
+       Passes
+   * - C6
+     - rst_n reached mixcal's flops unsynchronised and az was cleared only in its own state, so a
+       release inside the recovery window could leave az high for good (trim 15 codes, residual
+       22.7 mV in Icarus).
+     - breaks residual offset on an unlucky power-up
+     - A two-flop reset synchroniser (asserts at once, releases on clk) and az written low on
+       every edge after release. Calibration takes two cycles more (43).
+     - RTL test (tests/rtl/mixcal_reset_tb.sv): releases at six points of the clock period and
+       with the state or the az flop one edge late, each calibrating to the right code; the old
+       RTL fails it. The calibration bench releases rst_n about 50 ps before a clk edge. Passes
+   * - C7
+     - No estimate showed how often the comparator's noise flips a decision against the 1.5 mV
+       LSB.
+     - unknown margin
+     - An estimate from .noise of the preamp in the sensing state, integrated from 100 kHz to
+       20 GHz and referred through its gain, plus kT/C of the latch's integration nodes referred
+       the same way. It is an estimate, because ngspice has no periodic noise analysis.
+     - comparator_noise bench, a run at typ by hand: 150 uV rms from the preamp (gain 21 at
+       1 MHz) and 13 uV from the latch, so a decision half an LSB (0.75 mV) from the threshold is
+       5.0 sigma away. The preamp figure agrees with a hand sum of its pair and load resistors
+       (about 10.5 nV/rtHz over about 200 MHz). The sign-off run gives the three corners
+   * - C8
+     - Statements that the files contradicted: the LO code in reset, the comparator's operating
+       points, the note on az and the strobe, an absolute path to the standard cells, and a
+       comment on long channels.
+     - false documents
+     - The README now gives code 7 in reset and the alternation after release, as the RTL does.
+       The failure note on az says that the latch fires once as az ends, and the comparator bench
+       times az and the strobe as the IP does. The decks no longer include the standard cells by
+       path. The clock generator's comments were read against its devices.
+     - reading; comparator bench. The comparator's operating points (tail currents, stage
+       common modes, headroom, gains) are printed by the comparator bench at every corner and kept
+       in runs/comparator.md from the sign-off run
+   * - C9
+     - The spur depends on the LO's phase against the clock, and the benches' table sat near the
+       best phase (37.5 dB ideal).
+     - margin overstated by 5 dB
+     - The LO table is now the worst of a 40000-point phase sweep at the chip bench's IF phase
+       (33.3 dB for ideal codes; the sweep spans 33.3 to 39.2 dB), and the chip bench prints the
+       ideal spur of the table beside the measured one.
+     - chip bench (spur_rejection_db, spur_ideal_db); tests/test_lo.py. At typ, in a run by hand
+       on the first-cut clock generator and trim DAC, the transistors gave 33.2 dB against 33.3 dB
+       for the ideal codes of the table, against the 26 dB limit

@@ -244,3 +244,10 @@ Trim weights fitted without the output compression
    1.915, 1.93 and 1.935 um) and six PMOS fingers for bit 3, which gave 1.55, 1.60 and 1.59 mV,
    with the typ range 22.51 and 22.50 mV. The last run moved bits 2 and 3 to three and five
    fingers and trimmed the units by 0.2%, and met every trim row (the trim DAC run record).
+
+Trim range and step at the crossings
+   The crossing runs (runs/crossings.md) gave a negative range of 22.43 mV at fast_hot_low,
+   ranges of 22.08 and 22.11 mV at slow_bcs and a largest step of 1.614 mV at fast_wcs, against
+   at least 22.5 mV and at most 1.59 mV. Cause: fifteen steps must span 22.5 mV while no step
+   passes 1.59 mV, so the LSB has a window of about 6%, and the passives against the transistors
+   move it further than the three corners do. Not mended yet; the case stands in the pending list.
