@@ -134,32 +134,35 @@ def test_script_bad_arguments(tmp_path, arguments):
         lo_table.main(arguments + ["--data", str(tmp_path)])
 
 
-def test_ngspice_reads_table(tmp_path):
-    # bit order and launch time as the installed ngspice plays the file back
+def played_back_codes(folder, deck):
+    """Codes at 16, 26 and 36 ns and the first rise of bit 0, as the installed ngspice plays them."""
     assert shutil.which("ngspice"), "ngspice is needed for this check"
-    (tmp_path / "lo_codes.txt").write_text(lo.dsource_table([0, 1, 8, 11], t0=5e-9))
-    (tmp_path / "deck.sp").write_text(
-        "d_source check\n"
-        "a1 [lo3 lo2 lo1 lo0] lo\n"
-        '.model lo d_source(input_file="lo_codes.txt")\n'
-        "a2 [lo3 lo2 lo1 lo0] [b3 b2 b1 b0] dac\n"
-        ".model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)\n"
-        "r3 b3 0 1k\nr2 b2 0 1k\nr1 b1 0 1k\nr0 b0 0 1k\n"
+    (folder / "deck.sp").write_text(deck + (
         ".control\nset num_threads=1\ntran 0.1n 40n\n"
         "let code = 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)\n"
         "meas tran code1 find code at=16n\nmeas tran code2 find code at=26n\nmeas tran code3 find code at=36n\n"
-        "meas tran launch when v(b0)=0.5 rise=1\n.endc\n.end\n"
-    )
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        "meas tran launch when v(b0)=0.5 rise=1\n.endc\n.end\n"))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     figures = {}
     for line in run.stdout.splitlines():
         fields = line.split()
         if len(fields) >= 3 and fields[1] == "=":
             figures[fields[0]] = float(fields[2])
-    assert figures["code1"] == pytest.approx(1)
-    assert figures["code2"] == pytest.approx(8)
-    assert figures["code3"] == pytest.approx(11)
+    return figures
+
+
+def test_ngspice_reads_table(tmp_path):
+    # bit order and launch time as the installed ngspice plays the file back
+    (tmp_path / "lo_codes.txt").write_text(lo.dsource_table([0, 1, 8, 11], t0=5e-9))
+    figures = played_back_codes(tmp_path,
+        "d_source check\n"
+        "a1 [lo3 lo2 lo1 lo0] lo\n"
+        '.model lo d_source(input_file="lo_codes.txt")\n'
+        "a2 [lo3 lo2 lo1 lo0] [b3 b2 b1 b0] dac\n"
+        ".model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)\n"
+        "r3 b3 0 1k\nr2 b2 0 1k\nr1 b1 0 1k\nr0 b0 0 1k\n")
+    assert [figures["code1"], figures["code2"], figures["code3"]] == pytest.approx([1, 8, 11])
     assert figures["launch"] == pytest.approx(15.2e-9, abs=20e-12)
 
 
@@ -186,26 +189,12 @@ def test_bad_pwl():
 
 def test_ngspice_reads_pwl(tmp_path):
     # the same codes through the PWL file as through the d_source table
-    assert shutil.which("ngspice"), "ngspice is needed for this check"
-    (tmp_path / "lo_pwl.inc").write_text(lo.pwl_sources([0, 1, 8, 11], t0=5e-9))
-    (tmp_path / "deck.sp").write_text(
+    (tmp_path / "lo_pwl.inc").write_text(lo.pwl_sources([0, 1, 8, 11], t0=5e-9,
+                                                        nodes=("b3", "b2", "b1", "b0")))
+    figures = played_back_codes(tmp_path,
         "pwl check\n.param vdd=1\n.include lo_pwl.inc\n"
-        "r3 lo3_a 0 1k\nr2 lo2_a 0 1k\nr1 lo1_a 0 1k\nr0 lo0_a 0 1k\n"
-        ".control\nset num_threads=1\ntran 0.1n 40n\n"
-        "let code = 8*v(lo3_a) + 4*v(lo2_a) + 2*v(lo1_a) + v(lo0_a)\n"
-        "meas tran code1 find code at=16n\nmeas tran code2 find code at=26n\nmeas tran code3 find code at=36n\n"
-        "meas tran launch when v(lo0_a)=0.5 rise=1\n.endc\n.end\n"
-    )
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    figures = {}
-    for line in run.stdout.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=":
-            figures[fields[0]] = float(fields[2])
-    assert figures["code1"] == pytest.approx(1)
-    assert figures["code2"] == pytest.approx(8)
-    assert figures["code3"] == pytest.approx(11)
+        "r3 b3 0 1k\nr2 b2 0 1k\nr1 b1 0 1k\nr0 b0 0 1k\n")
+    assert [figures["code1"], figures["code2"], figures["code3"]] == pytest.approx([1, 8, 11])
     assert figures["launch"] == pytest.approx(15.24e-9, abs=20e-12)
 
 
