@@ -15,8 +15,21 @@ class NetlistError(ValueError):
     pass
 
 
-def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?[a-z]*", text.strip().lower())
+def value(text, parameters=None):
+    """A number with a SPICE scale, or a product of numbers and .param names in braces ({25f*lines})."""
+    text = text.strip().lower()
+    if text.startswith("{") and text.endswith("}"):
+        product = 1.0
+        for factor in text[1:-1].split("*"):
+            factor = factor.strip()
+            if re.fullmatch(r"[a-z_]\w*", factor):
+                if parameters is None or factor not in parameters:
+                    raise NetlistError(f"{text!r}: no .param {factor}")
+                product *= value(parameters[factor])
+            else:
+                product *= value(factor)
+        return product
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?[a-z]*", text)
     if not match:
         raise NetlistError(f"{text!r} is no number")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
@@ -93,6 +106,11 @@ def capacitors(path):
     """Every capacitor of the deck at path, with its nodes named from the top level."""
     top, subcircuits = read(path)
     found = []
+    # top-level .param values, the last definition standing as in ngspice
+    params = {}
+    for fields in top:
+        if fields[0].lower() == ".param":
+            params.update(_parameters(fields[1:]))
 
     def walk(lines, nets, prefix, depth):
         if depth > 20:
@@ -108,17 +126,18 @@ def capacitors(path):
                 nodes = [f for f in fields[1:] if "=" not in f]
                 if len(nodes) < 3:
                     raise NetlistError(f"{fields[0]}: a capacitor needs two nodes and a value")
-                found.append(Capacitor(prefix + name, "C", (net(nodes[0]), net(nodes[1])), value(nodes[2])))
+                found.append(Capacitor(prefix + name, "C", (net(nodes[0]), net(nodes[1])), value(nodes[2], params)))
             elif name.startswith("x"):
                 nodes = [f for f in fields[1:] if "=" not in f]
                 model, nodes = nodes[-1].lower(), nodes[:-1]
                 parameters = _parameters(fields[1:])
                 if model == "cap_cmim":
-                    width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+                    width, length = value(parameters["w"], params) * 1e6, value(parameters["l"], params) * 1e6
                     found.append(Capacitor(prefix + name, model, (net(nodes[0]), net(nodes[1])),
                                            record.mim(width, length), width, length))
                 elif model == "cparasitic":
-                    found.append(Capacitor(prefix + name, model, (net(nodes[0]), net(nodes[1])), value(parameters["c"])))
+                    found.append(Capacitor(prefix + name, model, (net(nodes[0]), net(nodes[1])),
+                                           value(parameters["c"], params)))
                 elif model in subcircuits:
                     ports, body = subcircuits[model]
                     if len(ports) != len(nodes):

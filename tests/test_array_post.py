@@ -84,3 +84,26 @@ def test_array_post_fails_without_its_record(tmp_path):
     deck_folder(tmp_path)
     with pytest.raises(Exception):
         array.measure(tmp_path, VDD, record.load_codes(), deck="array_deck.sp")
+
+
+def test_values_in_braces_take_the_last_param():
+    assert netlist.value("{25f*lines}", {"lines": "1"}) == pytest.approx(25e-15)
+    assert netlist.value("{25f*lines}", {"lines": "0"}) == 0
+    assert netlist.value("{2*3p}") == pytest.approx(6e-12)
+    with pytest.raises(netlist.NetlistError, match="no .param lines"):
+        netlist.value("{25f*lines}", {})
+    with pytest.raises(netlist.NetlistError, match="is no number"):
+        netlist.value("{25f+lines}", {"lines": "1"})
+
+
+def test_param_set_twice_in_a_deck(tmp_path):
+    # the mixer's estimated array lines are off when the deck sets the parameter to 0 after them
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param lines=1\nXW1 outp 0 cparasitic c={20f*lines}\n"
+                    "XW2 outn 0 cparasitic c={20f*lines}\nXCL outp outn cap_cmim w=10u l=10u\n"
+                    "XU a b cap_cmim w=2u l=2u\n.param lines=0\n")
+    found = {c.path: c.farad for c in netlist.capacitors(deck)}
+    assert found["xw1"] == 0 and found["xw2"] == 0
+    deck.write_text(deck.read_text().replace(".param lines=0\n", ".param lines=2\n"))
+    found = {c.path: c.farad for c in netlist.capacitors(deck)}
+    assert found["xw1"] == pytest.approx(40e-15)
