@@ -186,10 +186,13 @@ the pending list `signoff/pending`, which CI prints.
     make sim      # the whole IP at typical: reset, calibration, then mixing a 200 mV tone
     make layout   # draws the array into build/layout/array.gds and measures LU.b and wide-line spacing
     make picture  # renders doc/array_layout.png from it
-    make check    # builds everything, runs the Python and RTL tests, then signoff run on signoff/mixer.toml
+    make crossings  # block benches at the crossings of the corners, into runs/crossings.md (about 70 CPU minutes)
+    make check    # builds everything, runs the Python and RTL tests, then signoff run on both configurations
 
-`make check` is the test command that CI (`.ci/run`) calls. It also needs ngspice 45, Verilator,
-Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`make check` is the test command that CI (`.ci/run`) calls. It runs `signoff run` on
+signoff/mixer.toml and signoff/array.toml at once and prints the pending list. It also needs
+ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic, Netgen, Python 3 with
+NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the project
 
