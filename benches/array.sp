@@ -35,8 +35,12 @@ Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
 * LO codes launched after each rising clk edge, through driver cells
-* PWL sources rather than d_source, so that ngspice keeps its trtol
-.include $ROOT/benches/data/lo_pwl.inc
+* d_source rather than the PWL sources of the core bench: with ngspice's own trtol the extracted
+* array stopped on 'timestep too small' at vcm at typ and fast_hot, and the XSPICE source cuts it to 1
+Alo [lo3_d lo2_d lo1_d lo0_d] lo_source
+.model lo_source d_source(input_file="$ROOT/benches/data/lo_codes.txt")
+Abr [lo3_d lo2_d lo1_d lo0_d] [lo3_a lo2_a lo1_a lo0_a] lo_bridge
+.model lo_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
 XD3 lo3 lo3_a vdd_tb 0 sg13g2_buf_1
 XD2 lo2 lo2_a vdd_tb 0 sg13g2_buf_1
 XD1 lo1 lo1_a vdd_tb 0 sg13g2_buf_1
@@ -54,7 +58,7 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10
 save v(outp) v(outn) v(xmix.ph1)
 tran 0.5n $&tstop uic
 wrdata array_small.txt v(outp) v(outn) v(xmix.ph1)
