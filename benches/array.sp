@@ -35,8 +35,8 @@ Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
 * LO codes launched after each rising clk edge, through driver cells
-* d_source rather than the PWL sources of the core bench: with ngspice's own trtol the extracted
-* array stopped on 'timestep too small' at vcm at typ and fast_hot, and the XSPICE source cuts it to 1
+* The XSPICE source makes ngspice cut trtol to 1. With PWL sources and its own trtol the extracted
+* array stopped on 'timestep too small' at vcm at typ and fast_hot.
 Alo [lo3_d lo2_d lo1_d lo0_d] lo_source
 .model lo_source d_source(input_file="$ROOT/benches/data/lo_codes.txt")
 Abr [lo3_d lo2_d lo1_d lo0_d] [lo3_a lo2_a lo1_a lo0_a] lo_bridge

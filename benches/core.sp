@@ -29,9 +29,12 @@ Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
 * LO codes launched after each rising clk edge, through driver cells
-* PWL sources rather than d_source, because any XSPICE device makes ngspice cut trtol to 1,
-* which costs about 2.5 times the time points
-.include $ROOT/benches/data/lo_pwl.inc
+* The XSPICE source makes ngspice cut trtol to 1. With PWL sources and its own trtol the 400 mV
+* record stopped on 'timestep too small' at vcm.
+Alo [lo3_d lo2_d lo1_d lo0_d] lo_source
+.model lo_source d_source(input_file="$ROOT/benches/data/lo_codes.txt")
+Abr [lo3_d lo2_d lo1_d lo0_d] [lo3_a lo2_a lo1_a lo0_a] lo_bridge
+.model lo_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
 XD3 lo3 lo3_a vdd_tb 0 sg13g2_buf_1
 XD2 lo2 lo2_a vdd_tb 0 sg13g2_buf_1
 XD1 lo1 lo1_a vdd_tb 0 sg13g2_buf_1
