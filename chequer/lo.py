@@ -68,42 +68,6 @@ def bits(code):
     return [(int(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def pwl_sources(code_list, nodes=("lo3_a", "lo2_a", "lo1_a", "lo0_a"), t0=5e-9, period=PERIOD,
-                launch=LAUNCH, edge=80e-12, command=None):
-    """Netlist lines of four PWL sources driving the code bits, each edge a ramp of `edge`.
-
-    Code k is launched at t0 + k T + launch, as in the d_source table. The high level is {vdd},
-    so the deck's supply sets it.
-    """
-    code_list = np.asarray(code_list)
-    if code_list.ndim != 1 or len(code_list) == 0:
-        raise ValueError("no codes")
-    if np.any((code_list < 0) | (code_list > LEVELS - 1)):
-        raise ValueError("codes must lie in 0..15")
-    if not (math.isfinite(t0) and t0 >= 0 and 0 < edge < period):
-        raise ValueError(f"bad timing: t0={t0}, edge={edge}")
-
-    def level(bit):
-        return "{vdd}" if bit else "0"
-
-    lines = ["* Generated file, do not edit." + (f" Made by: {command}" if command else "")]
-    lines.append(f"* LO code bits as PWL sources, code k launched at {t0 * 1e9:g} ns + k {period * 1e9:g} ns"
-                 f" + {launch * 1e9:g} ns with {edge * 1e12:g} ps edges, {len(code_list)} cycles")
-    for index, node in enumerate(nodes):
-        values = [bits(code)[index] for code in code_list]
-        points = [f"0 {level(values[0])}"]
-        for k in range(1, len(values)):
-            if values[k] != values[k - 1]:
-                start = t0 + k * period + launch
-                points.append(f"{start:.6e} {level(values[k - 1])}")
-                points.append(f"{start + edge:.6e} {level(values[k])}")
-        lines.append(f"V{node} {node} 0 pwl(")
-        for first in range(0, len(points), 6):
-            lines.append("+ " + " ".join(points[first:first + 6]))
-        lines.append("+ )")
-    return "\n".join(lines) + "\n"
-
-
 def dsource_table(code_list, t0=5e-9, period=PERIOD, launch=LAUNCH, command=None):
     """Lines of a d_source input file driving [lo3 lo2 lo1 lo0], code k launched at t0 + k T + launch."""
     code_list = np.asarray(code_list)

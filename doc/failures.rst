@@ -251,3 +251,13 @@ Trim range and step at the crossings
    at least 22.5 mV and at most 1.59 mV. Cause: fifteen steps must span 22.5 mV while no step
    passes 1.59 mV, so the LSB has a window of about 6%, and the passives against the transistors
    move it further than the three corners do. Not mended yet; the case stands in the pending list.
+
+Time step too small with ngspice's own trtol
+   With the LO codes from PWL sources instead of d_source, ngspice kept its trtol of 7 and the
+   core bench's 50 mV record ran 1.5 times faster within 0.1 mV of a tight reference over 40
+   cycles. In the sign-off run the 400 mV record at typ and the extracted array's bench at typ and
+   fast_hot stopped on 'timestep too small' at vcm, as xtrtol=7 had in the calibration bench.
+   Cause: with the looser truncation error the step grows past what the switched loads on vcm
+   (hold pair, trim units, dummy cell) converge through. Fix: back to the d_source table, with
+   which XSPICE cuts trtol to 1, and KLU alone for the time.
+

@@ -42,7 +42,6 @@ def main(argv=None):
     arguments.data.mkdir(parents=True, exist_ok=True)
     (arguments.data / "lo_codes.txt").write_text(lo.dsource_table(code_list, arguments.t0, command=command))
     (arguments.data / "lo_codes.csv").write_text("".join(f"{code}\n" for code in code_list))
-    (arguments.data / "lo_pwl.inc").write_text(lo.pwl_sources(code_list, t0=arguments.t0, command=command))
     print(f"wrote {arguments.cycles} codes to {arguments.data}")
 
 

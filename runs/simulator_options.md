@@ -25,9 +25,8 @@ changes the other 8%. The whole-IP benches now set `klu`. The xtrtol settings we
 ## The core bench without XSPICE
 
 ngspice cuts trtol to 1 whenever an XSPICE device is in the deck. The core bench needs none but
-the LO source, so its codes now come from PWL sources (benches/data/lo_pwl.inc, written with the
-d_source table by scripts/lo_table.py). The 50 mV record of the core bench at typ, cut to 40
-cycles, was run by hand three times on the netlist of commit 6f523a3, all with KLU:
+the LO source, so its codes were tried from PWL sources. The 50 mV record of the core bench at
+typ, cut to 40 cycles, was run by hand three times on the netlist of commit 6f523a3, all with KLU:
 
 | Setting | CPU s | Accepted / rejected time points | Iterations | Largest error, mV |
 |---|---|---|---|---|
@@ -35,6 +34,7 @@ cycles, was run by hand three times on the netlist of commit 6f523a3, all with K
 | d_source and dac_bridge (trtol 1) | 315 | 4236 / 1013 | 22169 | 0.052 |
 | PWL (trtol 7) | 209 | 2538 / 223 | 15259 | 0.094 |
 
-The output reaches about 40 mV, so the larger error is 0.24% of it, under 0.03 dB of gain. The
-core and array benches use the PWL sources. The chip and calibration benches keep d_cosim for
-mixcal, and with it trtol 1.
+The PWL sources were then taken into the core and array benches, and the next sign-off run
+stopped on 'timestep too small' at vcm in the 400 mV core record at typ (at 416 ns) and in the
+extracted array's bench at typ and fast_hot, as xtrtol=7 had in the calibration bench. Both
+benches went back to the d_source table, and the PWL sources were removed.
