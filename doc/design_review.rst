@@ -153,7 +153,8 @@ and what became of them:
        and the calibration bench averages 16 samples after done (82 cycles, was 106); every
        200-sample record stays. KLU was checked against a reltol 1e-4, 0.1 ns reference (samples
        within 4 nV of SPARSE, 14% less time) and is set in the whole-IP benches; xtrtol was not
-       taken (7 aborted, 3 doubled the sample error).
+       taken (7 aborted, 3 doubled the sample error), and PWL LO sources, which keep ngspice's
+       own trtol, stopped the core and array benches on a time step too small.
      - CI wall time and each bench's CPU time in the README
    * - C2
      - At slow_cold the trim LSB was 1.80 mV and the largest step 1.91 mV, because the cells remove
