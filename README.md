@@ -125,57 +125,95 @@ extraction stays open in signoff/pending until the array is drawn compactly.
 
 ## Results
 
-The figures below come from one `signoff run signoff/mixer.toml`, the one that `.ci/run` made
-on a clean clone of commit b3b37c2 on 2026-12-23. Every figure is from the schematic, with
-estimated wire loads and no extracted layout. Rows with mismatch give the worst of their six
-fixed-seed samples; the comparator row has its samples at typ only. The table was made by
-`scripts/results_table.py` from that run's `spec/values.csv`. Empty cells are rows that run at
-one corner, or that are not measured yet (signoff/pending gives the reason for each).
+The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
+baaa247 on 2026-12-24, which ran `signoff run` on signoff/mixer.toml and signoff/array.toml at
+once. The array's configuration ended SIGNOFF PASS. The whole IP's run had not finished when this
+table was written (80 minutes in): its values were read from the post and run logs of the runs
+that had ended, and rows left empty had not run yet or are not built (signoff/pending). Every whole-IP figure is from the schematic, with the estimated lines
+of spice/mixer.spice; only the array row is from the extracted layout. Rows with mismatch give
+the worst of their six fixed-seed samples; the comparator row has its samples at typ only. Rows
+that run at fewer corners have empty cells elsewhere. After that commit only the unused PWL
+generator was removed and documents changed.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical | at most 1.5 dB | 0.00742 |  |  |
-| function_corners | at most 1.5 dB | 0.00742 | 0.544 | 0.149 |
-| conversion_gain | at most 1.5 dB | 0.0173 | 0.76 | 0.17 |
-| spur | at least 26 dB | 37.7 |  |  |
-| offset_residual | at most 2.5 mV | 0.127 | 0.0572 | 0.151 |
-| offset_untrimmed | reported mV | -0.179 | -0.0867 | -0.228 |
-| calibration_time | at most 64 cycles | 41 | 41 | 41 |
-| compression | at most 1.0 dB | 0.00352 | 0.612 | 0.0291 |
+| function_typical | at most 1.5 dB | 0.0321 |  |  |
+| function_corners | at most 1.5 dB | 0.0321 | 0.463 | 0.133 |
+| conversion_gain | at most 1.5 dB |  |  |  |
+| spur | at least 26 dB | 33.2 |  |  |
+| offset_residual | at most 2.5 mV | 0.0554 | 0.0321 | 0.0805 |
+| offset_untrimmed | reported mV | -0.107 | 0.0712 | -0.126 |
+| calibration_time | at most 64 cycles | 43 | 43 | 43 |
+| compression | at most 1.0 dB |  |  |  |
 | power | at most 1.0 mW |  |  |  |
 | model_agreement | at most 0.5 dB |  |  |  |
 | model_spur | at least 32 dB |  |  |  |
 | logic_bench | at most 0 failures |  |  |  |
-| logic_reset | at most 0 outputs | 0 |  |  |
+| logic_reset | at most 0 outputs |  |  |  |
 | logic_routing | at most 0 violations |  |  |  |
 | logic_setup_slack | at least 0 ns |  |  |  |
 | logic_hold_slack | at least 0 ns |  |  |  |
-| sampling_time_constant | at most 2.4 ns | 1.47 | 2.39 | 1.26 |
+| sampling_time_constant | at most 2.4 ns | 1.46 | 2.36 | 1.25 |
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
 | comparator_offset | at most 0.4 mV | 0.633 |  |  |
-| nonoverlap | at least 0.15 ns | 0.378 | 0.609 | 0.265 |
-| cross_bit_margin | at least 0 ns | 0.802 | 1.3 | 0.573 |
+| comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
+| nonoverlap | at least 0.15 ns | 0.303 | 0.482 |  |
+| nonoverlap_largest | at most 0.6 ns | 0.318 | 0.531 |  |
+| edge_ph1 | at most 0.15 ns | 0.0725 | 0.0962 |  |
+| edge_ph1b | at most 0.15 ns | 0.0658 | 0.0893 |  |
+| edge_ph2 | at most 0.15 ns | 0.0831 | 0.113 |  |
+| edge_ph2b | at most 0.15 ns | 0.0786 | 0.102 |  |
+| cross_bit_margin | at least 0 ns | 0.707 | 1.15 |  |
+| offset_residual_positive | at most 2.5 mV |  |  |  |
+| offset_residual_negative | at most 2.5 mV |  |  |  |
+| offset_residual_step_boundary | at most 2.5 mV |  |  |  |
+| trim_step_max | at most 1.59 mV |  |  |  |
+| trim_range_positive | at least 22.5 mV |  |  |  |
+| trim_range_negative | at least 22.5 mV |  |  |  |
 
-The whole IP calibrates in 41 cycles at every corner and mixes with a 200 mV tone at each of them.
-At typ the chip bench puts the largest spur 37.7 dB below the difference tone (bin 7) and the
-transistors draw 0.51 mW, of which the clock generator takes 0.38 mW (its drivers charge every
-switch gate). The power row itself stays open, because its figure must add mixcal's power from
-its flow's report, which is not built yet. Conversion gain is worst at slow_cold (0.76 dB below
-the equation), where the transmission gates are barely on at mid-range; the phase-1 output common
-mode is 0.59 to 0.61 V (core and chip benches).
+The drawn array alone (signoff/array.toml, extracted layout):
 
-Block figures (sampling time constant, gap, edges, trim steps, comparator operating points) are
-in `runs/first_cut.md`. The clock generator and the trim DAC have since been reworked: the present
-gap, edges and clock power are in `runs/clock.md`, and the trim staircase at the three corners in
-`runs/trim.md`. Halving the maximum time step moved the 50 mV core gain by 0.001 dB
-(runs/first_cut.md says on which netlist).
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| array_conversion_gain | at most 1.5 dB | 0.0419 | 1.13 | 0.336 |
+
+The whole IP calibrates in 43 cycles at every corner, from a reset released 50 ps before a clk
+edge, and mixes a 200 mV tone at each of them. At typ the chip bench puts the largest spur
+33.2 dB below the difference tone, against 33.3 dB for the ideal codes of the table in use, which
+is the worst LO phase of a 40000-point sweep, and the transistors draw 0.57 mW, of which the
+clock generator takes most. The power row stays open, because its figure must add mixcal's
+power from its flow's report, which is not built yet. The drawn array alone is 1.13 dB below the
+equation at slow_cold on its extraction, against 0.46 dB for the whole IP on the schematic
+(chip bench), because its plates and lines carry far more capacitance than estimated.
+
+Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
+have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's
+in `runs/array.md`, the crossings in `runs/crossings.md`, the comparator's operating points from
+the run above in `runs/comparator.md`, and the simulator settings in `runs/simulator_options.md`.
+Halving the maximum time step moved the 50 mV core gain by 0.001 dB on the first cut
+(runs/first_cut.md); it has not been repeated on the present netlists.
 
 ### Simulation time
 
-A clock cycle of the whole IP costs about 5 to 10 s of CPU with the kit's PSP models, so the CI
-run is far over its 30-minute aim. The run above took 87 minutes on 8 cores, of which the
-benches took (CPU minutes, longest single run): core 232 (80), calibration 264 over 18 runs (17),
-chip 126 (43), timing 11, comparator 5, cell and hold under 1.
+A clock cycle of the whole IP costs 7 to 10 s of CPU here, 92% of it in the PSP device evaluation
+(runs/simulator_options.md), so CI is far over its 30-minute aim. CPU minutes below were sampled
+from the running ngspice processes of that run every 20 s (short by up to a third of a minute a
+run); the core runs were still going at 64 minutes each. The whole run needs about 700 CPU
+minutes here, about 100 minutes on 8 cores, against a 120-minute cut-off. The budget of 330 CPU
+minutes for this stage, set on a machine that ran the first cut's sign-off in 340 where this one
+took about 620, is not met: the three whole-IP benches and the extracted array's bench take
+almost all of it, and every one of their records is a 200-sample record or a calibration.
+
+| Bench | Runs | Cycles a run | CPU minutes | Longest run, minutes |
+|---|---|---|---|---|
+| core | 3 | 428 (two records) | over 190 (still running) | over 64 |
+| chip | 3 | 282 | 110 | 38 |
+| calibration | 21 (18 mismatch samples, 3 offset cases) | 82 | about 11 a run | 12 |
+| array (extracted) | 3 | 214 | 120 | 41 |
+| trimdac | 3 | 202 | about 45 (runs/trim.md) | 15 |
+| timing | 3 | 14 | 9 | 3 |
+| comparator | 8 | | about 5 | 1 |
+| cell, hold, comparator_noise, logic_reset | | | under 1 | |
 
 ## Using it
 
