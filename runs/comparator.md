@@ -2,7 +2,7 @@
 
 Figures printed by the comparator bench in the sign-off run on a clean clone of commit baaa247
 (schematic). The typ runs are the six fixed-seed mismatch samples of the comparator_offset row,
-the other corners run without mismatch. Operating points are taken in phase 1 with the input
+the other corners, without mismatch, had not run when this was written. Operating points are taken in phase 1 with the input
 common mode at 0.5 V (cm0p5) and 0.7 V (cm0p7), the ends of the preamp's range.
 
 | Figure | typ_sample_1 | typ_sample_2 | typ_sample_3 | typ_sample_4 | typ_sample_5 | typ_sample_6 |
