@@ -128,7 +128,7 @@ extraction stays open in signoff/pending until the array is drawn compactly.
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
 baaa247 on 2026-12-24, which ran `signoff run` on signoff/mixer.toml and signoff/array.toml at
 once. The array's configuration ended SIGNOFF PASS. The whole IP's run had not finished when this
-table was written (80 minutes in): its values were read from the post and run logs of the runs
+table was written (90 minutes in): its values were read from the post and run logs of the runs
 that had ended, and rows left empty had not run yet or are not built (signoff/pending). Every whole-IP figure is from the schematic, with the estimated lines
 of spice/mixer.spice; only the array row is from the extracted layout. Rows with mismatch give
 the worst of their six fixed-seed samples; the comparator row has its samples at typ only. Rows
@@ -139,12 +139,12 @@ generator was removed and documents changed.
 |---|---|---|---|---|
 | function_typical | at most 1.5 dB | 0.0321 |  |  |
 | function_corners | at most 1.5 dB | 0.0321 | 0.463 | 0.133 |
-| conversion_gain | at most 1.5 dB |  |  |  |
+| conversion_gain | at most 1.5 dB | 0.0267 |  | 0.143 |
 | spur | at least 26 dB | 33.2 |  |  |
 | offset_residual | at most 2.5 mV | 0.0554 | 0.0321 | 0.0805 |
 | offset_untrimmed | reported mV | -0.107 | 0.0712 | -0.126 |
 | calibration_time | at most 64 cycles | 43 | 43 | 43 |
-| compression | at most 1.0 dB |  |  |  |
+| compression | at most 1.0 dB | 0.0339 |  | 0.027 |
 | power | at most 1.0 mW |  |  |  |
 | model_agreement | at most 0.5 dB |  |  |  |
 | model_spur | at least 32 dB |  |  |  |
@@ -157,13 +157,13 @@ generator was removed and documents changed.
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
 | comparator_offset | at most 0.4 mV | 0.633 |  |  |
 | comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
-| nonoverlap | at least 0.15 ns | 0.303 | 0.482 |  |
-| nonoverlap_largest | at most 0.6 ns | 0.318 | 0.531 |  |
-| edge_ph1 | at most 0.15 ns | 0.0725 | 0.0962 |  |
-| edge_ph1b | at most 0.15 ns | 0.0658 | 0.0893 |  |
-| edge_ph2 | at most 0.15 ns | 0.0831 | 0.113 |  |
-| edge_ph2b | at most 0.15 ns | 0.0786 | 0.102 |  |
-| cross_bit_margin | at least 0 ns | 0.707 | 1.15 |  |
+| nonoverlap | at least 0.15 ns | 0.303 | 0.482 | 0.216 |
+| nonoverlap_largest | at most 0.6 ns | 0.318 | 0.531 | 0.222 |
+| edge_ph1 | at most 0.15 ns | 0.0725 | 0.0962 | 0.0602 |
+| edge_ph1b | at most 0.15 ns | 0.0658 | 0.0893 | 0.0541 |
+| edge_ph2 | at most 0.15 ns | 0.0831 | 0.113 | 0.0668 |
+| edge_ph2b | at most 0.15 ns | 0.0786 | 0.102 | 0.0691 |
+| cross_bit_margin | at least 0 ns | 0.707 | 1.15 | 0.503 |
 | offset_residual_positive | at most 2.5 mV |  |  |  |
 | offset_residual_negative | at most 2.5 mV |  |  |  |
 | offset_residual_step_boundary | at most 2.5 mV |  |  |  |
@@ -198,7 +198,7 @@ Halving the maximum time step moved the 50 mV core gain by 0.001 dB on the first
 A clock cycle of the whole IP costs 7 to 10 s of CPU here, 92% of it in the PSP device evaluation
 (runs/simulator_options.md), so CI is far over its 30-minute aim. CPU minutes below were sampled
 from the running ngspice processes of that run every 20 s (short by up to a third of a minute a
-run); the core runs were still going at 64 minutes each. The whole run needs about 700 CPU
+run); the core run at slow_cold was still going at 72 minutes. The whole run needs about 700 CPU
 minutes here, about 100 minutes on 8 cores, against a 120-minute cut-off. The budget of 330 CPU
 minutes for this stage, set on a machine that ran the first cut's sign-off in 340 where this one
 took about 620, is not met: the three whole-IP benches and the extracted array's bench take
@@ -206,7 +206,7 @@ almost all of it, and every one of their records is a 200-sample record or a cal
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| core | 3 | 428 (two records) | over 190 (still running) | over 64 |
+| core | 3 | 428 (two records) | about 220 (slow_cold still running) | over 72 |
 | chip | 3 | 282 | 110 | 38 |
 | calibration | 21 (18 mismatch samples, 3 offset cases) | 82 | about 11 a run | 12 |
 | array (extracted) | 3 | 214 | 120 | 41 |
