@@ -261,3 +261,27 @@ Time step too small with ngspice's own trtol
    (hold pair, trim units, dummy cell) converge through. Fix: back to the d_source table, with
    which XSPICE cuts trtol to 1, and KLU alone for the time.
 
+
+Time step too small at a decision next to a trim level
+   With the calibration bench's reset cut from 17 to 10 cycles (release at 104.85 ns, 75 cycles),
+   the +15 mV case at typ stopped on 'timestep too small' at 391 ns, at the decision of bit 1.
+   The coupled offset lies 0.03 mV from the level of trim code 10, so the comparator decides on
+   about 0.03 mV and the latch regenerates from almost nothing. The same netlist with the reset
+   released at 174.85 ns ran through in the sign-off run of commit baaa247, and with method=gear
+   the shorter reset ran through as well (residual 0.010 mV). Fix: the bench keeps its 17-cycle
+   reset, which the README's 16-cycle minimum asks for anyway, and the trapezoidal method that the
+   simulator-option record checked. The case stays a row, because a decision on almost no input
+   is the hardest one for the comparator and the search.
+
+Unset trim units with unequal plates
+   To take the compression out of the trim steps, unset units were reset to vcm on both plates
+   and shared straight in every phase 2 (trial A1 in the trim DAC run record). The steps no
+   longer shrank, but the code-0 offset was +0.19 and +0.68 mV at typ and fast_hot and the
+   ranges differed by up to 1.4 mV. Cause: the two plates of a unit were switched by different
+   devices, so an unset unit still injected a charge of its own. Fix (trial A2): both plates of
+   a unit switched alike, which gave 0.000 mV at code 0 at the three corners.
+
+Trim LSB six percent large after the plate fix
+   Trial A2 held the LSB within 0.8% over the corners, but at 1.63 to 1.65 mV, above the 1.59 mV
+   step row. Cause: the thinner bottom-plate reset switch no longer subtracts its channel charge,
+   so each unit delivers more. Fix proposed and not yet run: units cut to a fit of the A2 weights.

@@ -100,3 +100,30 @@ as below (estimates, not measured).
 | ph1b | about 1.25 pF | about 1.22 pF | 0.98 |
 | ph2 | unchanged | unchanged | 1.00 |
 | ph2b | unchanged | unchanged | 1.00 |
+
+## Trials towards a wider window
+
+The sign-off run of commit baaa247 gave a largest step of 1.621 mV at fast_hot, and the same
+netlist gave 1.579 mV at slow_cold by hand, since the clock generator was resized and the cells
+lost their plate wiring estimates after the runs above. Two variants were then tried on a short
+copy of the trimdac bench (56 cycles, codes 0, +1, +2, +4, +8, +15 and -15), without mismatch.
+Levels were read at the last sample with the remaining settling taken out, and the largest step
+was computed from the bit weights, not measured code by code. CPU is ngspice's total analysis time.
+
+| Trial | Change | Corner | LSB mV | Range + / - mV | Code 0 mV | Largest step mV | CPU s |
+|---|---|---|---|---|---|---|---|
+| A1 | unset units reset to vcm on both plates and shared straight, so 15 units remove charge at every code; equal 1.97 um units | typ | 1.601 | 23.82 / 24.20 | +0.19 | 1.696 | 273 |
+| A1 | | slow_cold | 1.602 | 24.02 / 24.05 | -0.04 | 1.741 | 284 |
+| A1 | | fast_hot | 1.647 | 24.02 / 25.40 | +0.68 | 1.742 | 262 |
+| A2 | as A1, with a 0.15 um bottom-plate reset NMOS and both plates of a unit switched alike; units 1.954, 2.031, 2.045 and 2.055 um | typ | 1.631 | 24.47 / 24.47 | 0.000 | 1.691 | 261 |
+| A2 | | slow_cold | 1.645 | 24.61 / 24.73 | 0.000 | 1.696 | 288 |
+| A2 | | fast_hot | 1.640 | 24.59 / 24.60 | 0.000 | 1.662 | 256 |
+
+A1 removed the compression, but the two plates of an unset unit differed, so each unset unit
+added a small charge of its own: a code-0 offset and unequal ranges. A2 brought the corner spread
+of the LSB from 2.7% to 0.8%, most of which had been the channel charge of the 0.5 um bottom-plate
+reset switch, and left the units about 6% too large. A fit of the A2 weights gives units of 1.90,
+1.955, 1.975 and 1.98 um for an LSB near 1.54 mV; that set has not been run. Keeping the unset
+units connected costs about 0.36 dB of conversion gain by the charge-sharing equation (15 units
+of about 7 fF against Ci of about 165 fF and the 2 pF load), which no core run has checked yet.
+spice/trimdac.spice is unchanged.

@@ -1,0 +1,27 @@
+# Calibration from a coupled offset at slow_cold
+
+The step-boundary row calibrates an offset that the search only just fails to cover with trim
+code 9, so it keeps code 8 and leaves the largest residual that this corner gives. The coupled
+offset grows linearly with couple_v (12.52 mV a volt at slow_cold), and the trim levels come from
+the trimdac bench at slow_cold on the same netlist (levels of code -8 and -9 at 12.379 and
+13.917 mV against code 0). The comparator decides on the phase-1 sample of its own cycle, which
+sits 0.56 to 0.79 mV above the mean of the output's two-cycle ripple (1.3 mV peak to peak at
+slow_cold with the coupled line), so the boundary lies below the level of code 9 by that much.
+
+Each run is `signoff sim` of the calibration bench at slow_cold without mismatch
+(`--samples 0 --at couple_v=V`), with the netlist and bench of commit 7e52a76 and the 17-cycle
+reset. The residual is signed, the mean of 16 phase-1 samples after done.
+
+| couple_v | Untrimmed, mV | Code kept (from the residual's sign) | Residual, mV |
+|---|---|---|---|
+| 1.036 | 12.971 | 8 | +0.726 |
+| 1.0424 | 13.051 | 8 | +0.818 |
+| 1.0487 | 13.130 | 9 | -0.630 |
+| 1.0543 | 13.200 | 9 | -0.560 |
+| 1.0742 | 13.450 | 9 | -0.308 |
+| 1.0875 | 13.616 | 9 | -0.141 |
+
+The boundary lies between 13.05 and 13.13 mV, and the row takes couple_v = 1.0424, the largest
+residual of the bisection. The residual near the boundary stays under 0.9 mV of either sign,
+against a 1.54 mV step, because the ripple moves the point at which the comparator flips by about
+half a step. The case at 1.036 is the one that the sign-off run of commit baaa247 made (0.735 mV).
