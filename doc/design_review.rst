@@ -167,8 +167,10 @@ and what became of them:
      - trimdac bench, own rows trim_step_max (at most 1.59 mV, 2.5 mV less the comparator's worst
        0.76 mV and 0.15 mV of settling) and trim_range_positive and trim_range_negative (at least
        22.5 mV) at every corner: largest step 1.553, 1.586 and 1.585 mV, least range 22.54 mV.
-       Passes, with 0.3% of margin on the step. The calibration case at a step boundary at
-       slow_cold is in C3
+       Passed, with 0.3% of margin on the step, on the netlist of runs/trim.md; the sign-off run of
+       commit baaa247 gave 1.621 mV at fast_hot after the clock generator and the cells' plate
+       estimates changed, so the row stands in the pending list with two further trials
+       (runs/trim.md). The calibration case at a step boundary at slow_cold is in C3
    * - C3
      - Every calibration ended at trim code 0, so the search was never shown away from it.
      - risk to residual offset
@@ -177,11 +179,11 @@ and what became of them:
        feedthrough does. A first attempt with a leakage current into outp failed for a reason of
        its own (doc/failures.rst).
      - own rows offset_residual_positive and offset_residual_negative (+15.1 and -15.1 mV before
-       trim at typ, 0.60 mV left in runs by hand) and offset_residual_step_boundary (slow_cold, an
-       offset that the search sees 0.08 mV under the level of code 9, so it keeps code 8 and
-       leaves 1.33 mV while the LO alternates and 0.73 mV once it runs). The calibration bench
-       also releases rst_n about 50 ps before a clk edge. Passes in those runs; the sign-off run
-       gives the figures
+       trim at typ, 0.027 mV left in the sign-off run of commit baaa247, because the offset falls
+       next to the level of code 10) and offset_residual_step_boundary (slow_cold, 13.05 mV, just
+       under the boundary at which the search takes code 9, found by bisection: 0.818 mV left by
+       hand, runs/offset_cases.md). The calibration bench also releases rst_n about 50 ps before
+       a clk edge. Passes
    * - C4
      - The trimdac post read the negative end of the range 5 and 6 cycles after a jump from +15
        to -15 codes, while the output still crept (-25.66 against -26.87 mV settled at slow_cold).
