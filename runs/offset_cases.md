@@ -5,7 +5,7 @@ code 9, so it keeps code 8 and leaves the largest residual that this corner give
 offset grows linearly with couple_v (12.52 mV a volt at slow_cold), and the trim levels come from
 the trimdac bench at slow_cold on the same netlist (levels of code -8 and -9 at 12.379 and
 13.917 mV against code 0). The comparator decides on the phase-1 sample of its own cycle, which
-sits 0.56 to 0.79 mV above the mean of the output's two-cycle ripple (1.3 mV peak to peak at
+sits 0.56 to 0.71 mV above the mean of the output's two-cycle ripple (1.3 mV peak to peak at
 slow_cold with the coupled line), so the boundary lies below the level of code 9 by that much.
 
 Each run is `signoff sim` of the calibration bench at slow_cold without mismatch
@@ -14,7 +14,7 @@ reset. The residual is signed, the mean of 16 phase-1 samples after done.
 
 | couple_v | Untrimmed, mV | Code kept (from the residual's sign) | Residual, mV |
 |---|---|---|---|
-| 1.036 | 12.971 | 8 | +0.726 |
+| 1.036 | 12.971 | 8 | 0.735 (magnitude only, see below) |
 | 1.0424 | 13.051 | 8 | +0.818 |
 | 1.0487 | 13.130 | 9 | -0.630 |
 | 1.0543 | 13.200 | 9 | -0.560 |
@@ -24,4 +24,6 @@ reset. The residual is signed, the mean of 16 phase-1 samples after done.
 The boundary lies between 13.05 and 13.13 mV, and the row takes couple_v = 1.0424, the largest
 residual of the bisection. The residual near the boundary stays under 0.9 mV of either sign,
 against a 1.54 mV step, because the ripple moves the point at which the comparator flips by about
-half a step. The case at 1.036 is the one that the sign-off run of commit baaa247 made (0.735 mV).
+half a step. The case at 1.036 is the one that the sign-off run of commit baaa247 made, whose
+kept output gives the magnitude only; it kept code 8, as the run at 1.0424 did with a larger offset. A run by hand
+at 1.036 with the reset cut to 10 cycles (not the bench as committed) gave +0.726 mV.
