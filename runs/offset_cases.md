@@ -25,5 +25,5 @@ The boundary lies between 13.05 and 13.13 mV, and the row takes couple_v = 1.042
 residual of the bisection. The residual near the boundary stays under 0.9 mV of either sign,
 against a 1.54 mV step, because the ripple moves the point at which the comparator flips by about
 half a step. The case at 1.036 is the one that the sign-off run of commit baaa247 made, whose
-kept output gives the magnitude only; it kept code 8, as the run at 1.0424 did with a larger offset. A run by hand
+kept output gives the magnitude only, and its code 8 is inferred from the run at 1.0424, which kept code 8 with a larger offset. A run by hand
 at 1.036 with the reset cut to 10 cycles (not the bench as committed) gave +0.726 mV.
