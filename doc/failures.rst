@@ -1,5 +1,7 @@
 Design failures
-=Each entry is a failure met while designing, with its cause and the fix. The runs are the
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. The runs are the
 benches named, at the corner given, on the schematic.
 
 Simulation time of the first netlist
@@ -285,3 +287,27 @@ Trim LSB six percent large after the plate fix
    Trial A2 held the LSB within 0.8% over the corners, but at 1.63 to 1.65 mV, above the 1.59 mV
    step row. Cause: the thinner bottom-plate reset switch no longer subtracts its channel charge,
    so each unit delivers more. Fix proposed and not yet run: units cut to a fit of the A2 weights.
+
+Largest trim step at slow_cold read from single levels
+   With every unit on the outputs (branch trim-allunits) and the units fitted to an LSB near
+   1.54 mV, the trimdac bench met every row at typ and fast_hot but gave a largest step of 1.599 mV at slow_cold
+   (at most 1.59 mV). Cutting the units by 1.5% in area lowered the LSB by 1.2% and raised the
+   slow_cold figure to 1.628 mV. Cause: at slow_cold single levels read about 0.09 mV off their
+   neighbours, so steps come in pairs (1.441 and 1.628 mV around code +10) whose sum is twice the
+   LSB; the samples within a code do not settle geometrically there, and the source of the
+   scatter is not found. Fix: none yet. The smaller units were kept on that branch, since the slow_cold figure
+   follows the scatter and not the unit size, and at typ and fast_hot they leave at least 2.0%
+   of margin on the step (1.2% with the larger units) and 1.3% on the ranges (2.5%). The row
+   stands in the pending list (runs/trim.md).
+
+Time step too small on vcm with every trim unit on the outputs
+   The clean-clone make check of branch trim-allunits (commit 32aacd0: every trim unit on the
+   outputs, the compact array merged) ran for about 120 minutes and failed on one run: the
+   calibration bench at slow_cold, mismatch sample 4, stopped at 536 ns on 'timestep too small'
+   with trouble at node vcm, which the bench feeds through 50 ohm and which the trim DAC now
+   switches through twice as many devices (every unset unit's bottom plate is reset to it as well
+   as every unit's top plate). Every other row passed or was pending, and the array's configuration passed.
+   Cause: the switched loads on vcm, as in 'Time step too small with ngspice's own trtol'; not
+   separated further. Fix: none yet. The product keeps the earlier trim DAC, and the branch waits
+   for a vcm that converges (a decoupled reference in the bench, or fewer vcm switches), checked
+   against a tight reference run.

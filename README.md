@@ -190,6 +190,13 @@ power from its flow's report, which is not built yet. The drawn array alone is 1
 equation at slow_cold on its extraction, against 0.46 dB for the whole IP on the schematic
 (chip bench), because its plates and lines carry far more capacitance than estimated.
 
+CI's own run of commit 34c04de, whose circuits and benches are those of this commit, passed in
+6357 s with the pending list above open. A trim DAC with every unit on the outputs in every
+phase 2, merged with a compact redraw of the array, is kept on the branch trim-allunits: its
+trim bench held the LSB within 1.2% over the corners, but its clean-clone make check stopped on
+one calibration sample at slow_cold on a time step too small at node vcm (runs/trim.md,
+doc/failures.rst), so neither is in the product yet.
+
 Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
 have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's
 in `runs/array.md`, the crossings in `runs/crossings.md`, the comparator's operating points from

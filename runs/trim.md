@@ -127,3 +127,49 @@ reset switch, and left the units about 6% too large. A fit of the A2 weights giv
 units connected costs about 0.36 dB of conversion gain by the charge-sharing equation (15 units
 of about 7 fF against Ci of about 165 fF and the 2 pF load), which no core run has checked yet.
 spice/trimdac.spice is unchanged.
+
+## Every unit on the outputs (branch trim-allunits)
+
+Branch trim-allunits holds a trim DAC with the structure of trial A2: every unit joins the outputs in every
+phase 2, an unset unit reset to vcm on both plates, both plates of a unit switched alike behind
+equal gate delays, and a 0.15 um bottom-plate reset NMOS. Two unit sets ran, first on the short
+bench of the trials (trial A3, 1.90, 1.955, 1.975 and 1.98 um, the fit of the A2 weights), then on
+the trimdac bench of the committed deck at the three corners without mismatch, each with
+`signoff sim` from a copy of signoff/mixer.toml under another name, three side by side with up to
+five other runs. The second set is the first cut by 1.5% in area (1.886, 1.94, 1.96 and 1.965 um),
+which is what that branch holds. CPU is ngspice's total analysis time; the A3 runs at typ
+and slow_cold on the full bench had their folders reused before their CPU was read.
+
+| Units | Bench | Corner | LSB mV | Largest step mV | Smallest step mV | Range + / - mV | Code 0 mV | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| A3 | short | typ | 1.539 | 1.552 (from bit weights) | | 23.08 / 23.08 | | 277 |
+| A3 | short | slow_cold | 1.557 | 1.571 (from bit weights) | | 23.30 / 23.40 | | 300 |
+| A3 | short | fast_hot | 1.546 | 1.570 (from bit weights) | | 23.19 / 23.20 | | 291 |
+| A3 | trimdac | typ | 1.538 | 1.557 | 1.520 | 23.08 / 23.07 | -0.011 | |
+| A3 | trimdac | slow_cold | 1.556 | 1.599 | 1.478 | 23.30 / 23.39 | -0.018 | |
+| A3 | trimdac | fast_hot | 1.546 | 1.571 | 1.442 | 23.18 / 23.19 | -0.011 | 901 |
+| cut 1.5% | trimdac | typ | 1.520 | 1.539 | 1.496 | 22.80 / 22.79 | -0.011 | 936 |
+| cut 1.5% | trimdac | slow_cold | 1.538 | 1.628 | 1.441 | 23.03 / 23.12 | -0.018 | 1048 |
+| cut 1.5% | trimdac | fast_hot | 1.527 | 1.558 | 1.419 | 22.91 / 22.91 | -0.011 | 960 |
+
+The LSB now moves by 1.2% over the corners (2.7% with the first trim DAC), the code-0 offset is
+-0.011 to -0.018 mV, and the ranges of the two signs agree within 0.09 mV. At typ and fast_hot
+every row holds: the largest step is 1.539 and 1.558 mV, the least range 22.79 mV. At slow_cold
+the largest step is 1.599 mV with the A3 units and 1.628 mV with the smaller ones, although the
+LSB fell by 1.2%, so the row is missed there.
+
+The steps at slow_cold come in pairs around single codes: 1.441 then 1.615 mV around code -11,
+and 1.441 then 1.628 mV around code +10, each pair summing to twice the LSB. One level is read
+about 0.09 mV off its neighbours, and the code before and after it are not. Within each code the
+phase-1 samples do not approach the level geometrically: at code -11 they move by -0.31, -0.19,
+-0.07, -0.015 and -0.050 mV from cycle to cycle, where the settling at typ halves every cycle.
+Taking out a settling that halves every cycle made the slow_cold steps scatter more (1.371 to
+1.681 mV), so the scatter is not the settling that the post allows (at most 0.05 LSB in the last
+cycle). At typ and fast_hot the steps follow the bit pattern within 0.01 mV. The cause of the
+scatter at slow_cold, whether the simulator's tolerance (reltol 1e-3 of about 0.6 V nodes) or a
+disturbance in the circuit, has not been separated, and the row stands in signoff/pending.
+
+The clean-clone make check of that branch (commit 32aacd0, with the compact array merged) failed
+on one run: the calibration bench at slow_cold, mismatch sample 4, stopped on 'timestep too small'
+at node vcm (doc/failures.rst). So spice/trimdac.spice keeps the earlier trim DAC, whose runs are
+above, and the branch stays apart until that run converges.
