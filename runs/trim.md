@@ -152,7 +152,7 @@ and slow_cold on the full bench had their folders reused before their CPU was re
 | cut 1.5% | trimdac | slow_cold | 1.538 | 1.628 | 1.441 | 23.03 / 23.12 | -0.018 | 1048 |
 | cut 1.5% | trimdac | fast_hot | 1.527 | 1.558 | 1.419 | 22.91 / 22.91 | -0.011 | 960 |
 
-The LSB now moves by 1.2% over the corners (2.7% with the first trim DAC), the code-0 offset is
+On that branch the LSB moves by 1.2% over the corners (2.7% with the first trim DAC), the code-0 offset is
 -0.011 to -0.018 mV, and the ranges of the two signs agree within 0.09 mV. At typ and fast_hot
 every row holds: the largest step is 1.539 and 1.558 mV, the least range 22.79 mV. At slow_cold
 the largest step is 1.599 mV with the A3 units and 1.628 mV with the smaller ones, although the
