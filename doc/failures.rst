@@ -308,6 +308,7 @@ Time step too small on vcm with every trim unit on the outputs
    switches through twice as many devices (every unset unit's bottom plate is reset to it as well
    as every unit's top plate). Every other row passed or was pending, and the array's configuration passed.
    Cause: the switched loads on vcm, as in 'Time step too small with ngspice's own trtol'; not
-   separated further. Fix: none yet. The product keeps the earlier trim DAC, and the branch waits
-   for a vcm that converges (a decoupled reference in the bench, or fewer vcm switches), checked
-   against a tight reference run.
+   separated further. Fix, on the branch only: 2 pF of MIM from vcm to vss inside the IP, with
+   which the calibration bench at slow_cold ran mismatch samples 1 to 4 and the three offset cases
+   through (residuals at most 0.071 mV with mismatch, 0.836 mV at the step boundary, 43 cycles).
+   The rest of make check has not been run on it, so the product keeps the earlier trim DAC.

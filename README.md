@@ -195,7 +195,8 @@ CI's own run of commit 34c04de, whose circuits and benches are those of this com
 phase 2, merged with a compact redraw of the array, is kept on the branch trim-allunits: its
 trim bench held the LSB within 1.2% over the corners, but its clean-clone make check stopped on
 one calibration sample at slow_cold on a time step too small at node vcm (runs/trim.md,
-doc/failures.rst), so neither is in the product yet.
+doc/failures.rst). With 2 pF of MIM decoupling vcm inside the IP that calibration ran through,
+but the rest of make check has not been run on it, so neither is in the product yet.
 
 Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
 have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's
