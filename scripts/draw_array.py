@@ -237,17 +237,18 @@ def drop(drawing, cell, pin, track_y):
     drawing.via(cell, "Metal2", "Metal3", x, track_y)
 
 
-def channel_order(nets, supply):
-    """Tracks from the devices outwards: local nets, phases, then inputs and outputs behind supply
-    shields. Empty tracks between the phases, and around inputs and outputs, cut their coupling."""
+def channel_order(nets, supply, plates):
+    """Tracks from the devices outwards: the plates, other local nets, phases, then inputs and
+    outputs behind supply shields. Empty tracks between the phases, around inputs and outputs and
+    between the two nets of each pair cut their coupling."""
     ends = ["A", "B", "C", "D", "cross"]
-    local = [net for net in nets if net not in PHASES + ends + ["vdd", "vss"]]
-    phases = []
+    local = [net for net in nets if net not in PHASES + ends + ["vdd", "vss"] + plates]
+    phases = ["gap_l"]
     for net in PHASES:
         if net in nets:
             phases += [net, f"gap{len(phases)}"]
-    return (local + phases + ["cross", supply, "gap_a", "A", "B", "gap_b", supply + "_", "gap_c", "C", "D", "gap_d",
-                              supply + "__"])
+    return (plates + local + phases + ["cross", supply, "gap_a", "A", "gap_ab", "B", "gap_b", supply + "_", "gap_c",
+                                       "C", "gap_cd", "D", "gap_d", supply + "__"])
 
 
 def draw_unit(drawing, mos, unit):
@@ -257,24 +258,30 @@ def draw_unit(drawing, mos, unit):
     rename = {"inp": "A", "inn": "B", "outp": "C", "outn": "D"}
     for device in mos:
         device.drain, device.gate, device.source = (rename.get(n, n) for n in (device.drain, device.gate, device.source))
-    # devices on the outputs first, then those on the inputs, so those tracks stay short
+    plates = {unit["top"], unit["bottom"]}
+
+    # Gating logic next to the column lines, then the switches and the plate dummies towards Ci,
+    # so the plate tracks stay short and the lines reach the switches past the logic only.
     def order(device):
         nets = {device.drain, device.source}
-        return 0 if nets & {"C", "D"} else 1 if nets & {"A", "B"} else 2
+        if not nets & plates:
+            return 0
+        return 1 if nets & {"C", "D"} else 2 if nets & {"A", "B"} else 3
 
     nmos = sorted((device for device in mos if device.kind == "nmos"), key=order)
     pmos = sorted((device for device in mos if device.kind == "pmos"), key=order)
     n_nets = sorted({n for d in nmos for n in (d.drain, d.gate, d.source)} | {"vss"}, key=str)
     p_nets = sorted({n for d in pmos for n in (d.drain, d.gate, d.source)} | {"vdd"}, key=str)
-    n_tracks = channel_order(n_nets, "vss")
-    p_tracks = channel_order(p_nets, "vdd")
+    # Each plate is the innermost track of one channel and the next of the other, so both plates
+    # see the same neighbours and their straps to Ci cross no other track.
+    n_tracks = channel_order(n_nets, "vss", [unit["bottom"], unit["top"]])
+    p_tracks = channel_order(p_nets, "vdd", [unit["top"], unit["bottom"]])
     columns = set(PHASES) | {"cross", "A", "B", "C", "D", "vss", "vdd"}
     shared = [net for net in n_tracks if net in p_tracks and net.rstrip("_") not in columns
               and not net.startswith("gap")]
 
     left = len(COLUMN) * TRACK + 0.3
-    spine_x = {net: left + 0.3 + index * TRACK for index, net in enumerate(shared)}
-    start = left + len(shared) * TRACK + 0.3
+    start = left + 0.3
 
     # NMOS: channel at the bottom, devices above it
     track_y = {}
@@ -319,30 +326,56 @@ def draw_unit(drawing, mos, unit):
     drawing.box(cell, METAL4, top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
     drawing.box(cell, METAL5, top_x - 0.31, top_y - 0.31, top_x + 0.31, top_y + 0.31)
 
-    # drops, then tracks from the column lines to their last via
-    reach = {key: left for key in track_y}
-    reach[("n", unit["bottom"])] = bottom_x + 0.3
-    reach[("p", unit["top"])] = top_x + 0.3
+    # drops, and the span of every track between its vias
+    low, high = {}, {}
+
+    def reach(key, x):
+        low[key] = min(low.get(key, x), x - 0.3)
+        high[key] = max(high.get(key, x), x + 0.3)
+
+    reach(("n", unit["bottom"]), bottom_x)
+    reach(("p", unit["top"]), top_x)
     for side, pins in (("n", n_pins), ("p", p_pins)):
         for pin in pins:
             drop(drawing, cell, pin, track_y[(side, pin[2])])
-            reach[(side, pin[2])] = max(reach[(side, pin[2])], pin[0] + 0.3)
+            reach((side, pin[2]), pin[0])
+
+    # Each local spine sits inside both of its tracks' spans where it can, on a grid of its own.
+    taken = []
+    spine_x = {}
+    for net in sorted(shared, key=lambda net: low[("n", net)] + low[("p", net)]):
+        first = max(low[("n", net)], low[("p", net)]) + 0.3
+        last = min(high[("n", net)], high[("p", net)]) - 0.3
+        x = round((first + last) / 2 / TRACK) * TRACK + 0.3
+        step = 0
+        while any(abs(x - other) < TRACK - 1e-6 for other in taken) or x < start:
+            step += 1
+            x += step * TRACK if step % 2 else -step * TRACK
+        taken.append(x)
+        spine_x[net] = x
+        reach(("n", net), x)
+        reach(("p", net), x)
+
+    # lines leave the cell at the left; supply shields run as far as the inputs and outputs
+    for key in list(low):
+        if key[1].rstrip("_") in columns | {"rep"}:
+            low[key] = 0.15
     for side, supply in (("n", "vss"), ("p", "vdd")):
-        shielded = max(reach[(side, net)] for net in "ABCD")
+        shielded = max(high[(side, net)] for net in "ABCD" if (side, net) in high)
         for suffix in ("", "_", "__"):
-            reach[(side, supply + suffix)] = max(reach[(side, supply + suffix)], shielded)
+            low[(side, supply + suffix)] = 0.15
+            high[(side, supply + suffix)] = max(high.get((side, supply + suffix), 0), shielded)
     for (side, net), y in track_y.items():
         if net.startswith("gap"):
             continue
-        end = max(reach[(side, net)], spine_x.get(net, 0) + 0.3)
-        drawing.box(cell, METAL3, 0.15, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+        drawing.box(cell, METAL3, low[(side, net)], y - TRACK_WIDTH / 2, high[(side, net)], y + TRACK_WIDTH / 2)
 
     # local spines join the two channels
     for net, x in spine_x.items():
-        low, high = track_y[("n", net)], track_y[("p", net)]
-        drawing.box(cell, METAL4, x - TRACK_WIDTH / 2, low - 0.15, x + TRACK_WIDTH / 2, high + 0.15)
-        drawing.via(cell, "Metal3", "Metal4", x, low)
-        drawing.via(cell, "Metal3", "Metal4", x, high)
+        bottom, top = track_y[("n", net)], track_y[("p", net)]
+        drawing.box(cell, METAL4, x - TRACK_WIDTH / 2, bottom - 0.15, x + TRACK_WIDTH / 2, top + 0.15)
+        drawing.via(cell, "Metal3", "Metal4", x, bottom)
+        drawing.via(cell, "Metal3", "Metal4", x, top)
     return cell, width, height, track_y
 
 

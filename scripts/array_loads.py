@@ -1,0 +1,122 @@
+"""Wiring loads of the extracted array: line and plate capacitance, phase coupling to the outputs, device count."""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
+LINES = ["inp", "inn", "outp", "outn"] + PHASES
+CELLS = range(1, 16)
+
+
+class LoadError(ValueError):
+    pass
+
+
+def farad(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)", text.strip().lower())
+    if not match:
+        raise LoadError(f"{text!r} is no capacitance")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def read(path):
+    """Wiring capacitors as {net: {other: F}} and devices counted by model."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LoadError(f"cannot read {path}: {error}") from None
+    coupling = defaultdict(lambda: defaultdict(float))
+    devices = defaultdict(int)
+    inside = False
+    for raw in text.splitlines():
+        fields = raw.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(fields) < 4:
+                raise LoadError(f"{path}: garbled capacitor {raw!r}")
+            first, second, value = fields[1], fields[2], farad(fields[3])
+            coupling[first][second] += value
+            coupling[second][first] += value
+        elif inside and head.startswith("x"):
+            model = [field for field in fields[1:] if "=" not in field][-1]
+            devices[model] += 1
+    if not coupling or not devices:
+        raise LoadError(f"{path}: no wiring capacitors or no devices")
+    return coupling, devices
+
+
+def total(coupling, net):
+    if net not in coupling:
+        raise LoadError(f"no net {net} in the extraction")
+    return sum(coupling[net].values())
+
+
+def plates(coupling):
+    """Top and bottom plate wiring of every cell, dummy included, keyed by cell number."""
+    found = {}
+    for cell in [0, *CELLS]:
+        names = [net for net in coupling if re.fullmatch(rf"x{cell}_(top|bot)", net)]
+        if len(names) != 2:
+            raise LoadError(f"cell {cell}: plates {names} in the extraction")
+        found[cell] = (total(coupling, f"x{cell}_top"), total(coupling, f"x{cell}_bot"))
+    return found
+
+
+def worst_asymmetry(coupling):
+    """The phase whose coupling to outp differs most from its coupling to outn, with the difference."""
+    return max(((phase, coupling[phase].get("outp", 0.0) - coupling[phase].get("outn", 0.0)) for phase in PHASES),
+               key=lambda item: abs(item[1]))
+
+
+def report(coupling, devices):
+    femto = 1e15
+    lines = []
+    lines.append("net  total_fF  to_outp_fF  to_outn_fF")
+    for net in LINES + [f"cross{cell}" for cell in CELLS] + ["rep"]:
+        lines.append(f"{net:8s} {total(coupling, net) * femto:8.1f} {coupling[net].get('outp', 0.0) * femto:10.2f} "
+                     f"{coupling[net].get('outn', 0.0) * femto:10.2f}")
+    lines.append("cell  top_fF  bot_fF")
+    found = plates(coupling)
+    for cell, (top, bottom) in found.items():
+        lines.append(f"{cell:4d} {top * femto:7.2f} {bottom * femto:7.2f}")
+    tops = [top for top, _ in found.values()]
+    bottoms = [bottom for _, bottom in found.values()]
+    phase, difference = worst_asymmetry(coupling)
+    lines += [
+        f"plate_max_fF = {max(tops + bottoms) * femto:.2f}",
+        f"plate_top_spread_fF = {(max(tops) - min(tops)) * femto:.2f}",
+        f"plate_bot_spread_fF = {(max(bottoms) - min(bottoms)) * femto:.2f}",
+        f"plate_top_minus_bot_worst_fF = {max((abs(t - b) for t, b in found.values())) * femto:.2f}",
+        f"phase_max_fF = {max(total(coupling, net) for net in PHASES) * femto:.1f}",
+        f"io_max_fF = {max(total(coupling, net) for net in LINES[:4]) * femto:.1f}",
+        f"cross_max_fF = {max(total(coupling, f'cross{cell}') for cell in CELLS) * femto:.1f}",
+        f"outp_outn_fF = {coupling['outp'].get('outn', 0.0) * femto:.2f}",
+        f"phase_output_asymmetry_fF = {difference * femto:.3f} ({phase})",
+    ]
+    lines += [f"devices_{model} = {count}" for model, count in sorted(devices.items())]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist", nargs="?", default=str(ROOT / "build" / "extracted" / "array.spice"))
+    arguments = parser.parse_args(argv)
+    try:
+        print(report(*read(arguments.netlist)))
+    except LoadError as error:
+        sys.exit(f"array_loads: {error}")
+
+
+if __name__ == "__main__":
+    main()
