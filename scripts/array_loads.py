@@ -75,6 +75,9 @@ def plates(coupling):
 
 def worst_asymmetry(coupling):
     """The phase whose coupling to outp differs most from its coupling to outn, with the difference."""
+    missing = [phase for phase in PHASES if phase not in coupling]
+    if missing:
+        raise LoadError(f"no net {', '.join(missing)} in the extraction")
     return max(((phase, coupling[phase].get("outp", 0.0) - coupling[phase].get("outn", 0.0)) for phase in PHASES),
                key=lambda item: abs(item[1]))
 
