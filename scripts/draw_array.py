@@ -280,8 +280,9 @@ def draw_unit(drawing, mos, unit):
     shared = [net for net in n_tracks if net in p_tracks and net.rstrip("_") not in columns
               and not net.startswith("gap")]
 
-    left = len(COLUMN) * TRACK + 0.3
-    start = left + 0.3
+    # The column lines run on Metal4 over the gating logic at the left of the rows.
+    strip = len(COLUMN) * TRACK + 0.3
+    start = 0.9
 
     # NMOS: channel at the bottom, devices above it
     track_y = {}
@@ -340,26 +341,30 @@ def draw_unit(drawing, mos, unit):
             drop(drawing, cell, pin, track_y[(side, pin[2])])
             reach((side, pin[2]), pin[0])
 
-    # Each local spine sits inside both of its tracks' spans where it can, on a grid of its own.
-    taken = []
+    # Each local spine sits inside both of its tracks' spans where it can, on the grid of the
+    # column lines and right of them, since one in a gap between them would load its neighbours.
+    taken = set(range(len(COLUMN)))
     spine_x = {}
     for net in sorted(shared, key=lambda net: low[("n", net)] + low[("p", net)]):
         first = max(low[("n", net)], low[("p", net)]) + 0.3
         last = min(high[("n", net)], high[("p", net)]) - 0.3
-        x = round((first + last) / 2 / TRACK) * TRACK + 0.3
+        index = max(0, round(((first + last) / 2 - 0.45) / TRACK))
         step = 0
-        while any(abs(x - other) < TRACK - 1e-6 for other in taken) or x < start:
+        while index in taken or index < 0:
             step += 1
-            x += step * TRACK if step % 2 else -step * TRACK
-        taken.append(x)
+            index += step if step % 2 else -step
+        taken.add(index)
+        x = 0.45 + index * TRACK
         spine_x[net] = x
         reach(("n", net), x)
         reach(("p", net), x)
 
-    # lines leave the cell at the left; supply shields run as far as the inputs and outputs
+    # lines leave the cell at the left and cross the whole strip, so every cell reaches any of
+    # its column lines; supply shields run as far as the inputs and outputs
     for key in list(low):
         if key[1].rstrip("_") in columns | {"rep"}:
             low[key] = 0.15
+            high[key] = max(high[key], strip)
     for side, supply in (("n", "vss"), ("p", "vdd")):
         shielded = max(high[(side, net)] for net in "ABCD" if (side, net) in high)
         for suffix in ("", "_", "__"):
