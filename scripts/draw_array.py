@@ -45,11 +45,12 @@ BUSES = ["vcm", "vss", "outp", "outn", "vdd", "inp", "inn", "vss", "ph1", "ph1b"
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. A search over every order at the
-# drawn pitch (77.25 x 47.90 um) found no smaller bound on the first moment of cells 1 to n about
-# the centre than this order's 82 um, half a column pitch sideways and one and a half rows up.
-PLACE = {1: (1, 2), 2: (2, 1), 3: (2, 2), 4: (1, 0), 5: (1, 3), 6: (2, 0), 7: (2, 3), 8: (0, 1),
-         9: (3, 1), 10: (0, 2), 11: (3, 0), 12: (0, 3), 13: (3, 3), 14: (0, 0), 15: (3, 2), 0: (1, 1)}
+# Thermometer order: (column, row) of cell k, and of the dummy. An exhaustive search at the
+# drawn pitch (55.35 x 51.50 um) found no order whose first moment of cells 1 to n about the
+# centre stays within 61 um for every n. This one keeps it within 75.6 um, one pitch diagonally,
+# and every odd n at the least possible, half a pitch diagonally.
+PLACE = {1: (1, 2), 2: (1, 0), 3: (2, 2), 4: (1, 3), 5: (2, 0), 6: (2, 1), 7: (2, 3), 8: (0, 0),
+         9: (3, 2), 10: (0, 1), 11: (3, 3), 12: (0, 2), 13: (3, 0), 14: (0, 3), 15: (3, 1), 0: (1, 1)}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

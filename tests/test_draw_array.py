@@ -34,11 +34,13 @@ def test_array_instances_and_swapped_plates():
 def test_thermometer_order_keeps_the_moment_small():
     positions = list(draw_array.PLACE.values())
     assert sorted(positions) == [(column, row) for column in range(4) for row in range(4)]
-    moments = draw_array.centroid_moments(70.0, 40.0)
-    assert max(math.hypot(x, y) for _, x, y in moments) <= 70.0 + 1e-9
+    moments = draw_array.centroid_moments(55.0, 50.0)
+    assert max(math.hypot(x, y) for _, x, y in moments) <= math.hypot(55.0, 50.0) + 1e-9
+    # odd counts sit half a pitch diagonally from the centre
+    assert all(math.hypot(x, y) == pytest.approx(math.hypot(27.5, 25.0)) for k, x, y in moments if k % 2)
     column, row = draw_array.PLACE[0]
     # all fifteen cells are the whole array less the dummy
-    assert moments[-1][1:] == pytest.approx((-(column - 1.5) * 70.0, -(row - 1.5) * 40.0))
+    assert moments[-1][1:] == pytest.approx((-(column - 1.5) * 55.0, -(row - 1.5) * 50.0))
 
 
 def test_a_new_width_is_redrawn(tmp_path):
