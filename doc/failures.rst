@@ -261,3 +261,16 @@ Time step too small with ngspice's own trtol
    (hold pair, trim units, dummy cell) converge through. Fix: back to the d_source table, with
    which XSPICE cuts trtol to 1, and KLU alone for the time.
 
+
+Cell tracks cut short in the compact array
+   The first extraction of the compact drawing, whose tracks end at their last via, failed LVS
+   with the port rep short of two NMOS gates and two diffusions in every cell. Cause: rep leaves
+   the array only from the dummy cell, so its track had been taken for a local one and no longer
+   reached its column line. Fix: every track that can leave a cell (the lines, the supplies,
+   cross and rep) crosses the whole column strip, so the cells stay identical.
+
+Spines between the column lines
+   With the local Metal4 spines placed in the empty positions of the column strip, the
+   extraction gave 432 fF on inp against 354 fF on inn, 4 fF of it from each of several rep_b
+   spines. Cause: those spines sat in the gap beside the inp line and on no other line. Fix: the
+   spines sit right of the strip, which gave 353 and 356 fF.

@@ -79,31 +79,41 @@ The array is drawn by `scripts/draw_array.py` (`make layout` writes build/layout
 and spice/array.spice, so a resized switch is redrawn by running it again. The devices are the
 kit's PCells; gate straps, contacts and all wiring are drawn by the script.
 
-Each unit cell (77.25 x 47.90 um) has its NMOS row over a routing channel at the bottom, its
-PMOS row in one NWell under a second channel at the top, and Ci to the right. Every net has a
-Metal3 track in each channel that needs it, every source, drain and gate reaches its track by a
-Metal2 drop, and Metal4 spines join the two channels for the cell's own nets. The inputs and
-outputs sit in the outer tracks behind supply shields, with empty tracks between the phase lines.
-Substrate and well ties sit at both ends and in the middle of each row; our own script
-(`scripts/layout_rules.py`) measures LU.b and the space beside wide lines after every drawing.
+Each unit cell (55.35 x 51.50 um) has its NMOS row over a routing channel at the bottom, its
+PMOS row in one NWell under a second channel at the top, and Ci to the right. The gating logic
+sits at the left of each row, then the switches and the plate-side dummies towards Ci. Every
+net has a Metal3 track in each channel that needs it, every source, drain and gate reaches its
+track by a Metal2 drop, and Metal4 spines join the two channels for the cell's own nets. A
+local track runs only between its vias. The plates are the innermost tracks (the bottom plate
+nearest the NMOS row, the top plate nearest the PMOS row, each next to the other), so both
+plates see the same neighbours and their straps to Ci cross no other track. The phases follow
+behind an empty track, then the inputs and outputs behind supply shields, with an empty track
+between the phase lines and between the two nets of each pair. Substrate and well ties sit at
+both ends and in the middle of each row. Our own script (`scripts/layout_rules.py`) measures
+LU.b and the space beside wide lines after every drawing.
 
-Vertical Metal4 column lines run through the left of every cell and end on Metal3 buses below
-the array. A cell's inp, inn, outp and outn tracks land on them by one via each, so the plate
-swap of the even cells is only a choice of via, and every cell crosses the same lines. The lines
-are mirror images about vcm (inp, vss, outp, vcm, outn, vss, inn), and the phase lines sit apart
-from the outputs behind the cross lines and vdd. The dummy cell ties all four tracks to vcm, its
-cross to vss, and brings rep out. The last column faces a strip of vss lines, so each Ci sees the
-same lines on its right. The output-side dummy lines are drawn below the buses.
+Vertical Metal4 column lines run over the gating logic at the left of every cell and end on
+Metal3 buses below the array. Every track that can leave a cell crosses the whole strip, and a
+cell's inp, inn, outp and outn tracks land on the lines by one via each, so the plate swap of
+the even cells is only a choice of via and every cell crosses the same lines. The lines are
+mirror images about vcm (inp, vss, outp, vcm, outn, vss, inn), and the phase lines sit apart
+from the outputs behind the cross lines and vdd. The spines sit right of the strip, because a
+spine in a gap between two lines would load only its neighbours. The dummy cell ties all four
+tracks to vcm, its cross to vss, and brings rep out. The last column faces a strip of vss lines,
+so each Ci sees the same lines on its right. The output-side dummy lines are drawn below the
+buses.
 
-The thermometer order keeps the first moment of cells 1 to n about the centre within 82 um
-(half a column pitch sideways and one and a half rows up) for every n; the script prints it.
+The thermometer order keeps the first moment of cells 1 to n about the centre within 75.6 um
+(one pitch diagonally) for every n, and within 37.8 um (half a pitch diagonally, the least
+possible) for every odd n. An exhaustive search at the drawn pitch found no order below 61 um.
+The script prints the moment for every n.
 
 | Row | Column 0 | Column 1 | Column 2 | Column 3 |
 |---|---|---|---|---|
-| 3 (top) | 12 | 5 | 7 | 13 |
-| 2 | 10 | 1 | 3 | 15 |
-| 1 | 8 | dummy | 2 | 9 |
-| 0 | 14 | 4 | 6 | 11 |
+| 3 (top) | 14 | 4 | 7 | 11 |
+| 2 | 12 | 1 | 3 | 9 |
+| 1 | 10 | dummy | 6 | 15 |
+| 0 | 8 | 2 | 5 | 13 |
 
 | Port | Layer | Where |
 |---|---|---|
@@ -115,13 +125,14 @@ the conversion gain of the extracted array alone (bench `array`, 214 cycles, aga
 for the drawn Ci and Cout, which its post reads from the simulated netlist). The extraction and
 that bench's figures are in runs/array.md.
 
-The drawn lines are far above the schematic's estimates (ph1 550 fF against 25 fF, inp 488 fF
-against 20 fF, 65 and 42 fF on the plates of each Ci), because each cell is 77 x 48 um around a
-10 x 10 um capacitor. On the extracted array the phase edges and the gap broke their rows at typ,
-and the plates push the sampling time constant over its row at slow_cold. So `signoff/mixer.toml`
-still simulates the schematic array with the estimated lines, now placed in spice/mixer.spice at
-the array's ports because the array's own netlist must match its layout, and the switch to the
-extraction stays open in signoff/pending until the array is drawn compactly.
+`scripts/array_loads.py` prints the extracted loads (each line's capacitance to all other nets,
+both plates of every cell, each line's coupling to outp and outn, and the device count) from
+build/extracted/array.spice. The compact drawing has 24 fF on each plate of every Ci (against 65
+and 42 fF before), 353 to 480 fF on the lines and 98 fF on each cross line, against 25 fF
+estimated for a phase line and 20 fF for an input or output. The schematic estimates 3 and
+6 fF on the plates. So `signoff/mixer.toml` still simulates the schematic array with the
+estimated lines, placed in spice/mixer.spice at the array's ports because the array's own
+netlist must match its layout, and the switch to the extraction stays open in signoff/pending.
 
 ## Results
 

@@ -1,6 +1,49 @@
 # Drawn array runs
 
-The drawing is that of commit 66e4b9b (scripts/draw_array.py on the sizes of spice/cell.spice
+## Compact drawing
+
+The compact drawing is that of commit 087f671. Its cells are 55.35 x 51.50 um (77.25 x 47.90 um
+before): the column lines run on Metal4 over the gating logic instead of beside the rows, each
+local track runs only between its vias, the plates are the innermost tracks of both channels,
+and the sampling NMOS are one finger each. The loads below are from `signoff extract
+signoff/array.toml array` and `python3 scripts/array_loads.py`, which prints them from
+build/extracted/array.spice. DRC, LVS and extraction pass (`signoff run signoff/array.toml
+--only lock,drc,lvs,pex`), and the planted fault tests/faults/unswapped_outputs.patch is still
+caught by LVS.
+
+| Net | Compact, fF | Earlier drawing, fF | Estimated, fF |
+|---|---|---|---|
+| ph1, ph1b, ph2, ph2b | 376, 400, 463, 352 | 550, 446, 555, 410 | 25 each |
+| inp, inn | 353, 356 | 488 each | 20 each |
+| outp, outn | 481, 478 (70 of it between them) | 606, 604 (182 between them) | 20 each |
+| cross1 to cross15 | 75 to 98 | 101 | 8 |
+| Ci top plate, bottom plate (every cell) | 24.0, 23.5 | 65, 42 | 3, 6 |
+
+Every cell's plates agree within 0.01 fF from cell to cell. The cross lines of cells 4, 6, 11 and
+14 carry 75 fF, because their slot lines have an unused slot beside them. Each phase couples
+almost equally to both outputs:
+
+| Phase | To outp, fF | To outn, fF |
+|---|---|---|
+| ph1 | 8.83 | 8.67 |
+| ph1b | 11.75 | 11.21 |
+| ph2 | 8.15 | 7.80 |
+| ph2b | 5.36 | 5.35 |
+
+The largest difference, 0.54 fF on ph1b, is about the 0.49 fF of the earlier drawing. The
+extraction holds 700 MOS (302 NMOS and 398 PMOS) and 16 MIM devices, against 732 and 16 before
+and 548 and 16 in the schematic, and 2,387 wiring capacitors (3,111 before). The one-finger
+sampling NMOS keep the plate's diffusion as it was (1.36 um2 on the plate, with 8.68 um of
+perimeter against 9.36 um), and move the rest to the input side.
+
+The plates are within a factor of 2.5 of the 10 fF aim, and the lines are still three to four
+times the 120 fF aim. Most of a line's load is its four column lines over the full array height
+and its tracks across two channels of every cell, next to supply shields and empty tracks. The
+whole IP therefore still simulates the schematic array.
+
+## Earlier drawing
+
+This drawing is that of commit 66e4b9b (scripts/draw_array.py on the sizes of spice/cell.spice
 and spice/array.spice). Each run below is `signoff sim` or `signoff extract` on the configuration
 named, one run a core, with ngspice's total time as its CPU time. The clock generator in these
 runs is the first cut's, because the drawing and the new clock generator were made side by side.
@@ -17,7 +60,7 @@ schematic's estimates:
 | cross1 to cross15 | 101 | 8 |
 | Ci top plate, bottom plate (a cell) | 65, 42 | 3, 6 |
 
-## Array bench
+### Array bench
 
 The array has its own configuration, `signoff/array.toml`, with the specification's corners and
 its one row. Its bench (`benches/array.sp`) simulates the extracted array inside the IP's own
@@ -46,7 +89,7 @@ plate capacitance lumped to vss, the cell bench gives a 2.70 ns sampling time co
 slow_cold, above the 2.4 ns row, while the schematic cell alone gives 2.36 ns. The design failures
 (section "Sampling time constant with the drawn plates") give the next step.
 
-## The whole IP on the extraction
+### The whole IP on the extraction
 
 With `signoff/mixer.toml` listing the drawn array (commit 5864f81, since undone), the timing
 bench at typ gave a least gap of 0.70 ns, a cross-bit margin of 1.17 ns and phase edges of 155,
