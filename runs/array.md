@@ -41,6 +41,17 @@ times the 120 fF aim. Most of a line's load is its four column lines over the fu
 and its tracks across two channels of every cell, next to supply shields and empty tracks. The
 whole IP therefore still simulates the schematic array.
 
+### Array bench on the compact drawing
+
+One run of the array bench at typ (`signoff sim signoff/array.toml array --corner typ`) was made
+on the drawing of commit 647e643, which has the same cells as 087f671 and the earlier
+thermometer order, because the order was searched again while the run went on. It gave
+gain_error_db = 0.190 (conversion gain -5.88 dB against the equation with Ci = 151.6 fF and
+Cout = 2.29 pF, of which 425 fF is output wiring), with 1,867 s of ngspice total time and
+129,217 iterations on one core. The earlier drawing gave 0.0061 dB at typ, so the gain now sits
+0.18 dB further below the equation. Its cause has not been separated. The row allows 1.5 dB.
+slow_cold and fast_hot have not been run on the compact drawing.
+
 ## Earlier drawing
 
 This drawing is that of commit 66e4b9b (scripts/draw_array.py on the sizes of spice/cell.spice
