@@ -312,3 +312,16 @@ Time step too small on vcm with every trim unit on the outputs
    which the calibration bench at slow_cold ran mismatch samples 1 to 4 and the three offset cases
    through (residuals at most 0.071 mV with mismatch, 0.836 mV at the step boundary, 43 cycles).
    The rest of make check has not been run on it, so the product keeps the earlier trim DAC.
+
+Cell tracks cut short in the compact array
+   The first extraction of the compact drawing, whose tracks end at their last via, failed LVS
+   with the port rep short of two NMOS gates and two diffusions in every cell. Cause: rep leaves
+   the array only from the dummy cell, so its track had been taken for a local one and no longer
+   reached its column line. Fix: every track that can leave a cell (the lines, the supplies,
+   cross and rep) crosses the whole column strip, so the cells stay identical.
+
+Spines between the column lines
+   With the local Metal4 spines placed in the empty positions of the column strip, the
+   extraction gave 432 fF on inp against 354 fF on inn, 4 fF of it from each of several rep_b
+   spines. Cause: those spines sat in the gap beside the inp line and on no other line. Fix: the
+   spines sit right of the strip, which gave 353 and 356 fF.
