@@ -59,6 +59,8 @@ wrdata core_small.txt v(outp) v(outn) v(xmix.ph1)
 echo "amplitude_small = 0.05"
 alterparam amplitude=400m
 reset
+* reset drops the options, and the 400 mV record ran on SPARSE without this line
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
 tran 0.5n $&tstop uic
 wrdata core_large.txt v(outp) v(outn) v(xmix.ph1)
 .endc

@@ -154,7 +154,10 @@ and what became of them:
        200-sample record stays. KLU was checked against a reltol 1e-4, 0.1 ns reference (samples
        within 4 nV of SPARSE, 14% less time) and is set in the whole-IP benches; xtrtol was not
        taken (7 aborted, 3 doubled the sample error), and PWL LO sources, which keep ngspice's
-       own trtol, stopped the core and array benches on a time step too small.
+       own trtol, stopped the core and array benches on a time step too small. A third attempt
+       with 2 pF decoupling vcm ran the array bench through 27% faster but stopped the core bench
+       at typ, so neither is in the product. The core bench's 400 mV record now sets KLU again
+       after ngspice's reset, which had dropped it.
      - CI wall time and each bench's CPU time in the README
    * - C2
      - At slow_cold the trim LSB was 1.80 mV and the largest step 1.91 mV, because the cells remove
@@ -169,8 +172,9 @@ and what became of them:
        22.5 mV) at every corner: largest step 1.553, 1.586 and 1.585 mV, least range 22.54 mV.
        Passed, with 0.3% of margin on the step, on the netlist of runs/trim.md; the sign-off run of
        commit baaa247 gave 1.621 mV at fast_hot after the clock generator and the cells' plate
-       estimates changed, so the row stands in the pending list with two further trials
-       (runs/trim.md). The calibration case at a step boundary at slow_cold is in C3
+       estimates changed, and the compact array's cells give 1.578, 1.587 and 1.620 mV with a
+       least range of 22.93 mV, so the step row stands in the pending list with three further
+       trials (runs/trim.md). The calibration case at a step boundary at slow_cold is in C3
    * - C3
      - Every calibration ended at trim code 0, so the search was never shown away from it.
      - risk to residual offset
@@ -180,9 +184,9 @@ and what became of them:
        its own (doc/failures.rst).
      - own rows offset_residual_positive and offset_residual_negative (+15.1 and -15.1 mV before
        trim at typ, 0.027 mV left in the sign-off run of commit baaa247, because the offset falls
-       next to the level of code 10) and offset_residual_step_boundary (slow_cold, 13.05 mV, just
-       under the boundary at which the search takes code 9, found by bisection: 0.818 mV left by
-       hand, runs/offset_cases.md). The calibration bench also releases rst_n about 50 ps before
+       next to the level of code 10) and offset_residual_step_boundary (slow_cold, 13.18 mV, just
+       under the boundary at which the search takes code 9, found by bisection on the compact
+       array's cells: 0.836 mV left by hand, runs/offset_cases.md). The calibration bench also releases rst_n about 50 ps before
        a clk edge. Passes
    * - C4
      - The trimdac post read the negative end of the range 5 and 6 cycles after a jump from +15

@@ -325,3 +325,33 @@ Spines between the column lines
    extraction gave 432 fF on inp against 354 fF on inn, 4 fF of it from each of several rep_b
    spines. Cause: those spines sat in the gap beside the inp line and on no other line. Fix: the
    spines sit right of the strip, which gave 353 and 356 fF.
+
+Time step too small at vcm with vcm decoupled
+   With 2 pF of MIM from vcm to vss inside the IP and the PWL sources back in the core and array
+   benches, the array bench ran through at the three corners 27% faster, but the core bench at
+   typ stopped on 'timestep too small' at vcm at 1.246 us, in its 50 mV record, which had run
+   through without the decoupling. Cause: not the impedance of vcm, since 100 ps of decoupling
+   moved the failure rather than removing it; what switches onto vcm (hold pair, trim units,
+   dummy cell, auto-zero switches) has not been separated. Fix: none yet, the product keeps the
+   d_source table and no decoupling (runs/simulator_options.md).
+
+Clock edges and largest gap on the extracted array
+   With the array simulated as extracted (branch switch), the timing bench at slow_cold gave ph2 and ph2b edges
+   of 0.192 and 0.315 ns (at most 0.15 ns) and a largest gap of 0.959 ns (at most 0.6 ns), with
+   the clock generator sized for 25 fF array lines. Cause: the extraction has 352 to 463 fF of
+   wiring on each phase line and 102 fF on rep, which the dummy cell drives with its 0.8 um
+   inverter, so rep reaches half supply up to 0.43 ns after the signal cells' last share line
+   turns off. Fix: wider phase-2 drivers and tapers, which brought every edge to at most
+   0.131 ns at slow_cold, and a stronger rep sense, NAND A and ph1b pull-down, which took the
+   largest gap to 0.872 ns. The rest lies in the replica line of the array, so the row is still
+   missed at slow_cold (Clock generator runs, section "Where the largest gap goes at slow_cold").
+
+Replica line apart from the cross lines, with the cell's own inverter
+   On branch switch, with the dummy cell's rep line moved to a position of its own between two empty ones and ended
+   at the dummy cell (36.7 fF of wiring instead of 102 fF), the timing bench on the extracted array
+   at slow_cold gave a largest gap of 0.599 ns, which leaves 1 ps of margin on the 0.6 ns row.
+   Cause: the line's wiring is only part of the load, since rep also carries the clock generator's
+   input and the mixer's 20 fF estimate of the wire to it, all on the cell's 0.8 um pull-down. Fix:
+   rep and crs pull-downs of 1.2 um in every cell, which gave 0.547 ns at slow_cold. Pull-downs of
+   1.6 um gave 0.548 ns there but a least gap of 0.170 ns at fast_hot (at least 0.15 ns), against
+   0.182 ns with 1.2 um.

@@ -129,10 +129,12 @@ that bench's figures are in runs/array.md.
 both plates of every cell, each line's coupling to outp and outn, and the device count) from
 build/extracted/array.spice. The compact drawing has 24 fF on each plate of every Ci (against 65
 and 42 fF before), 353 to 480 fF on the lines and 98 fF on each cross line, against 25 fF
-estimated for a phase line and 20 fF for an input or output. The schematic estimates 3 and
-6 fF on the plates. So `signoff/mixer.toml` still simulates the schematic array with the
-estimated lines, placed in spice/mixer.spice at the array's ports because the array's own
-netlist must match its layout, and the switch to the extraction stays open in signoff/pending.
+estimated for a phase line and 20 fF for an input or output. The schematic cell carries no plate
+wiring, because the array's netlist must match its layout. `signoff/mixer.toml` still simulates
+the schematic array with the estimated lines, placed in spice/mixer.spice at the array's ports,
+and the switch to the extraction stays open in signoff/pending: on the extraction the clock
+generator needs larger drivers and a faster replica line, and every whole-IP run costs about a
+quarter more CPU (runs/clock.md, runs/array.md).
 
 ## Results
 
@@ -201,13 +203,16 @@ power from its flow's report, which is not built yet. The drawn array alone is 1
 equation at slow_cold on its extraction, against 0.46 dB for the whole IP on the schematic
 (chip bench), because its plates and lines carry far more capacitance than estimated.
 
-CI's own run of commit 34c04de, whose circuits and benches are those of this commit, passed in
-6357 s with the pending list above open. A trim DAC with every unit on the outputs in every
-phase 2, merged with a compact redraw of the array, is kept on the branch trim-allunits: its
-trim bench held the LSB within 1.2% over the corners, but its clean-clone make check stopped on
-one calibration sample at slow_cold on a time step too small at node vcm (runs/trim.md,
-doc/failures.rst). With 2 pF of MIM decoupling vcm inside the IP that calibration ran through,
-but the rest of make check has not been run on it, so neither is in the product yet.
+The compact drawing of the array is in the product, with one-finger sampling NMOS in every cell
+(commit 3e8a430). On its cells the trimdac bench gave largest steps of 1.578, 1.587 and 1.620 mV
+at typ, slow_cold and fast_hot and a least range of 22.93 mV (runs/trim.md), and the step-boundary
+case moved to couple_v 1.057 (runs/offset_cases.md). A trim DAC with every unit on the outputs in
+every phase 2 is kept on the branch trim-allunits (runs/trim.md). On the branch switch the whole
+IP simulates the extracted array, with the clock generator's drivers resized, the replica line
+drawn apart from the cross lines and stronger rep pull-downs, and meets every timing row there at
+the three corners (runs/clock.md, runs/array.md). The other whole-IP benches have not been run on
+it, and a whole-IP run on the extraction costs about a quarter more CPU, which CI's time cannot
+take yet, so the switch stands in signoff/pending.
 
 Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
 have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's

@@ -1,5 +1,51 @@
 # Drawn array runs
 
+## Replica line (branch switch)
+
+These runs were made on the branch switch, where the whole IP simulates the extracted array and
+the clock generator is sized for it (runs/clock.md). The product keeps the compact drawing below.
+The drawing of commit 9a17ea1, with the cell of commit cb06828, gives the dummy cell's rep line a
+column position of its own right of the cross slots, with an empty position on each side. The
+line runs from its label below the buses up to the dummy cell and ends there. Above the dummy the
+position carries vdd, joined to the vdd line over the top of the array, and in the other columns
+it carries vss, as does the slot that rep took before. Every cell therefore still sees the same
+lines, and each cell's rep track runs only as far as the replica's position. The cell's rep and
+crs pull-downs (XNB, XND) are 1.2 um instead of 0.8 um in every cell.
+
+Loads from `signoff extract signoff/array.toml array` and `python3 scripts/array_loads.py` on the
+extracted array:
+
+| Net | Replica line drawn apart, fF | Compact drawing, fF |
+|---|---|---|
+| rep, all | 36.7 | 102.2 |
+| rep to cross1 and cross2 | 0.07 together | 73.2 |
+| rep to its neighbours (vdd line, cross4) | 7.2, 5.8 | 2.3, 0.1 |
+| rep of a signal cell (rep1) | 22.3 | 24.3 |
+| cross1 to cross15 | 74 to 99 | 75 to 98 |
+| ph1, ph1b, ph2, ph2b | 377, 402, 467, 353 | 376, 400, 463, 352 |
+| outp, outn | 485, 483 | 481, 478 |
+| Ci top plate, bottom plate (every cell) | 24.4, 23.7 | 24.0, 23.5 |
+
+Moving the line alone took rep from 102 to 56 fF, ending it at the dummy cell to 40 fF, and
+shortening the cell's rep track to 37 fF. The three new positions widen the strip by 1.8 um, so
+every track that crosses it grows, which adds 1 to 5 fF to the phase, input and output lines. The
+cell pitch stays 55.35 x 51.50 um and the device count is unchanged (302 NMOS, 398 PMOS, 16 MIM).
+The array grows from 239.4 x 226.1 to 241.2 x 226.7 um (the new strip positions of the last
+column's vss lines, and the vdd strap over the top). The wider pull-downs cost no area, since
+their fingers stay under the row's tallest one, and do not load ph2, which drives only the NAND
+gates. They add 0.4 x 0.13 um of gate to rep_b and crs_b. DRC, LVS and extraction pass (`signoff
+run signoff/array.toml --only lock,drc,lvs,pex`, DRC 19 s), and the planted fault
+tests/faults/unswapped_outputs.patch is still caught by LVS (`--only faults`).
+
+The timing bench on this extraction is in the clock generator's run record (section "Steps on the
+extracted array"). The array bench on this extraction at slow_cold (`signoff sim signoff/array.toml
+array --corner slow_cold`, with the clock generator of commit 44e8dfb) gave gain_error_db = 0.732
+(conversion gain -6.42 dB against the equation with Ci = 151.6 fF and Cout = 2.29 pF, of which
+428 fF is output wiring), in 1,685 s of ngspice total time and 100,029 iterations, mostly alone
+on its core. The compact drawing with the product's clock generator gave 0.992 dB at slow_cold
+(section "Array bench on the compact drawing"). The two differ in both blocks, so the share of
+each has not been separated. typ and fast_hot have not been run on this drawing.
+
 ## Compact drawing
 
 The compact drawing is that of commit 087f671. Its cells are 55.35 x 51.50 um (77.25 x 47.90 um
@@ -50,7 +96,19 @@ gain_error_db = 0.190 (conversion gain -5.88 dB against the equation with Ci = 1
 Cout = 2.29 pF, of which 425 fF is output wiring), with 1,867 s of ngspice total time and
 129,217 iterations on one core. The earlier drawing gave 0.0061 dB at typ, so the gain now sits
 0.18 dB further below the equation. Its cause has not been separated. The row allows 1.5 dB.
-slow_cold and fast_hot have not been run on the compact drawing.
+
+With the compact array merged into the product (commit 3e8a430, drawing of commit 087f671), the
+array bench ran at the three corners, one copy of signoff/array.toml a corner, eight runs side by
+side:
+
+| Corner | gain_error_db | Conversion gain, dB | ngspice total time, s |
+|---|---|---|---|
+| typ | 0.191 | -5.882 | 2403 |
+| slow_cold | 0.992 | -6.683 | 2488 |
+| fast_hot | 0.037 | -5.728 | 2334 |
+
+The earlier drawing gave 0.042, 1.13 and 0.336 dB in the sign-off run of commit baaa247. The
+largest error, at slow_cold, fell by 0.14 dB with the smaller plates.
 
 ## Earlier drawing
 

@@ -27,3 +27,27 @@ against a 1.54 mV step, because the ripple moves the point at which the comparat
 half a step. The case at 1.036 is the one that the sign-off run of commit baaa247 made, whose
 kept output gives the magnitude only, and its code 8 is inferred from the run at 1.0424, which kept code 8 with a larger offset. A run by hand
 at 1.036 with the reset cut to 10 cycles (not the bench as committed) gave +0.726 mV.
+
+## On the compact array's cells
+
+With the compact array merged (commit 3e8a430, one-finger sampling NMOS in every cell), the case
+at 1.0424 gave 12.997 mV before trim and kept code 8 with 0.651 mV, so the boundary had moved. It
+was bisected again in three rounds of runs side by side, with the netlist and bench of that commit:
+
+| couple_v | Untrimmed, mV | Code kept (from the residual's sign) | Residual, mV |
+|---|---|---|---|
+| 1.0424 | 12.997 | 8 | +0.651 |
+| 1.047 | 13.054 | 8 | +0.710 |
+| 1.051 | 13.104 | 8 | +0.757 |
+| 1.055 | 13.154 | 8 | +0.810 |
+| 1.056 | 13.167 | 8 | +0.824 |
+| 1.057 | 13.179 | 8 | +0.836 |
+| 1.058 | 13.192 | 9 | -0.688 |
+| 1.059 | 13.204 | 9 | -0.675 |
+| 1.063 | 13.254 | 9 | -0.625 |
+| 1.067 | 13.304 | 9 | -0.576 |
+| 1.071 | 13.354 | 9 | -0.525 |
+
+The boundary lies between 13.18 and 13.19 mV, and the row takes couple_v = 1.057. Every run took
+43 cycles.
+

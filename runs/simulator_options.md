@@ -19,7 +19,9 @@ machine with up to eleven other ngspice runs, so the CPU times carry about 10% o
 
 With the kit's PSP models the device evaluation ("matrix load") took 92% of the analysis time
 (298 of 323 s in the KLU run), about 13 ms an iteration for the whole IP, so the solver only
-changes the other 8%. The whole-IP benches now set `klu`. The xtrtol settings were not taken:
+changes the other 8%. The whole-IP benches now set `klu`. ngspice's `reset` drops the options,
+so the core bench's 400 mV record, which follows a reset, ran on SPARSE with the default tolerances
+until its deck set them again after the reset. The xtrtol settings were not taken:
 7 aborts, and 3 more than doubles the sample error for a third less time.
 
 ## The core bench without XSPICE
@@ -38,3 +40,42 @@ The PWL sources were then taken into the core and array benches, and the next si
 stopped on 'timestep too small' at vcm in the 400 mV core record at typ (at 416 ns) and in the
 extracted array's bench at typ and fast_hot, as xtrtol=7 had in the calibration bench. Both
 benches went back to the d_source table, and the PWL sources were removed.
+
+### PWL sources with vcm decoupled
+
+Since xtrtol and the PWL sources had both stopped at vcm, a third attempt put 2 pF of MIM from vcm
+to vss inside the IP (100 ps with the bench's 50 ohm reference), with the PWL sources again in
+the core and array benches, on the compact array (branch cpu-cut, commit 2f5b8f0). Each run was
+`signoff sim` at one corner, eight runs side by side:
+
+| Bench | Corner | Result | CPU s |
+|---|---|---|---|
+| array | typ | ran through, gain_error_db 0.191 | 1768 |
+| array | slow_cold | ran through, gain_error_db 0.954 | 1754 |
+| array | fast_hot | ran through, gain_error_db 0.069 | 1644 |
+| core | typ | 'timestep too small' at vcm at 1.246 us, in the 50 mV record | |
+| core | slow_cold, fast_hot | stopped by hand at 2434 s, still in their first record | |
+
+The same drawing with the d_source table and without the decoupling (branch land, commit
+3e8a430, also eight runs side by side) took 2403, 2488 and 2334 s at typ, slow_cold and fast_hot
+and gave 0.191, 0.992 and 0.037 dB, so the PWL sources took 27% off the array bench. The core bench stopped where the first attempt
+had not, so the decoupling does not remove the cause, which lies in what switches onto vcm and
+not in its source impedance. The decoupling and the PWL sources stay off the product.
+
+### PWL sources with method=gear
+
+Since the notes on the kit name method=gear as a cure for a time step too small with its MOS, the
+core bench ran with the PWL sources, without the decoupling, and `option ... klu method=gear`
+(branch cpu-cut, commit fd43276), eight to nine runs side by side. ngspice's reset dropped the
+options, so the 50 mV record ran with gear and KLU and the 400 mV record with the trapezoidal
+method and SPARSE.
+
+| Corner | Result | gain_error_db | compression_db | Wall time, minutes |
+|---|---|---|---|---|
+| typ | ran through | 0.0117 | 0.0089 | 50.6 |
+| slow_cold | ran through | 0.666 | 0.563 | 53.5 |
+
+Both records ran through at both corners, in 51 and 54 minutes against 85 to 91 minutes a run for
+the d_source table in the clean-clone run of branch trim-allunits. The combination has not yet
+been checked against a tight reference, nor run with gear in both records at every corner, so it
+is not in the product.

@@ -59,6 +59,20 @@ slow_cold and fast_hot (untrimmed 0.0066, -0.0013 and 0.014 mV). Its log gives n
 runs took 880, 916 and 804 s of wall time, three side by side. The core and chip benches and the
 calibration samples with mismatch were not rerun with this trim DAC.
 
+### On the compact array's cells
+
+With the compact array merged (commit 3e8a430: one-finger sampling NMOS in every cell, the trim DAC
+and the rest as above), the trimdac bench ran by hand at each corner, eight runs side by side:
+
+| Corner | LSB mV | Largest step mV | Smallest step mV | Range + mV | Range - mV | Code 0 offset mV | Settling LSB | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.529 | 1.578 | 1.467 | 22.95 | 22.93 | -0.013 | 0.013 | 927 |
+| slow_cold | 1.543 | 1.587 | 1.477 | 23.15 | 23.12 | -0.023 | 0.031 | 999 |
+| fast_hot | 1.573 | 1.620 | 1.509 | 23.61 | 23.59 | -0.012 | 0.014 | 968 |
+
+The ranges hold at every corner with 2% of margin, and the largest step misses its row at
+fast_hot, as in the sign-off run of commit baaa247 (1.621 mV).
+
 ## Attempts
 
 | Run | Netlist | Largest step mV, typ / slow_cold / fast_hot | Least range mV, typ | CPU s |
