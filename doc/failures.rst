@@ -183,7 +183,11 @@ Sampling time constant with the drawn plates
    both channels, from the share switches beside the column lines to Ci at the far end, and cross
    every drop and spine on the way. The array bench on the extraction also lost 1.40 dB at
    slow_cold against 0.76 dB for the schematic in the core bench. Next step: Ci beside the plate
-   devices, so that the plate tracks stay short, then the sampling switch sized again.
+   devices, so that the plate tracks stay short, then the sampling switch sized again. The
+   compact drawing cut the plates to 24.4 and 23.7 fF. With those lumped to vss in a copy of the
+   product's cell (one-finger sampling NMOS), the cell bench gave 2.425, 1.535 and 1.322 ns at
+   slow_cold, typ and fast_hot, against 2.277 ns at slow_cold for the cell as committed, so the
+   row is still missed at slow_cold by 1% once the drawn plates are counted, at a 0.6 V input.
 
 Phase edges on the extracted array
    Open. The timing bench on the extracted array gave phase edges of 189 ps (ph1b) and 227 ps
