@@ -76,6 +76,17 @@ method and SPARSE.
 | slow_cold | ran through | 0.666 | 0.563 | 53.5 |
 
 Both records ran through at both corners, in 51 and 54 minutes against 85 to 91 minutes a run for
-the d_source table in the clean-clone run of branch trim-allunits. The combination has not yet
-been checked against a tight reference, nor run with gear in both records at every corner, so it
-is not in the product.
+the d_source table in the clean-clone run of branch trim-allunits.
+
+A second pair set the options again after the reset, so that both records ran with gear and KLU
+(branch gear-core, commit 8a031d1), nine to eleven runs side by side, the last 20 minutes of them
+beside a clean-clone make check:
+
+| Corner | Result | gain_error_db | compression_db | 400 mV record's gain error, dB | Wall time, minutes |
+|---|---|---|---|---|---|
+| typ | ran through | 0.0117 | 0.0142 | -0.0025 (trapezoidal: +0.0206) | 50.7 |
+| slow_cold | ran through | 0.666 | 0.542 | -0.124 (trapezoidal: -0.103) | 56.5 |
+
+The 50 mV figures are those of the first pair, and gear moved the 400 mV record's gain by about
+0.02 dB against the trapezoidal method. The combination has not yet been checked against a tight
+reference, nor run at fast_hot with gear in both records, so it is not in the product.
