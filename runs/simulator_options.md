@@ -74,8 +74,9 @@ method and SPARSE.
 |---|---|---|---|---|
 | typ | ran through | 0.0117 | 0.0089 | 50.6 |
 | slow_cold | ran through | 0.666 | 0.563 | 53.5 |
+| fast_hot | ran through | 0.153 | 0.027 | 60.5, the last 25 minutes beside a clean-clone make check |
 
-Both records ran through at both corners, in 51 and 54 minutes against 85 to 91 minutes a run for
+Both records ran through at the three corners, in 51 to 61 minutes against 85 to 91 minutes a run for
 the d_source table in the clean-clone run of branch trim-allunits.
 
 A second pair set the options again after the reset, so that both records ran with gear and KLU
