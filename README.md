@@ -139,69 +139,67 @@ quarter more CPU (runs/clock.md, runs/array.md).
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-baaa247 on 2026-12-24, which ran `signoff run` on signoff/mixer.toml and signoff/array.toml at
-once and ended after 6036 s. The array's configuration ended SIGNOFF PASS. The whole IP's run
-failed on three rows that were not in the pending list: the two typ offset cases, whose
-residuals of 0.027 mV the tool took for a missing unit prefix (the bench now lists the figure as
-printed, since the coupled offset falls next to the level of trim code 10), and trim_step_max
-at fast_hot (1.621 mV), which now stands in signoff/pending. The step-boundary case has since
-moved to the boundary found by bisection (runs/offset_cases.md, 0.818 mV by hand), and the
-comparator row now runs its six samples at every corner. Empty cells were not printed in the
-part of that run's output that was kept, or belong to rows not built (signoff/pending). Every
-whole-IP figure is from the schematic, with the estimated lines of spice/mixer.spice; only the
-array row is from the extracted layout. Rows with mismatch give the worst of their six
-fixed-seed samples. Rows that run at fewer corners have empty cells elsewhere.
+37c9c60 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 100 minutes on 8 cores (scripts/results_table.py made
+the table from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
+SIGNOFF OPEN: every failure is on the pending list (power, the model and logic rows, the
+comparator offset and trim_step_max at fast_hot). Every whole-IP figure is from the schematic,
+with the estimated lines of spice/mixer.spice; only the array row is from the extracted layout.
+Rows with mismatch give the worst of their six fixed-seed samples. Rows that run at fewer
+corners have empty cells elsewhere.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical | at most 1.5 dB | 0.0321 |  |  |
-| function_corners | at most 1.5 dB | 0.0321 | 0.463 | 0.133 |
-| conversion_gain | at most 1.5 dB | 0.0267 |  | 0.143 |
+| function_typical | at most 1.5 dB | 0.00218 |  |  |
+| function_corners | at most 1.5 dB | 0.00218 | 0.367 | 0.153 |
+| conversion_gain | at most 1.5 dB | 0.00575 | 0.587 | 0.162 |
 | spur | at least 26 dB | 33.2 |  |  |
-| offset_residual | at most 2.5 mV | 0.0554 | 0.0321 | 0.0805 |
-| offset_untrimmed | reported mV | -0.107 | 0.0712 | -0.126 |
+| offset_residual | at most 2.5 mV | 0.0609 | 0.0291 | 0.0829 |
+| offset_untrimmed | reported mV | -0.0937 | 0.0582 | -0.145 |
 | calibration_time | at most 64 cycles | 43 | 43 | 43 |
-| compression | at most 1.0 dB | 0.0339 |  | 0.027 |
+| compression | at most 1.0 dB | 0.0215 | 0.507 | 0.0289 |
 | power | at most 1.0 mW |  |  |  |
 | model_agreement | at most 0.5 dB |  |  |  |
 | model_spur | at least 32 dB |  |  |  |
 | logic_bench | at most 0 failures |  |  |  |
-| logic_reset | at most 0 outputs |  |  |  |
+| logic_reset | at most 0 outputs | 0 |  |  |
 | logic_routing | at most 0 violations |  |  |  |
 | logic_setup_slack | at least 0 ns |  |  |  |
 | logic_hold_slack | at least 0 ns |  |  |  |
-| sampling_time_constant | at most 2.4 ns | 1.46 | 2.36 | 1.25 |
+| trim_step_max | at most 1.59 mV | 1.58 | 1.59 | 1.62 |
+| trim_range_positive | at least 22.5 mV | 22.9 | 23.2 | 23.6 |
+| trim_range_negative | at least 22.5 mV | 22.9 | 23.1 | 23.6 |
+| offset_residual_positive | at most 2.5 mV | 0.0104 |  |  |
+| offset_residual_negative | at most 2.5 mV | 0.0105 |  |  |
+| offset_residual_step_boundary | at most 2.5 mV |  | 0.836 |  |
+| sampling_time_constant | at most 2.4 ns | 1.45 | 2.28 | 1.25 |
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
-| comparator_offset | at most 0.4 mV | 0.633 |  |  |
+| comparator_offset | at most 0.4 mV | 0.633 | 0.758 | 0.695 |
 | comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
-| nonoverlap | at least 0.15 ns | 0.303 | 0.482 | 0.216 |
-| nonoverlap_largest | at most 0.6 ns | 0.318 | 0.531 | 0.222 |
-| edge_ph1 | at most 0.15 ns | 0.0725 | 0.0962 | 0.0602 |
-| edge_ph1b | at most 0.15 ns | 0.0658 | 0.0893 | 0.0541 |
-| edge_ph2 | at most 0.15 ns | 0.0831 | 0.113 | 0.0668 |
-| edge_ph2b | at most 0.15 ns | 0.0786 | 0.102 | 0.0691 |
-| cross_bit_margin | at least 0 ns | 0.707 | 1.15 | 0.503 |
-| offset_residual_positive | at most 2.5 mV | 0.0269 |  |  |
-| offset_residual_negative | at most 2.5 mV | 0.0269 |  |  |
-| offset_residual_step_boundary | at most 2.5 mV |  | 0.735 (couple_v 1.036) |  |
-| trim_step_max | at most 1.59 mV |  | 1.579 (by hand) | 1.621 |
-| trim_range_positive | at least 22.5 mV |  |  |  |
-| trim_range_negative | at least 22.5 mV |  |  |  |
+| nonoverlap | at least 0.15 ns | 0.301 | 0.48 | 0.215 |
+| nonoverlap_largest | at most 0.6 ns | 0.319 | 0.531 | 0.222 |
+| edge_ph1 | at most 0.15 ns | 0.0746 | 0.0986 | 0.0615 |
+| edge_ph1b | at most 0.15 ns | 0.0661 | 0.0893 | 0.0541 |
+| edge_ph2 | at most 0.15 ns | 0.0834 | 0.113 | 0.0666 |
+| edge_ph2b | at most 0.15 ns | 0.0794 | 0.102 | 0.0695 |
+| cross_bit_margin | at least 0 ns | 0.708 | 1.15 | 0.505 |
 
-The drawn array alone (signoff/array.toml, extracted layout):
+The drawn array alone (signoff/array.toml, extracted layout, same run):
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| array_conversion_gain | at most 1.5 dB | 0.0419 | 1.13 | 0.336 |
+| array_conversion_gain | at most 1.5 dB | 0.191 | 0.992 | 0.0366 |
 
-The whole IP calibrates in 43 cycles at every corner, from a reset released 50 ps before a clk
-edge, and mixes a 200 mV tone at each of them. At typ the chip bench puts the largest spur
-33.2 dB below the difference tone, against 33.3 dB for the ideal codes of the table in use, which
-is the worst LO phase of a 40000-point sweep, and the transistors draw 0.57 mW, of which the
-clock generator takes most. The power row stays open, because its figure must add mixcal's
-power from its flow's report, which is not built yet. The drawn array alone is 1.13 dB below the
-equation at slow_cold on its extraction, against 0.46 dB for the whole IP on the schematic
-(chip bench), because its plates and lines carry far more capacitance than estimated.
+The whole IP calibrates in 43 cycles at every corner and in every case, from a reset released
+50 ps before a clk edge, and mixes a 200 mV tone at each corner. At typ the chip bench puts the
+largest spur 33.19 dB below the difference tone, against 33.26 dB for the ideal codes of the
+table in use, which is the worst LO phase of a 40000-point sweep, and the transistors draw
+0.573 mW (0.445 and 0.745 mW at slow_cold and fast_hot), of which the clock generator takes
+0.447 mW. The power row stays open, because its figure must add mixcal's power from its flow's
+report, which is not built yet. The step-boundary case at slow_cold kept code 8 and left
+0.836 mV, as in the bisection. The drawn array alone is 0.99 dB below the equation at slow_cold
+on its extraction, against 0.37 dB for the whole IP on the schematic (chip bench), because its
+plates and lines carry far more capacitance than estimated.
 
 The compact drawing of the array is in the product, with one-finger sampling NMOS in every cell
 (commit 3e8a430). On its cells the trimdac bench gave largest steps of 1.578, 1.587 and 1.620 mV
@@ -217,7 +215,7 @@ take yet, so the switch stands in signoff/pending.
 Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
 have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's
 in `runs/array.md`, the crossings in `runs/crossings.md`, the comparator's operating points from
-the run above in `runs/comparator.md`, and the simulator settings in `runs/simulator_options.md`.
+the sign-off run of commit baaa247 in `runs/comparator.md`, and the simulator settings in `runs/simulator_options.md`.
 Halving the maximum time step moved the 50 mV core gain by 0.001 dB on the first cut
 (runs/first_cut.md); it has not been repeated on the present netlists.
 
@@ -225,23 +223,24 @@ Halving the maximum time step moved the 50 mV core gain by 0.001 dB on the first
 
 A clock cycle of the whole IP costs 7 to 10 s of CPU here, 92% of it in the PSP device evaluation
 (runs/simulator_options.md), so CI is far over its 30-minute aim. CPU minutes below were sampled
-from the running ngspice processes of that run every 20 s (short by up to a third of a minute a
-run); the core run at slow_cold was still going at 72 minutes. The whole run needs about 700 CPU
-minutes here, and CI's own run of the same commit took 6036 s (101 minutes) against a
-120-minute cut-off. The budget of 330 CPU
-minutes for this stage, set on a machine that ran the first cut's sign-off in 340 where this one
-took about 620, is not met: the three whole-IP benches and the extracted array's bench take
-almost all of it, and every one of their records is a 200-sample record or a calibration.
+from the running ngspice processes of the clean-clone run above every 20 s (short by up to a
+third of a minute a run). For its first 25 minutes three trial runs of the core bench shared the
+machine with it. The whole run needs about 720 CPU minutes here and took 100 minutes; CI's own
+runs of commits baaa247, 34c04de and a8af408 took 6036, 6357 and 6455 s against a 120-minute
+cut-off. The budget of 330 CPU minutes for this stage, set on a machine that ran the first cut's
+sign-off in 340 where this one took about 620, is not met: the three whole-IP benches and the
+extracted array's bench take almost all of it, and every one of their records is a 200-sample
+record or a calibration.
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| core | 3 | 428 (two records) | about 220 (slow_cold still running) | over 72 |
+| core | 3 | 428 (two records) | 165 | 58 |
 | chip | 3 | 282 | 110 | 38 |
-| calibration | 21 (18 mismatch samples, 3 offset cases) | 82 | about 11 a run | 12 |
-| array (extracted) | 3 | 214 | 120 | 41 |
-| trimdac | 3 | 202 | about 45 (runs/trim.md) | 15 |
-| timing | 3 | 14 | 9 | 3 |
-| comparator | 8 | | about 5 | 1 |
+| calibration | 21 (18 mismatch samples, 3 offset cases) | 82 | 216 for the samples, about 12 a run | 13 |
+| array (extracted) | 3 | 214 | 115 | 40 |
+| trimdac | 3 | 202 | 48 | 17 |
+| comparator | 18 (6 mismatch samples a corner) | | 15 | 1 |
+| timing | 3 | 14 | 13 | 5 |
 | cell, hold, comparator_noise, logic_reset | | | under 1 | |
 
 ## Using it
