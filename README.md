@@ -199,7 +199,9 @@ table in use, which is the worst LO phase of a 40000-point sweep, and the transi
 report, which is not built yet. The step-boundary case at slow_cold kept code 8 and left
 0.836 mV, as in the bisection. The drawn array alone is 0.99 dB below the equation at slow_cold
 on its extraction, against 0.37 dB for the whole IP on the schematic (chip bench), because its
-plates and lines carry far more capacitance than estimated.
+plates and lines carry far more capacitance than estimated. The cell bench likewise simulates the
+schematic cell without plate wiring: with the compact drawing's 24 fF plates lumped to vss it
+gave 2.425 ns at slow_cold by hand, over the 2.4 ns row (doc/failures.rst).
 
 The compact drawing of the array is in the product, with one-finger sampling NMOS in every cell
 (commit 3e8a430). On its cells the trimdac bench gave largest steps of 1.578, 1.587 and 1.620 mV
