@@ -76,8 +76,10 @@ method and SPARSE.
 | slow_cold | ran through | 0.666 | 0.563 | 53.5 |
 | fast_hot | ran through | 0.153 | 0.027 | 60.5, the last 25 minutes beside a clean-clone make check |
 
-Both records ran through at the three corners, in 51 to 61 minutes against 85 to 91 minutes a run for
-the d_source table in the clean-clone run of branch trim-allunits.
+Both records ran through at the three corners. Their wall times include eight cores shared
+among eight to eleven runs, and their CPU time was not recorded. The product's core bench with the
+d_source table took 53 to 58 CPU minutes a run in the clean-clone run of commit 37c9c60 (README),
+so the saving has still to be measured on one core.
 
 A second pair set the options again after the reset, so that both records ran with gear and KLU
 (branch gear-core, commit 8a031d1), nine to eleven runs side by side, the last 20 minutes of them
