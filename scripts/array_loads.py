@@ -7,6 +7,10 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from chequer import netlist  # noqa: E402
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 LINES = ["inp", "inn", "outp", "outn"] + PHASES
@@ -25,32 +29,25 @@ def farad(text):
 
 
 def read(path):
-    """Wiring capacitors as {net: {other: F}} and devices counted by model."""
+    """Wiring capacitors as {net: {other: F}} and devices counted by model, from every subcircuit."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LoadError(f"cannot read {path}: {error}") from None
+        _, subcircuits = netlist.read(path)
+    except netlist.NetlistError as error:
+        raise LoadError(str(error)) from None
     coupling = defaultdict(lambda: defaultdict(float))
     devices = defaultdict(int)
-    inside = False
-    for raw in text.splitlines():
-        fields = raw.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("c"):
-            if len(fields) < 4:
-                raise LoadError(f"{path}: garbled capacitor {raw!r}")
-            first, second, value = fields[1], fields[2], farad(fields[3])
-            coupling[first][second] += value
-            coupling[second][first] += value
-        elif inside and head.startswith("x"):
-            model = [field for field in fields[1:] if "=" not in field][-1]
-            devices[model] += 1
+    for _, lines in subcircuits.values():
+        for fields in lines:
+            head = fields[0].lower()
+            if head.startswith("c"):
+                if len(fields) < 4:
+                    raise LoadError(f"{path}: garbled capacitor {' '.join(fields)!r}")
+                first, second, value = fields[1], fields[2], farad(fields[3])
+                coupling[first][second] += value
+                coupling[second][first] += value
+            elif head.startswith("x"):
+                model = [field for field in fields[1:] if "=" not in field][-1]
+                devices[model] += 1
     if not coupling or not devices:
         raise LoadError(f"{path}: no wiring capacitors or no devices")
     return coupling, devices

@@ -60,3 +60,11 @@ def test_a_missing_plate_fails(case, tmp_path):
     netlist.write_text(text)
     with pytest.raises(array_loads.LoadError):
         array_loads.plates(array_loads.read(netlist)[0])
+
+
+def test_a_continued_line_is_read_whole(tmp_path):
+    text = (CASES / "array_loads.spice").read_text().replace("C3 x1_top vss 5f", "C3 x1_top vss\n+ 5f")
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(text)
+    assert array_loads.read(netlist)[0]["x1_top"]["vss"] == pytest.approx(
+        array_loads.read(CASES / "array_loads.spice")[0]["x1_top"]["vss"])
