@@ -1,10 +1,11 @@
-chequer mixer chip: reset, calibration through mixcal, then mixing a 200 mV tone
-.include spice/array.spice
-.include spice/trimdac.spice
-.include spice/mixer.spice
+chequer mixer chip: reset, calibration through mixcal, then one record of mixing at $AMPLITUDE
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/mixer.spice
+.include $ROOT/benches/chip_timing.sp
 
-.param period=10n t0=5n amplitude=200m
-.param release=172n tone_start=675n cycles=282
+.param amplitude=$AMPLITUDE
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -19,7 +20,7 @@ Vtb vdd_tb 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
 
-* IF source, 200 ohm a side, quiet until 8 cycles after done
+* IF source, 200 ohm a side, quiet until the cycle after done
 Vip srcp 0 sin({vcm} {amplitude/2} 10meg {tone_start} 0 0)
 Vin srcn 0 sin({vcm} {-amplitude/2} 10meg {tone_start} 0 0)
 Rsp srcp inp 200
@@ -29,7 +30,7 @@ Rsn srcn inn 200
 Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
-* power-up reset, released in the low half of the clock
+* power-up reset, released just ahead of a clk edge, the hardest case for the synchroniser
 Vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 Xrst rst_n rst_src vdd_tb 0 sg13g2_buf_1
 
@@ -61,9 +62,15 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu xtrtol=7 $METHOD
 save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) i(vsw) i(vclk_supply) i(vdig) i(vcmp)
 tran 0.5n $&tstop uic
-wrdata chip.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) i(vsw) i(vclk_supply) i(vdig) i(vcmp)
+rusage all
+* a run stopped early still reaches this point, so the bench is told by the exit code
+if time[length(time) - 1] < tstop - 1e-9
+  quit 1
+end
+wrdata $RECORD.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) i(vsw) i(vclk_supply) i(vdig) i(vcmp)
+quit 0
 .endc
 .end

@@ -102,15 +102,30 @@ def read(path):
     return top, subcircuits
 
 
-def capacitors(path):
-    """Every capacitor of the deck at path, with its nodes named from the top level."""
-    top, subcircuits = read(path)
-    found = []
-    # top-level .param values, the last definition standing as in ngspice
+def _top_parameters(top):
+    # the last definition stands, as in ngspice
     params = {}
     for fields in top:
         if fields[0].lower() == ".param":
             params.update(_parameters(fields[1:]))
+    return params
+
+
+def parameters(path, names):
+    """Values of the named top-level .params of a deck or include file; a missing one fails."""
+    top, _ = read(path)
+    params = _top_parameters(top)
+    missing = [name for name in names if name.lower() not in params]
+    if missing:
+        raise NetlistError(f"{path}: no .param {', '.join(missing)}")
+    return {name: value(params[name.lower()], params) for name in names}
+
+
+def capacitors(path):
+    """Every capacitor of the deck at path, with its nodes named from the top level."""
+    top, subcircuits = read(path)
+    found = []
+    params = _top_parameters(top)
 
     def walk(lines, nets, prefix, depth):
         if depth > 20:

@@ -10,9 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chequer import lo, record  # noqa: E402
-
-# the chip bench's timing, which sets the IF phase of its record
-CHIP_TONE_START = 975e-9
+from chequer.posts import chip  # noqa: E402
 
 
 def main(argv=None):
@@ -28,7 +26,9 @@ def main(argv=None):
     if not arguments.t0 >= 0:
         parser.error("--t0 must be at least 0")
 
-    phase_of_if = lo.if_phase(arguments.t0, CHIP_TONE_START)
+    # the chip bench's timing sets the IF phase of its record
+    bench = chip.timing()
+    phase_of_if = lo.if_phase(bench.t0, bench.tone_start)
     if arguments.search:
         phase, rejection = lo.worst_phase(record.CI, record.COUT, phase_of_if)
         print(f"worst LO phase {phase!r} rad: ideal spur rejection {rejection:.2f} dB")

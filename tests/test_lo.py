@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from chequer import lo, tones
+from chequer.posts import chip
 
 ROOT = Path(__file__).resolve().parent.parent
 CI = 152e-15
@@ -52,7 +53,8 @@ def test_lo_tone_in_bin_19():
 
 def test_table_is_the_worst_phase():
     # the chip bench's record: the table in use is no better than any of 2000 other LO phases
-    chip_if = lo.if_phase(5e-9, lo_table.CHIP_TONE_START)
+    bench = chip.timing()
+    chip_if = lo.if_phase(bench.t0, bench.tone_start)
     in_use, spur_bin = lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if)
     assert in_use == pytest.approx(33.28, abs=0.05)
     assert spur_bin == 7
@@ -63,7 +65,8 @@ def test_table_is_the_worst_phase():
 
 
 def test_worst_phase_search():
-    chip_if = lo.if_phase(5e-9, lo_table.CHIP_TONE_START)
+    bench = chip.timing()
+    chip_if = lo.if_phase(bench.t0, bench.tone_start)
     phase, rejection = lo.worst_phase(CI_DRAWN, COUT_DRAWN, chip_if, points=50)
     assert 0 <= phase < 2 * np.pi
     assert rejection == pytest.approx(lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, chip_if, phase)[0])

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from chequer import equation, netlist, posts, record, tones, waveform
-from chequer.posts.core import LENGTH, PHASE, SETTLE
-
 AMPLITUDE = 50e-3
+PHASE = 0.3
+SETTLE = 12
+LENGTH = 200
 
 
 def measure(folder, vdd, codes, deck="run.sp"):

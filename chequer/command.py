@@ -1,0 +1,93 @@
+"""ngspice runs of a command bench: one deck a record, written from a template, run side by side."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOKEN = re.compile(r"\$[A-Z][A-Z_]*")
+STALLED = re.compile(r"timestep too small", re.IGNORECASE)
+# ngspice reports a failed include, a bad model or an aborted analysis on lines such as these
+FAILED = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+GEAR = "method=gear"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def render(template, values):
+    """The template's text with every $NAME replaced; a name left without a value fails."""
+    text = Path(template).read_text()
+    # longest names first, so $ROOT never eats the start of a longer name
+    for name in sorted(values, key=len, reverse=True):
+        text = text.replace("$" + name, str(values[name]))
+    left = sorted(set(TOKEN.findall(text)))
+    if left:
+        raise RunError(f"{template}: no value for {', '.join(left)}")
+    return text
+
+
+def signoff_values():
+    """The kit header and the blocks' netlist that signoff wrote for this corner and sample."""
+    values = {"ROOT": str(ROOT)}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise RunError(f"{name} is not set or names no file")
+        values[name] = path
+    return values
+
+
+def verdict(returncode, log_text):
+    """'ok', 'stalled' for a time step too small, or 'failed'."""
+    if STALLED.search(log_text):
+        return "stalled"
+    if returncode != 0 or FAILED.search(log_text):
+        return "failed"
+    return "ok"
+
+
+def _start(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_records(template, folder, values, records):
+    """Run one deck a record at once; a record that stalls is run once more with method=gear.
+
+    records maps each record's name to its own values ($RECORD is set to the name). Returns the
+    names of the records that were rerun; raises RunError when any run fails.
+    """
+    folder = Path(folder)
+    decks = {}
+    for name, own in records.items():
+        decks[name] = {**values, **own, "RECORD": name}
+    running = {name: _start(folder, name, render(template, {**value, "METHOD": ""}))
+               for name, value in decks.items()}
+
+    rerun, failures = [], []
+    for name, process in running.items():
+        process.wait()
+        log = folder / f"{name}.log"
+        result = verdict(process.returncode, log.read_text(errors="replace"))
+        if result == "stalled":
+            log.rename(folder / f"{name}.stalled.log")
+            rerun.append(name)
+            running[name] = _start(folder, name, render(template, {**decks[name], "METHOD": GEAR}))
+        elif result == "failed":
+            failures.append(f"{name} (exit {process.returncode}, see {log})")
+
+    for name in rerun:
+        process = running[name]
+        process.wait()
+        log = folder / f"{name}.log"
+        if verdict(process.returncode, log.read_text(errors="replace")) != "ok":
+            failures.append(f"{name} with {GEAR} (exit {process.returncode}, see {log})")
+
+    if failures:
+        raise RunError("ngspice failed: " + "; ".join(failures))
+    return rerun

@@ -1,0 +1,88 @@
+"""The command runner: decks from a template, ngspice side by side, a stalled run rerun with gear."""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chequer import command
+
+CASES = Path(__file__).parent / "cases"
+TEMPLATE = CASES / "command_deck.sp"
+
+
+def test_render_fills_every_name(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include $ROOT/a.sp\nwrdata $RECORD.txt\ntran 1n $&tstop\n")
+    text = command.render(template, {"ROOT": "/top", "RECORD": "chip_small"})
+    assert ".include /top/a.sp" in text
+    assert "wrdata chip_small.txt" in text
+    # ngspice's own variables are left alone
+    assert "$&tstop" in text
+
+
+def test_render_fails_on_a_name_without_value(tmp_path):
+    with pytest.raises(command.RunError, match=r"\$METHOD"):
+        command.render(TEMPLATE, {"SCALE": "1", "RECORD": "a", "EXIT": "0"})
+
+
+@pytest.mark.parametrize("log, returncode, expected", [
+    ("ngspice_stalled.log", 0, "stalled"),
+    ("ngspice_stalled.log", 1, "stalled"),
+    ("ngspice_error.log", 1, "failed"),
+    ("ngspice_error.log", 0, "failed"),
+    ("ngspice_ok.log", 0, "ok"),
+    ("ngspice_ok.log", 1, "failed"),
+])
+def test_verdict_of_logs(log, returncode, expected):
+    assert command.verdict(returncode, (CASES / log).read_text()) == expected
+
+
+def test_records_run_side_by_side(tmp_path):
+    records = {"low": {"SCALE": "0.5"}, "high": {"SCALE": "1.5"}}
+    rerun = command.run_records(TEMPLATE, tmp_path, {"EXIT": "0"}, records)
+    assert rerun == []
+    for name, scale in (("low", 0.5), ("high", 1.5)):
+        data = np.loadtxt(tmp_path / f"{name}.txt")
+        # 20 time constants after the step the output sits at the source
+        assert data[-1, 1] == pytest.approx(scale, rel=1e-3)
+
+
+def test_a_failing_run_fails(tmp_path):
+    with pytest.raises(command.RunError, match="bad"):
+        command.run_records(TEMPLATE, tmp_path, {"SCALE": "1"}, {"good": {"EXIT": "0"}, "bad": {"EXIT": "3"}})
+
+
+class FakeRun:
+    """Stands in for ngspice: writes a log as a stalled or a clean run would."""
+
+    def __init__(self, folder, name, text, stall):
+        self.returncode = 0
+        log = (CASES / ("ngspice_stalled.log" if stall else "ngspice_ok.log")).read_text()
+        (Path(folder) / f"{name}.log").write_text(log)
+
+    def wait(self):
+        return self.returncode
+
+
+def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
+    started = []
+
+    def start(folder, name, text):
+        started.append((name, "method=gear" in text))
+        # the first record stalls without gear; with gear it runs through
+        return FakeRun(folder, name, text, stall=(name == "first" and "method=gear" not in text))
+
+    monkeypatch.setattr(command, "_start", start)
+    values = {"SCALE": "1", "EXIT": "0"}
+    rerun = command.run_records(TEMPLATE, tmp_path, values, {"first": {}, "second": {}})
+    assert rerun == ["first"]
+    assert started == [("first", False), ("second", False), ("first", True)]
+    assert (tmp_path / "first.stalled.log").exists()
+
+
+def test_a_run_that_stalls_with_gear_too_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(command, "_start", lambda folder, name, text: FakeRun(folder, name, text, stall=True))
+    with pytest.raises(command.RunError, match="method=gear"):
+        command.run_records(TEMPLATE, tmp_path, {"SCALE": "1", "EXIT": "0"}, {"only": {}})
