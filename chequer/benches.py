@@ -11,10 +11,11 @@ BENCHES = record.ROOT / "benches"
 def chip(folder):
     records = {f"chip_{name}": {"AMPLITUDE": f"{amplitude * 1e3:g}m"}
                for name, amplitude in chip_post.RECORDS.items()}
-    rerun = command.run_records(BENCHES / "chip.sp", folder, command.signoff_values(), records)
+    rerun, cpu = command.run_records(BENCHES / "chip.sp", folder, command.signoff_values(), records)
     figures = chip_post.measure(folder, record.supply(), record.load_codes())
     for name in records:
         figures[f"{name}_rerun_gear"] = int(name in rerun)
+        figures[f"{name}_cpu_s"] = cpu[name]
     return figures
 
 

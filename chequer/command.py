@@ -49,6 +49,13 @@ def verdict(returncode, log_text):
     return "ok"
 
 
+def _wait(process):
+    """Wait for one run; returns its CPU seconds, user and system, from the kernel's accounting."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _start(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -60,7 +67,8 @@ def run_records(template, folder, values, records):
     """Run one deck a record at once; a record that stalls is run once more with method=gear.
 
     records maps each record's name to its own values ($RECORD is set to the name). Returns the
-    names of the records that were rerun; raises RunError when any run fails.
+    names of the records that were rerun and the CPU seconds of each record, its rerun included;
+    raises RunError when any run fails.
     """
     folder = Path(folder)
     decks = {}
@@ -69,9 +77,9 @@ def run_records(template, folder, values, records):
     running = {name: _start(folder, name, render(template, {**value, "METHOD": ""}))
                for name, value in decks.items()}
 
-    rerun, failures = [], []
+    rerun, failures, cpu = [], [], {}
     for name, process in running.items():
-        process.wait()
+        cpu[name] = _wait(process)
         log = folder / f"{name}.log"
         result = verdict(process.returncode, log.read_text(errors="replace"))
         if result == "stalled":
@@ -83,11 +91,11 @@ def run_records(template, folder, values, records):
 
     for name in rerun:
         process = running[name]
-        process.wait()
+        cpu[name] += _wait(process)
         log = folder / f"{name}.log"
         if verdict(process.returncode, log.read_text(errors="replace")) != "ok":
             failures.append(f"{name} with {GEAR} (exit {process.returncode}, see {log})")
 
     if failures:
         raise RunError("ngspice failed: " + "; ".join(failures))
-    return rerun
+    return rerun, cpu

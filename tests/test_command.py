@@ -41,8 +41,10 @@ def test_verdict_of_logs(log, returncode, expected):
 
 def test_records_run_side_by_side(tmp_path):
     records = {"low": {"SCALE": "0.5"}, "high": {"SCALE": "1.5"}}
-    rerun = command.run_records(TEMPLATE, tmp_path, {"EXIT": "0"}, records)
+    rerun, cpu = command.run_records(TEMPLATE, tmp_path, {"EXIT": "0"}, records)
     assert rerun == []
+    assert set(cpu) == {"low", "high"}
+    assert all(0 < seconds < 60 for seconds in cpu.values())
     for name, scale in (("low", 0.5), ("high", 1.5)):
         data = np.loadtxt(tmp_path / f"{name}.txt")
         # 20 time constants after the step the output sits at the source
@@ -62,8 +64,9 @@ class FakeRun:
         log = (CASES / ("ngspice_stalled.log" if stall else "ngspice_ok.log")).read_text()
         (Path(folder) / f"{name}.log").write_text(log)
 
-    def wait(self):
-        return self.returncode
+
+def fake_wait(process):
+    return 10.0
 
 
 def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
@@ -75,14 +78,18 @@ def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
         return FakeRun(folder, name, text, stall=(name == "first" and "method=gear" not in text))
 
     monkeypatch.setattr(command, "_start", start)
+    monkeypatch.setattr(command, "_wait", fake_wait)
     values = {"SCALE": "1", "EXIT": "0"}
-    rerun = command.run_records(TEMPLATE, tmp_path, values, {"first": {}, "second": {}})
+    rerun, cpu = command.run_records(TEMPLATE, tmp_path, values, {"first": {}, "second": {}})
     assert rerun == ["first"]
+    # the rerun's time is added to its record's
+    assert cpu == {"first": 20.0, "second": 10.0}
     assert started == [("first", False), ("second", False), ("first", True)]
     assert (tmp_path / "first.stalled.log").exists()
 
 
 def test_a_run_that_stalls_with_gear_too_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(command, "_start", lambda folder, name, text: FakeRun(folder, name, text, stall=True))
+    monkeypatch.setattr(command, "_wait", fake_wait)
     with pytest.raises(command.RunError, match="method=gear"):
         command.run_records(TEMPLATE, tmp_path, {"SCALE": "1", "EXIT": "0"}, {"only": {}})

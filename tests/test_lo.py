@@ -64,6 +64,14 @@ def test_table_is_the_worst_phase():
     assert max(sweep) - in_use > 5.0
 
 
+def test_table_is_worst_only_at_the_chip_tone_start():
+    # a tone start 10 ns off the chip bench's would leave the table about 1 dB off its worst phase
+    bench = chip.timing()
+    at = lambda start: lo.ideal_spur_rejection_db(CI_DRAWN, COUT_DRAWN, lo.if_phase(bench.t0, start))[0]
+    for shift in (10e-9, -10e-9):
+        assert at(bench.tone_start + shift) > at(bench.tone_start) + 0.5
+
+
 def test_worst_phase_search():
     bench = chip.timing()
     chip_if = lo.if_phase(bench.t0, bench.tone_start)
