@@ -187,3 +187,130 @@ The clean-clone make check of that branch (commit 32aacd0, with the compact arra
 on one run: the calibration bench at slow_cold, mismatch sample 4, stopped on 'timestep too small'
 at node vcm (doc/failures.rst). So spice/trimdac.spice keeps the earlier trim DAC, whose runs are
 above, and the branch stays apart until that run converges.
+
+## Phase lines from sources, to cut the bench's CPU (branch trim-cut)
+
+This version of the bench leaves out the clock generator and the XSPICE code source. Four pulse
+sources drive ph1, ph1b, ph2 and ph2b through resistors that stand for the clock generator's
+drivers. The code bits come from PWL sources through the same kit buffers, so ngspice keeps its
+default trtol of 7 instead of cutting it to 1. The deck also sets `klu` and a 2 ns maximum step.
+The walk leads every code after the first with one cycle of the code beyond it and then holds it
+3 cycles (12 cycles for -15 from power-up and 8 for +15), 138 cycles against 202. The settle
+check of the post is unchanged. The post also fails a corner whose ph1 is not where the table of
+phase timing puts it, or that has no entry in that table.
+
+### Phase timing
+
+The gaps and 10 to 90% edges are those of the timing bench (section "Final netlist" of the clock
+generator's run record). The instants that follow a clk edge directly (ph2 and ph2b after the
+rise, ph1 and ph1b after the fall), the delays from ph2 to the cells' share gate lines and the
+skews between a line and its complement come from the clock generator in the full-walk bench
+(runs 1 to 3 below). The full-walk bench has no wire estimates on the phase and replica lines, so
+its phase 1 starts earlier than in the whole IP:
+
+| Corner | Gap ph2 to ph1, full walk / timing bench, ns | Gap ph1 to ph2, ns | Phase 1 at ph1, full walk / sources, ns |
+|---|---|---|---|
+| typ | 0.212 / 0.319 | 0.300 / 0.303 | 4.656 / 4.549 |
+| slow_cold | 0.320 / 0.531 | 0.476 / 0.483 | 4.466 / 4.256 |
+| fast_hot | 0.156 / 0.222 | 0.214 / 0.216 | 4.744 / 4.678 |
+
+The line loads (0.54, 0.62, 0.44 and 0.08 pF for ph1, ph1b, ph2 and ph2b at typ) were taken from
+the charge that the sources delivered in run 4. The driver resistances were set so that the lines
+kick as far as the clock generator's when the other lines switch: 43, 24, 27 and 90 ohm at typ,
+30, 19, 27 and 81 ohm at fast_hot. At slow_cold they are the typ values scaled by how much slower
+the clock generator's edges settle there (47, 28, 41 and 112 ohm). The ramps of the sources make
+up the rest of each edge. The lines then crossed half supply within 7 ps of the table, and the
+gaps came within 4 ps of the timing bench's. The edges came within 4 ps of the timing bench's,
+except ph2b at fast_hot (76 against 69 ps) and ph1 at slow_cold (90 against 98 ps).
+
+### Runs
+
+Every run was `signoff sim` of a copy of signoff/mixer.toml at one corner with `--samples 0`, at
+most two side by side, on a machine that ran 7 to 13 ngspice processes on its 8 cores. The copies
+of the deck also saved the phase lines, the share gate lines of cell 1 and the source currents.
+CPU is the user time of the `signoff sim` process (ngspice and the post), and the iterations and
+time points are from `rusage all`. Every run went through without a time step too small.
+
+| Run | Deck | Corner | CPU s | Iterations | Accepted / rejected points | LSB mV | Largest / smallest step mV | Range + / - mV | Code 0 mV | Settling LSB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | full walk, 202 cycles | typ | 398.5 | 97735 | 19578 / 5456 | 1.529 | 1.578 / 1.467 | 22.95 / 22.93 | -0.013 | 0.013 |
+| 2 | full walk | fast_hot | 407.6 | 100153 | 19600 / 6358 | 1.573 | 1.620 / 1.509 | 23.61 / 23.59 | -0.012 | 0.014 |
+| 3 | full walk, cut to 14 cycles for the phase timing | slow_cold | 38.9 | 7348 | 1420 / | | | | | |
+| 4 | sources, 10 ohm drivers, 20-cycle first hold, 146 cycles, 0.5 ns maximum step | typ | 235.3 | 55036 | 15132 / 2 | 1.511 | 1.557 / 1.441 | 22.65 / 22.68 | +0.015 | 0.015 |
+| 5 | as 4 | fast_hot | 226.9 | 54180 | 15080 / 55 | 1.552 | 1.590 / 1.491 | 23.26 / 23.29 | +0.017 | 0.015 |
+| 6 | as 4, codes -15, 0 and +15 only (46 cycles), trtol 1 | typ | 70.2 | 18895 | 5348 / 304 | | | | | |
+| 7 | as 6 with trtol 7, gaps and edges of the full walk | typ | 68.6 | 16014 | 4573 / 2 | | | | | |
+| 8 | sources as committed, 138 cycles | typ | 203.8 | 49889 | 13455 / 2 | 1.520 | 1.567 / 1.455 | 22.79 / 22.82 | +0.016 | 0.017 |
+| 9 | as 8 | fast_hot | 200.8 | 47862 | 13215 / 16 | 1.566 | 1.611 / 1.503 | 23.47 / 23.51 | +0.017 | 0.017 |
+| 10 | as 8 | slow_cold | 233.8 | 50910 | 13586 / 72 | post failed | | | | |
+
+Run 3's post failed as it must on a record that ends early. Runs 6 and 7 read the settled levels
+of -15, 0 and +15 from their samples: -22.654, -0.001 and +22.652 mV with trtol 1, and -22.604,
+-0.001 and +22.603 mV with the full walk's gaps and edges (run 1: -22.939, -0.013 and +22.934 mV).
+
+### Against the full walk
+
+Runs 8 and 9 took 51% and 49% of the full walk's CPU at typ and fast_hot, and 51% and 48% of its
+iterations. An iteration cost the same 4.1 ms in runs 1 and 8, although the clock generator's 38
+devices were gone, presumably because the machine carried more runs during run 8 (load 12 against 7).
+
+| Corner | Figure | Full walk | Sources | Difference |
+|---|---|---|---|---|
+| typ | largest step, mV | 1.578 | 1.567 | -0.011 |
+| typ | range +, mV | 22.947 | 22.789 | -0.158 |
+| typ | range -, mV | 22.927 | 22.822 | -0.105 |
+| fast_hot | largest step, mV | 1.620 | 1.611 | -0.008 |
+| fast_hot | range +, mV | 23.608 | 23.466 | -0.142 |
+| fast_hot | range -, mV | 23.587 | 23.509 | -0.078 |
+
+The largest step agrees within 0.011 mV, the ranges do not agree within 0.01 mV. Level by level,
+the sources give every level 0.5% less offset than the clock generator, and code 0 sits 0.028 mV
+higher. The runs separate the causes as follows:
+
+- The phase lines' waveform at the end of phase 1 sets the trim charge, because the units' small
+  switches inject a sizeable share of a unit's charge as ph1 falls. With the clock generator, ph1
+  overshoots the supply by 82 mV just before it falls (typ), since ph1b rises against its driver.
+  With 10 ohm drivers the overshoot was 19 mV and every level 1.5% smaller (runs 4 and 7); with
+  the drivers above it is 52 mV and the levels are 0.5% smaller. At fast_hot the overshoot is
+  80 mV against 63 mV, at slow_cold 90 mV against 28 mV.
+- The whole IP's later start of phase 1 makes the levels 0.2% larger (runs 6 and 7 against each
+  other), so it does not explain the difference.
+- trtol 7 against 1 moved the levels of -15 and +15 by 0.014 mV (runs 4 and 6).
+- The lead cycles leave every level about 0.01 of a step past its value at typ and fast_hot
+  (0.016 mV), where the full walk leaves it 0.011 mV short. This moves the ranges by up to
+  0.03 mV, and the first and last steps by +0.02 and -0.03 mV, which are the smallest steps.
+
+### Settling at slow_cold
+
+Run 10 failed the settle check on several codes, most on +7 (0.168 LSB), -8 (0.128), +11, +3 and
++8 (about 0.09 LSB). Each is a code whose lead cycle leaves some of its units idle for one cycle,
+such as +8 (1000) ahead of +7 (0111). The first cycle after the lead then moves the output the
+wrong way or hardly at all, and the level is approached over four to six cycles instead of
+halving its error every cycle:
+
+| Code | Lead | Samples from the level before, mV |
+|---|---|---|
+| +7 | +8 | 9.102, 11.702 (lead), 11.573, 11.052, 10.799 |
+| -14 | -13 | -22.502, -21.060 (lead), -21.218, -21.108, -21.055 |
+
+At slow_cold a unit recharges only about 90% in phase 1, so a unit that sat out one cycle
+delivers more charge than one in steady use. At typ and fast_hot the levels approach as a first
+order (0.44 of the error left a cycle) and the lead works. The full walk's 0.031 LSB after 6
+cycles at slow_cold is of the same order, which suggests that a code there needs about 6 cycles
+after its units change, led or not.
+
+The levels of -15, 0 and +15, which have no lead or a lead without idle units, settled in run 10
+(at most 0.002 LSB): -22.502, +0.002 and +22.476 mV. The ranges are therefore about 22.47 and
+22.50 mV at slow_cold with the whole IP's phase timing, against 23.15 and 23.12 mV in the full
+walk. Part of the difference is the sources' smaller ph1 overshoot (28 mV against 90 mV), which
+lowered the levels by 0.5% at typ with a 30 mV shortfall. The rest is the phase 1 that is 0.21 ns
+shorter. Whether the range holds at slow_cold in the whole IP has not been run.
+
+### Open
+
+The bench on this branch fails at slow_cold, so it cannot stand in for the full walk yet. A walk
+that holds every code about 6 cycles at slow_cold would need about 190 cycles, and with the
+per-cycle saving of runs 8 and 9 (361 iterations a cycle against 484) it would take about 70% of
+the full walk's CPU. The table of phase timing covers typ, slow_cold and fast_hot only, so the
+post fails the bench at the corners of benches/crossings.toml. The slow_cold drivers are scaled,
+not matched, and the slow_cold loads are those of typ.
