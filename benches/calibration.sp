@@ -4,7 +4,9 @@ chequer mixer calibration: reset and offset search with a quiet input, then the 
 .include spice/mixer.spice
 
 .param period=10n t0=5n
-.param release=174.85n cycles=82
+* The record ends 14 cycles after done: 4 for the output to settle and 10 residual samples for the post.
+.param reset_cycles=7 cycles=63
+.param release={t0+reset_cycles*period-150p}
 .param couple_v=0
 .csparam tstop={t0+cycles*period}
 
@@ -33,7 +35,8 @@ Ssn inn_s inn done 0 source_on
 Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
 Rck clk_src clk 50
 
-* power-up reset, released about 50 ps before a rising clk edge at mixcal, the hardest case for its synchroniser
+* Power-up reset, released 150 ps before clk edge reset_cycles, which mixcal sees about 50 ps after
+* the release: the hardest case for its synchroniser.
 Vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 Xrst rst_n rst_src vdd_tb 0 sg13g2_buf_1
 
@@ -76,9 +79,12 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* No xtrtol: at 7 it stopped this record at typ on a time step too small at vcm and moved the trim
+* levels by 4% (runs/calibration_cut.md).
 option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
-save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)
+save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) v(tsign) v(tmag3) v(tmag2) v(tmag1) v(tmag0)
 tran 0.5n $&tstop uic
-wrdata calibration.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done)
+wrdata calibration.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) v(tsign) v(tmag3) v(tmag2) v(tmag1) v(tmag0)
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Post of the calibration bench: offset before trim, residual offset after done, calibration time."""
+"""Post of the calibration bench: offset before trim, residual offset after done, calibration time, trim code."""
 
 import sys
 from pathlib import Path
@@ -9,8 +9,13 @@ from chequer import calibration, posts, record, waveform
 
 SIGN_EDGE = 5         # rising edge after release at which mixcal takes the sign, two synchroniser edges and three
 BEFORE_SIGN = 4       # phase-1 samples averaged ahead of the sign decision
-SETTLE_AFTER_DONE = 5
-RESIDUAL_SAMPLES = 16
+SETTLE_AFTER_DONE = 4  # cycles for the last bit's step to settle
+RESIDUAL_SAMPLES = 10  # about two periods of the ripple that the LO codes leave, at twice the LO frequency
+
+# trim bridge outputs, sign first, then the magnitude from its MSB
+TRIM_SIGN = "v(tsign)"
+TRIM_MAGNITUDE = ("v(tmag3)", "v(tmag2)", "v(tmag1)", "v(tmag0)")
+LOGIC_MARGIN = 0.1    # of vdd, from each rail
 
 
 def phase1_samples(wave, vdd, read_ahead):
@@ -20,6 +25,19 @@ def phase1_samples(wave, vdd, read_ahead):
     differential = (waveform.sample_at(wave.time, wave["v(outp)"], instants)
                     - waveform.sample_at(wave.time, wave["v(outn)"], instants))
     return instants, differential
+
+
+def trim_code(wave, vdd):
+    """Signed trim code held at the end of the record; sign 1 pulls outp down and counts negative."""
+    bits = []
+    for name in (TRIM_SIGN, *TRIM_MAGNITUDE):
+        level = float(wave[name][-1])
+        if not (level < LOGIC_MARGIN * vdd or level > (1 - LOGIC_MARGIN) * vdd):
+            raise waveform.WaveformError(f"{wave.path}: {name} ends at {level:.4g} V, at no logic level")
+        bits.append(int(level > vdd / 2))
+    sign, *magnitude_bits = bits
+    magnitude = int("".join(map(str, magnitude_bits)), 2)
+    return -magnitude if sign else magnitude
 
 
 def measure(folder, vdd):
@@ -45,6 +63,7 @@ def measure(folder, vdd):
         "offset_residual_mv": abs(float(np.mean(after))) * 1e3,
         "offset_residual_signed_mv": float(np.mean(after)) * 1e3,
         "offset_residual_ripple_mv": float(np.ptp(after)) * 1e3,
+        "trim_code": trim_code(wave, vdd),
     }
 
 
