@@ -51,3 +51,22 @@ was bisected again in three rounds of runs side by side, with the netlist and be
 The boundary lies between 13.18 and 13.19 mV, and the row takes couple_v = 1.057. Every run took
 43 cycles.
 
+
+## With the 7-cycle reset
+
+The bench's reset was cut from 17 to 7 cycles and its residual taken from 10 samples starting 4
+cycles after done (runs/calibration_cut.md). The search depends only on the cycles after release,
+so the boundary should not move, and two runs at slow_cold without mismatch on the netlist of
+commit f32b430 show that it has not:
+
+| couple_v | Untrimmed, mV | Code kept (trim_code) | Residual, mV |
+|---|---|---|---|
+| 1.057 | 13.179 | 8 (-8) | +0.856 |
+| 1.058 | 13.192 | 9 (-9) | -0.661 |
+
+Under code 9 the output of the 1.057 run sat at 0.000 mV (within 6 uV over the last four samples of
+that bit), so the comparator decided on a level at its threshold. The row keeps couple_v = 1.057.
+
+A third run at 1.057 with `option xtrtol=7` added kept code 8 too, but gave 13.203 mV before trim
+and +0.415 mV after done, because that option moves the trim levels by about 4%. The bench does not
+use it.
