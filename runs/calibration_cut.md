@@ -40,8 +40,10 @@ offset cases the transient is no larger: at slow_cold and couple_v = 1.057 the s
 4 to 9 lie within 2 uV of each other (13.3626 to 13.3644 mV), and at typ and couple_v = 1.2 the
 first sample sits 1.06 mV under that of cycle 9 (15.399 mV), with cycles 8 and 9 within 0.2 uV.
 
-We keep 7 cycles, so the 4 samples ahead of the sign decision (cycles 8 to 11) carry less than 1 uV
-of it. The cut run at typ, aligned by the edges after release, against the long-reset run:
+We keep 7 cycles, the fewest for which the 4 samples ahead of the sign decision (cycles 8 to 11)
+carry less than 1 uV of it at typ, which is under the simulator's own scatter from run to run. With 6
+cycles they would carry 1.7 uV, with 5 cycles 3.7 uV and with 4 cycles 8 uV. The cut run at typ,
+aligned by the edges after release, against the long-reset run:
 
 | Samples | Cut reset, mV | Long reset, mV | Difference, uV |
 |---|---|---|---|
@@ -60,17 +62,16 @@ of it. The cut run at typ, aligned by the edges after release, against the long-
 
 The comparator's preamp output, which the auto-zero stores, settled to within 1 uV (0.05 uV at its
 input) by cycle 3 at typ and cycle 4 at slow_cold, and the auto-zero now lasts 9 cycles (7 of reset
-and 2 after release).
-The offset case at slow_cold gave 13.179 mV before trim with the cut, as the 17-cycle reset did at
-the same couple_v (runs/offset_cases.md). So 7 cycles is the shortest reset we have shown to be
-settled, and rst_n must be low for at least 7 cycles after the supplies are up.
+and 2 after release). The offset case at slow_cold gave 13.179 mV before trim with the cut, as the
+17-cycle reset did at the same couple_v (runs/offset_cases.md). So rst_n must be low for at least 7
+cycles after the supplies are up.
 
 ## After done
 
 The last bit can move the trim by one step at the edge before done, and the output then settles by
 0.45 to 0.47 a cycle. In the long run at typ a 1.48 mV step at the last bit left 12 uV in the
-sample 5 cycles after done. Ten samples from 4 cycles after done leave 5 uV of it in the mean at typ (the residual of the
-nominal runs above) and at most 7 uV for a 1.6 mV step at slow_cold.
+sample 5 cycles after done. Ten samples from 4 cycles after done leave 5 uV of it in the mean at
+typ (the residual of the nominal runs above) and at most 7 uV for a 1.6 mV step at slow_cold.
 
 With the coupled line the output after done ripples with the LO codes at twice the LO frequency
 (period 5.3 cycles), 0.45 mV peak to peak at typ and 1.2 mV at slow_cold. Ten samples span about two
@@ -81,22 +82,22 @@ for 16 samples. The residual of the offset cases is therefore known to about 0.0
 
 ## Simulator options
 
-Each setting ran the cut bench without the coupled line at the three corners, and the offset cases
-ran with both. Options were `option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu`, with or without
+Each setting ran the cut bench without the coupled line at the three corners, and with the offset
+cases. Options were `option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu`, with or without
 `xtrtol=7`.
 
 | Corner, couple_v | Options | Result | CPU s | Newton iterations | cal_cycles | offset_untrimmed_mv | offset_residual_mv | trim_code |
 |---|---|---|---|---|---|---|---|---|
-| typ, 0 | today's | ran through | 281 | 38218 | 43 | -0.00122 | 0.00504 | 0 |
+| typ, 0 | without xtrtol | ran through | 281 | 38218 | 43 | -0.00122 | 0.00504 | 0 |
 | typ, 0 | xtrtol=7 | time step too small at 160.544 ns | 59 to the stop | 7932 | | | | |
-| slow_cold, 0 | today's | ran through | 307 | 41312 | 43 | -0.00056 | 0.00671 | 0 |
+| slow_cold, 0 | without xtrtol | ran through | 307 | 41312 | 43 | -0.00056 | 0.00671 | 0 |
 | slow_cold, 0 | xtrtol=7 | ran through | 242 | 30362 | 43 | -0.00056 | 0.00695 | 0 |
-| fast_hot, 0 | today's | ran through | 353 | 39047 | 43 | -0.00100 | 0.00495 | 0 |
+| fast_hot, 0 | without xtrtol | ran through | 353 | 39047 | 43 | -0.00100 | 0.00495 | 0 |
 | fast_hot, 0 | xtrtol=7 | ran through | 231 | 28371 | 43 | 0.00016 | 0.00482 | 0 |
-| typ, +1.2 | today's | ran through | 325 | 39774 | 43 | 15.123 | 0.0063 (signed -0.0063) | -10 |
+| typ, +1.2 | without xtrtol | ran through | 325 | 39774 | 43 | 15.123 | 0.0063 (signed -0.0063) | -10 |
 | typ, +1.2 | xtrtol=7 | ran through (75 cycles) | 215 | 33244 | 43 | 15.127 | 0.165 | -10 |
 | typ, -1.2 | xtrtol=7 | ran through (75 cycles) | 211 | 33178 | 43 | -15.128 | 0.165 | 10 |
-| slow_cold, 1.057 | today's | ran through | 347 | 42655 | 43 | 13.179 | 0.856 | -8 |
+| slow_cold, 1.057 | without xtrtol | ran through | 347 | 42655 | 43 | 13.179 | 0.856 | -8 |
 | slow_cold, 1.057 | xtrtol=7 | ran through (75 cycles) | 227 | 36299 | 43 | 13.203 | 0.415 | -8 |
 
 The offset cases with xtrtol=7 ran 75 cycles, so that the windows of the residual could be
@@ -111,7 +112,7 @@ xtrtol=7 takes 26 to 27% of the iterations off, but it does not suit this bench:
   +1.411 mV), so the residual fell from 0.856 to 0.415 mV, and at typ it rose from 0.006 to 0.165 mV.
   The step-boundary row depends on exactly these levels.
 
-The bench keeps today's options.
+The bench keeps its options without xtrtol.
 
 ## The time step collapse
 
@@ -140,7 +141,7 @@ When ph1 falls, the sampling switches of the 15 cells return their charge onto i
 the hold pair is on, it passes that charge into vcm (0.63 mA a side), and the bench's 50 ohm passes
 it on to the reference. vcm, inp and inn are stiff, with time constants of tens of ps. Without
 xtrtol ngspice takes about 20 points within 0.25 ns of each fall of ph1 and resolves the pulse
-(vcm +92 mV and -12 mV, inp +147 mV, at every fall). With xtrtol=7 it takes 4 to 9 points, so each
+(in the long-reset run at typ, vcm +92 mV and -12 mV and inp +147 mV at every fall). With xtrtol=7 it takes 4 to 9 points, so each
 of these nodes gets one or two steps of 80 to 100 ps across the edge. The trapezoidal rule then
 rings on them (vcm +71, +18, -18 mV and the hold current reversing on successive points). On the
 next point the step was cut below the minimum (5e-21 s) with Newton failing at vcm. The trim DAC
@@ -160,12 +161,12 @@ Sixteen ngspice runs of this bench were made, three at a time at most:
 
 | Run | Corner, couple_v | Cycles | Options | CPU s | Result |
 |---|---|---|---|---|---|
-| long reset | typ, 0 | 82 | today's | 309 | ran through, 48390 iterations |
-| long reset | slow_cold, 0 | 82 | today's | 329 | ran through, 52180 iterations |
+| long reset | typ, 0 | 82 | without xtrtol | 309 | ran through, 48390 iterations |
+| long reset | slow_cold, 0 | 82 | without xtrtol | 329 | ran through, 52180 iterations |
 | xtrtol, offset cases | typ +1.2, typ -1.2, slow_cold 1.057 | 75 | xtrtol=7 | 215, 211, 227 | ran through |
 | xtrtol, nominal | typ, slow_cold, fast_hot | 63 | xtrtol=7 | 59, 242, 231 | typ stopped, the others ran through |
-| today's, nominal | typ, slow_cold, fast_hot | 63 | today's | 281, 307, 353 | ran through |
+| without xtrtol, nominal | typ, slow_cold, fast_hot | 63 | without xtrtol | 281, 307, 353 | ran through |
 | hand run, every node saved | typ, 0 | to 160.544 ns | xtrtol=7 | 57 | stopped at 160.544 ns, cause unrecorded |
 | hand run, 0 V sources onto vcm | typ, 0 | to 160.544 ns | xtrtol=7 | 62 | stopped at 160.544 ns at vcm |
-| today's, offset cases | typ +1.2, slow_cold 1.057 | 63 | today's | 325, 347 | ran through |
-| boundary check | slow_cold, 1.058 | 63 | today's | 322 | ran through, code -9 (runs/offset_cases.md) |
+| without xtrtol, offset cases | typ +1.2, slow_cold 1.057 | 63 | without xtrtol | 325, 347 | ran through |
+| boundary check | slow_cold, 1.058 | 63 | without xtrtol | 322 | ran through, code -9 (runs/offset_cases.md) |
