@@ -1,24 +1,50 @@
-chequer mixer array: conversion gain of the extracted array, trim at 0, comparator off, no logic
-.include spice/mixer.spice
-.include spice/clockgen.spice
-.include spice/lo_register.spice
-.include spice/decoder.spice
+chequer mixer array: conversion gain of the extracted array from bench phases and cross lines, trim at 0, comparator off
 .include spice/hold.spice
 .include spice/trimdac.spice
 .include spice/comparator.spice
+.include benches/data/lo_cross.spice
 
 .param period=10n t0=5n amplitude=50m phase=0.3
-* the extraction holds the array's own lines
-.param array_lines=0
 .param cycles=214
 .csparam tstop={t0+cycles*period}
+
+* Phase timing of the product clock generator on the extracted array, from the timing bench's
+* probes at each corner (runs/array.md, section "Bench sources"). The corner is told by its
+* supply, so a deck at any other supply stops below.
+.param slow={abs(vdd-1.08)<1m} fast={abs(vdd-1.32)<1m} typical={abs(vdd-1.2)<1m}
+.csparam known={slow+fast+typical}
+
+* driver resistances: last stage of each phase, and a decoder NAND2 for the cross lines
+.param rph1={slow ? 63 : fast ? 33.9 : 44.1}
+.param rph1b={slow ? 42 : fast ? 22.6 : 29.4}
+.param rph2={slow ? 84 : fast ? 45.2 : 58.8}
+.param rph2b={slow ? 220 : fast ? 120 : 155}
+.param rcross={slow ? 4.6k : fast ? 2.4k : 3.1k}
+
+* source edges: start after the clk edge, first and second ramp, and the width between them
+.param ph1_at={slow ? 1945p : fast ? 837p : 1186p}
+.param ph1_first={slow ? 65p : fast ? 32p : 47p}
+.param ph1_second={slow ? 25p : fast ? 20p : 20p}
+.param ph1_width={slow ? 3604p : fast ? 4428p : 4174p}
+.param ph1b_at={slow ? 1837p : fast ? 778p : 1118p}
+.param ph1b_first={slow ? 83p : fast ? 56p : 56p}
+.param ph1b_second={slow ? 105p : fast ? 63p : 80p}
+.param ph1b_width={slow ? 3540p : fast ? 4385p : 4130p}
+.param ph2_at={slow ? 439p : fast ? 200p : 286p}
+.param ph2_first={slow ? 108p : fast ? 76p : 74p}
+.param ph2_second={slow ? 152p : fast ? 78p : 112p}
+.param ph2_width={slow ? 5410p : fast ? 5172p : 5255p}
+.param ph2b_at={slow ? 303p : fast ? 144p : 194p}
+.param ph2b_first={slow ? 214p : fast ? 108p : 153p}
+.param ph2b_second={slow ? 95p : fast ? 68p : 46p}
+.param ph2b_width={slow ? 5410p : fast ? 5182p : 5269p}
+* cross lines move this long after the clk edge, as the decoder moves them on average
+.param cross_at={t0+(slow ? 2659p : fast ? 1135p : 1621p)}
 
 * supplies, one a block group
 Vsw vdd_sw 0 {vdd}
 Vclk_supply vdd_clk 0 {vdd}
-Vdig vdd_dig 0 {vdd}
 Vcmp vdd_cmp 0 {vdd}
-Vtb vdd_tb 0 {vdd}
 
 * common-mode reference from the receiver
 Vcm vcm_src 0 {vcm}
@@ -30,26 +56,55 @@ Vin srcn 0 sin({vcm} {-amplitude/2} 10meg 0 0 {phase*360/(2*3.14159265)})
 Rsp srcp inp 200
 Rsn srcn inn 200
 
-* clock with real edges through the driver's impedance
-Vck clk_src 0 pulse(0 {vdd} {t0-50p} 100p 100p {period/2-100p} {period})
-Rck clk_src clk 50
+* phases, phase 2 running from the start
+Vph1 ph1_src 0 pulse(0 {vdd} {t0+ph1_at} {ph1_first} {ph1_second} {ph1_width} {period})
+Vph1b ph1b_src 0 pulse({vdd} 0 {t0+ph1b_at} {ph1b_first} {ph1b_second} {ph1b_width} {period})
+Vph2 ph2_src 0 pulse({vdd} 0 {t0+ph2_at} {ph2_first} {ph2_second} {ph2_width} {period})
+Vph2b ph2b_src 0 pulse(0 {vdd} {t0+ph2b_at} {ph2b_first} {ph2b_second} {ph2b_width} {period})
+Rph1 ph1_src ph1 {rph1}
+Rph1b ph1b_src ph1b {rph1b}
+Rph2 ph2_src ph2 {rph2}
+Rph2b ph2b_src ph2b {rph2b}
 
-* LO codes launched after each rising clk edge, through driver cells
-* The XSPICE source makes ngspice cut trtol to 1. With PWL sources and its own trtol the extracted
-* array stopped on 'timestep too small' at vcm at typ and fast_hot.
-Alo [lo3_d lo2_d lo1_d lo0_d] lo_source
-.model lo_source d_source(input_file="$ROOT/benches/data/lo_codes.txt")
-Abr [lo3_d lo2_d lo1_d lo0_d] [lo3_a lo2_a lo1_a lo0_a] lo_bridge
-.model lo_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
-XD3 lo3 lo3_a vdd_tb 0 sg13g2_buf_1
-XD2 lo2 lo2_a vdd_tb 0 sg13g2_buf_1
-XD1 lo1 lo1_a vdd_tb 0 sg13g2_buf_1
-XD0 lo0 lo0_a vdd_tb 0 sg13g2_buf_1
+* cross lines, sources in lo_cross.spice
+Rcross1 cross1_src cross1 {rcross}
+Rcross2 cross2_src cross2 {rcross}
+Rcross3 cross3_src cross3 {rcross}
+Rcross4 cross4_src cross4 {rcross}
+Rcross5 cross5_src cross5 {rcross}
+Rcross6 cross6_src cross6 {rcross}
+Rcross7 cross7_src cross7 {rcross}
+Rcross8 cross8_src cross8 {rcross}
+Rcross9 cross9_src cross9 {rcross}
+Rcross10 cross10_src cross10 {rcross}
+Rcross11 cross11_src cross11 {rcross}
+Rcross12 cross12_src cross12 {rcross}
+Rcross13 cross13_src cross13 {rcross}
+Rcross14 cross14_src cross14 {rcross}
+Rcross15 cross15_src cross15 {rcross}
 
-* the IP around the drawn array: hold off, trim 0, comparator powered down
-Xmix inp inn vcm outp outn clk lo3 lo2 lo1 lo0
-+ 0 0 0 vdd_tb 0 0 0 0 0 cmp
-+ vdd_sw vdd_clk vdd_dig vdd_cmp 0 mixer
+* replica line into the clock generator's repn inverter, which drives the gates of NAND A
+XNR repn rep 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XPR repn rep vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u
+XNA 0 repn 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
+XPA vdd_clk repn vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2
+
+* drawn array, and the IP around it: hold off, trim 0, comparator powered down
+XAR inp inn outp outn ph1 ph1b ph2 ph2b
++ cross1 cross2 cross3 cross4 cross5 cross6 cross7 cross8
++ cross9 cross10 cross11 cross12 cross13 cross14 cross15 rep vcm vdd_sw 0 array
+XHO inp inn vcm 0 vdd_sw 0 hold
+XTD outp outn vcm ph1 ph1b ph2 0 0 0 0 0 vdd_sw 0 trimdac
+XCM outp outn vcm ph1 0 0 0 vdd_cmp cmp vdd_cmp 0 comparator
+
+* the IP's lines between its blocks
+XW1 ph1 0 cparasitic c=30f
+XW2 ph1b 0 cparasitic c=30f
+XW3 ph2 0 cparasitic c=30f
+XW3B ph2b 0 cparasitic c=30f
+XW4 rep 0 cparasitic c=20f
+XW5 outp 0 cparasitic c=15f
+XW6 outn 0 cparasitic c=15f
 
 * IF load, 2 pF between the outputs
 XCL outp outn cap_cmim w=36.5u l=36.5u
@@ -58,10 +113,16 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10
-save v(outp) v(outn) v(xmix.ph1)
+if $&known = 0
+  echo "error: no phase timing for this supply"
+  quit 1
+end
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
+save v(outp) v(outn) v(ph1) v(ph1b) v(ph2) v(ph2b) v(rep) v(cross1) v(xar.rep1) v(xar.x1_rep_b) v(xar.x1_crs) v(xar.x1_crs_b)
 tran 0.5n $&tstop uic
-wrdata array_small.txt v(outp) v(outn) v(xmix.ph1)
+wrdata array_small.txt v(outp) v(outn) v(ph1)
+* phase lines and cell 1's gates, against the timing bench
+wrdata array_phases.txt v(ph1) v(ph1b) v(ph2) v(ph2b) v(rep) v(cross1) v(xar.rep1) v(xar.x1_rep_b) v(xar.x1_crs) v(xar.x1_crs_b)
 rusage all
 .endc
 .end

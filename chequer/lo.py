@@ -10,6 +10,7 @@ PERIOD = 10e-9
 LO_FREQUENCY = 9.5e6
 IF_FREQUENCY = 10e6
 LAUNCH = 0.2e-9
+CROSS_RAMP = 50e-12
 RECORD = 200
 
 # The spur of the ideal codes moves from 33.3 to 39.2 dB with the LO phase against the clock.
@@ -92,4 +93,40 @@ def dsource_table(code_list, t0=5e-9, period=PERIOD, launch=LAUNCH, command=None
     lines.append(row(0.0, code_list[0]))
     for k, code in enumerate(code_list):
         lines.append(row(t0 + k * period + launch, code))
+    return "\n".join(lines) + "\n"
+
+
+def thermometer(code):
+    """Levels of cross1 to cross15 for one code: code n crosses cells 1 to n."""
+    return [int(code >= cell) for cell in range(1, equation.CELLS + 1)]
+
+
+def cross_sources(code_list, period=PERIOD, ramp=CROSS_RAMP, delay="cross_at", command=None):
+    """PWL sources of the cross lines, nodes cross1_src to cross15_src, high at {vdd}.
+
+    Code k holds from (k + 1) periods after the deck's parameter named by delay, as the decoder
+    passes it in the phase 1 after the capturing clk edge. The first code also holds from time 0.
+    """
+    code_list = np.asarray(code_list)
+    if code_list.ndim != 1 or len(code_list) == 0:
+        raise ValueError("no codes")
+    if np.any((code_list < 0) | (code_list > LEVELS - 1)):
+        raise ValueError("codes must lie in 0..15")
+    if not (math.isfinite(ramp) and 0 < ramp < period / 2):
+        raise ValueError(f"ramp must lie between 0 and half a period, got {ramp}")
+
+    level = lambda bit: "{vdd}" if bit else "0"
+    lines = ["* Generated file, do not edit." + (f" Made by: {command}" if command else "")]
+    lines.append(f"* cross lines for {len(code_list)} LO codes, code k from (k + 1) {period * 1e9:g} ns after {delay}")
+    states = np.array([thermometer(code) for code in code_list])
+    for cell in range(equation.CELLS):
+        column = states[:, cell]
+        points = [f"0 {level(column[0])}"]
+        for k in range(1, len(column)):
+            if column[k] != column[k - 1]:
+                start = (k + 1) * period
+                points.append(f"{start:.6e} {level(column[k - 1])} {start + ramp:.6e} {level(column[k])}")
+        lines.append(f"Vcross{cell + 1} cross{cell + 1}_src 0 pwl({points[0]}")
+        lines += [f"+ {pair}" for pair in points[1:]]
+        lines.append(f"+ ) td={{{delay}}}")
     return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the LO code table as a d_source input file and as a plain code list."""
+"""Write the LO code table as a d_source input file, as a plain code list and as cross-line sources."""
 
 import argparse
 import shlex
@@ -42,6 +42,7 @@ def main(argv=None):
     arguments.data.mkdir(parents=True, exist_ok=True)
     (arguments.data / "lo_codes.txt").write_text(lo.dsource_table(code_list, arguments.t0, command=command))
     (arguments.data / "lo_codes.csv").write_text("".join(f"{code}\n" for code in code_list))
+    (arguments.data / "lo_cross.spice").write_text(lo.cross_sources(code_list, command=command))
     print(f"wrote {arguments.cycles} codes to {arguments.data}")
 
 

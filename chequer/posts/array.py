@@ -5,17 +5,24 @@ import sys
 from pathlib import Path
 
 from chequer import equation, netlist, posts, record, tones, waveform
-from chequer.posts.core import LENGTH, PHASE, SETTLE
 
 AMPLITUDE = 50e-3
+PHASE = 0.3
+# The equation starts from rest, so the first cycles are left out. The record holds exactly one
+# period of the 500 kHz difference tone.
+SETTLE = 12
+LENGTH = 200
+
+ARRAY = "xar."
+PH1 = "v(ph1)"
 
 
 def measure(folder, vdd, codes, deck="run.sp"):
     folder = Path(folder)
-    ratio = netlist.drawn_ratio(folder / deck)
+    ratio = netlist.drawn_ratio(folder / deck, array_path=ARRAY)
     wave = waveform.read(folder / "array_small.txt")
     stimulus = record.Stimulus(amplitude=AMPLITUDE, phase=PHASE)
-    result = record.extract(wave, stimulus, codes, vdd, select=(SETTLE, LENGTH), ci=ratio.ci, cout=ratio.cout)
+    result = record.extract(wave, stimulus, codes, vdd, ph1=PH1, select=(SETTLE, LENGTH), ci=ratio.ci, cout=ratio.cout)
     error = equation.gain_error_db(result.output, result.reference)
     return {
         "gain_error_db": error.magnitude,
