@@ -1,7 +1,5 @@
 chequer mixer array: conversion gain of the extracted array from bench phases and cross lines, trim at 0, comparator off
 .include spice/hold.spice
-.include spice/trimdac.spice
-.include spice/comparator.spice
 .include benches/data/lo_cross.spice
 
 .param period=10n t0=5n amplitude=50m phase=0.3
@@ -89,13 +87,32 @@ XPR repn rep vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u
 XNA 0 repn 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
 XPA vdd_clk repn vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2
 
-* drawn array, and the IP around it: hold off, trim 0, comparator powered down
+* drawn array, with the hold pair off
 XAR inp inn outp outn ph1 ph1b ph2 ph2b
 + cross1 cross2 cross3 cross4 cross5 cross6 cross7 cross8
 + cross9 cross10 cross11 cross12 cross13 cross14 cross15 rep vcm vdd_sw 0 array
 XHO inp inn vcm 0 vdd_sw 0 hold
-XTD outp outn vcm ph1 ph1b ph2 0 0 0 0 0 vdd_sw 0 trimdac
-XCM outp outn vcm ph1 0 0 0 vdd_cmp cmp vdd_cmp 0 comparator
+
+* Trim DAC at code 0 and the powered-down comparator, by what they hang on the lines. As
+* transistors they were 276 of the bench's 992 and cost about a quarter of the run, so each output
+* keeps only the off switches on it, merged by far end (trim units' top plates at vcm, bottom
+* plates at vss, sense pair), and the phase lines get the gate load that an AC run of both
+* blocks gave at typ.
+XTNA1 outp 0 vcm 0 sg13_lv_nmos w=7.5u l=0.3u ng=15
+XTPA1 outp vdd_sw vcm vdd_sw sg13_lv_pmos w=12u l=0.2u ng=15
+XTNB1 outp 0 0 0 sg13_lv_nmos w=7.5u l=0.3u ng=15
+XTPB1 outp vdd_sw 0 vdd_sw sg13_lv_pmos w=12u l=0.2u ng=15
+XSN1 outp 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
+XSP1 outp vdd_cmp vcm vdd_cmp sg13_lv_pmos w=8u l=0.13u
+XTNA2 outn 0 vcm 0 sg13_lv_nmos w=7.5u l=0.3u ng=15
+XTPA2 outn vdd_sw vcm vdd_sw sg13_lv_pmos w=12u l=0.2u ng=15
+XTNB2 outn 0 0 0 sg13_lv_nmos w=7.5u l=0.3u ng=15
+XTPB2 outn vdd_sw 0 vdd_sw sg13_lv_pmos w=12u l=0.2u ng=15
+XSN2 outn 0 vcm 0 sg13_lv_nmos w=8u l=0.13u
+XSP2 outn vdd_cmp vcm vdd_cmp sg13_lv_pmos w=8u l=0.13u
+Cgate1 ph1 0 25f
+Cgate1b ph1b 0 2.5f
+Cgate2 ph2 0 17f
 
 * the IP's lines between its blocks
 XW1 ph1 0 cparasitic c=30f

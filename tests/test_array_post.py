@@ -1,9 +1,11 @@
 """Drawn capacitor ratio from a simulated netlist, and the array post on records with a known gain."""
 
+import re
+
 import numpy as np
 import pytest
 
-from chequer import netlist, record
+from chequer import netlist, record, waveform
 from chequer.posts import array
 from tests.test_posts import T0, PERIOD, VDD, clock_like, write
 
@@ -43,8 +45,8 @@ def test_no_array_fails():
         netlist.drawn_ratio(f"{CASES}/array_deck.sp", array_path="xmix.xother.")
 
 
-def array_record(folder, gain, ci, cout, cycles=230):
-    stimulus = record.Stimulus(amplitude=array.AMPLITUDE, phase=0.3)
+def array_record(folder, gain, ci, cout, cycles=230, ph1=array.PH1):
+    stimulus = record.Stimulus(amplitude=array.AMPLITUDE, phase=array.PHASE)
     codes = record.load_codes()
     sampled = T0 + np.arange(cycles) * PERIOD + 4.8e-9
     used = np.clip(np.arange(cycles) - 1, 0, None)
@@ -53,20 +55,20 @@ def array_record(folder, gain, ci, cout, cycles=230):
     step = np.floor((time - T0 - 7.5e-9) / PERIOD).astype(int)
     value = np.where(step >= 0, gain * reference[np.clip(step, 0, cycles - 1)], 0.0)
     write(folder / "array_small.txt", {"time": time, "v(outp)": 0.6 + value / 2, "v(outn)": 0.6 - value / 2,
-                                       "v(xmix.ph1)": clock_like(time, 0.2e-9, 4.8e-9)})
+                                       ph1: clock_like(time, 0.2e-9, 4.8e-9)})
 
 
 def deck_folder(tmp_path):
-    for name in ("array_deck.sp", "array_cells.spice"):
+    for name in ("array_bench.sp", "array_cells.spice"):
         (tmp_path / name).write_text((record.ROOT / CASES / name).read_text())
-    return netlist.drawn_ratio(tmp_path / "array_deck.sp")
+    return netlist.drawn_ratio(tmp_path / "array_bench.sp", array_path=array.ARRAY)
 
 
 @pytest.mark.parametrize("gain, expected", [(1.0, 0.0), (0.5, 6.0206), (2.0, 6.0206)])
 def test_array_gain_error_against_the_drawn_ratio(tmp_path, gain, expected):
     ratio = deck_folder(tmp_path)
     array_record(tmp_path, gain, ratio.ci, ratio.cout)
-    figures = array.measure(tmp_path, VDD, record.load_codes(), deck="array_deck.sp")
+    figures = array.measure(tmp_path, VDD, record.load_codes(), deck="array_bench.sp")
     assert figures["gain_error_db"] == pytest.approx(expected, abs=1e-3)
     assert figures["ci_ff"] == pytest.approx(CI * 1e15)
 
@@ -75,15 +77,37 @@ def test_array_post_takes_the_ratio_from_the_netlist(tmp_path):
     # at 500 kHz the gain hardly depends on Cout, so the record is made with a pole ten times slower
     ratio = deck_folder(tmp_path)
     array_record(tmp_path, 1.0, ratio.ci, 10 * ratio.cout)
-    figures = array.measure(tmp_path, VDD, record.load_codes(), deck="array_deck.sp")
+    figures = array.measure(tmp_path, VDD, record.load_codes(), deck="array_bench.sp")
     assert figures["cout_ff"] == pytest.approx((LOAD + 100e-15 + 94e-15 / 4) * 1e15)
     assert figures["gain_error_db"] > 0.3
+
+
+def test_bench_deck_has_the_same_ratio_as_the_ip_deck():
+    ip = netlist.drawn_ratio(f"{CASES}/array_deck.sp")
+    bench = netlist.drawn_ratio(f"{CASES}/array_bench.sp", array_path=array.ARRAY)
+    assert (bench.ci, bench.cout) == pytest.approx((ip.ci, ip.cout), rel=1e-12)
+
+
+def test_array_post_needs_the_bench_phase(tmp_path):
+    # a record whose phase 1 sits at the old probe is refused
+    ratio = deck_folder(tmp_path)
+    array_record(tmp_path, 1.0, ratio.ci, ratio.cout, ph1="v(xmix.ph1)")
+    with pytest.raises(waveform.WaveformError, match="no column 'v\\(ph1\\)'"):
+        array.measure(tmp_path, VDD, record.load_codes(), deck="array_bench.sp")
+
+
+def test_array_record_fits_the_deck():
+    # one period of the 500 kHz difference tone, and the last sample is read in the next phase 1
+    deck = (record.ROOT / "benches" / "array.sp").read_text()
+    cycles = int(re.search(r"^\.param cycles=(\d+)$", deck, re.M).group(1))
+    assert array.LENGTH * 10e-9 == pytest.approx(1 / 500e3)
+    assert array.SETTLE + array.LENGTH + 1 <= cycles
 
 
 def test_array_post_fails_without_its_record(tmp_path):
     deck_folder(tmp_path)
     with pytest.raises(Exception):
-        array.measure(tmp_path, VDD, record.load_codes(), deck="array_deck.sp")
+        array.measure(tmp_path, VDD, record.load_codes(), deck="array_bench.sp")
 
 
 def test_values_in_braces_take_the_last_param():

@@ -164,3 +164,74 @@ def test_ngspice_reads_table(tmp_path):
         "r3 b3 0 1k\nr2 b2 0 1k\nr1 b1 0 1k\nr0 b0 0 1k\n")
     assert [figures["code1"], figures["code2"], figures["code3"]] == pytest.approx([1, 8, 11])
     assert figures["launch"] == pytest.approx(15.2e-9, abs=20e-12)
+
+
+def cross_levels(text, cell):
+    """Time and level pairs of one cross source, with {vdd} read as 1."""
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith(f"Vcross{cell} "))
+    body = [lines[start].split("pwl(", 1)[1]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        body.append(line[1:])
+    words = " ".join(body).split(")")[0].replace("{vdd}", "1").split()
+    return [(round(float(words[k]) * 1e12) / 1e12, float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+def test_thermometer():
+    assert lo.thermometer(0) == [0] * 15
+    assert lo.thermometer(3) == [1, 1, 1] + [0] * 12
+    assert lo.thermometer(15) == [1] * 15
+
+
+def test_cross_sources_follow_the_codes():
+    text = lo.cross_sources([2, 5, 1, 1, 9], period=10e-9, ramp=50e-12)
+    # cell 2 is crossed by codes 2, 5 and 9, so it starts high, falls in period 3 and rises in period 5
+    assert cross_levels(text, 2) == [(0, 1), (30e-9, 1), (30.05e-9, 0), (50e-9, 0), (50.05e-9, 1)]
+    # cell 3 rises for code 5 and falls for code 1, never earlier than the period after its code
+    assert cross_levels(text, 3) == [(0, 0), (20e-9, 0), (20.05e-9, 1), (30e-9, 1), (30.05e-9, 0), (50e-9, 0),
+                                     (50.05e-9, 1)]
+    assert cross_levels(text, 15) == [(0, 0)]
+    assert text.count("td={cross_at}") == 15
+
+
+def test_bad_cross_sources():
+    with pytest.raises(ValueError):
+        lo.cross_sources([16])
+    with pytest.raises(ValueError):
+        lo.cross_sources([])
+    with pytest.raises(ValueError):
+        lo.cross_sources([1, 2], ramp=0)
+
+
+def test_ngspice_plays_the_cross_sources(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this check"
+    (tmp_path / "cross.spice").write_text(lo.cross_sources([0, 3, 1, 15], period=10e-9))
+    (tmp_path / "deck.sp").write_text(
+        "cross check\n.param vdd=1.2 cross_at=1n\n.include cross.spice\n"
+        + "".join(f"r{cell} cross{cell}_src 0 1k\n" for cell in range(1, 16))
+        + ".control\nset num_threads=1\ntran 0.1n 50n\n"
+        "let count = (" + " + ".join(f"v(cross{cell}_src)" for cell in range(1, 16)) + ") / 1.2\n"
+        "meas tran at20 find count at=20.5n\nmeas tran at30 find count at=30.5n\n"
+        "meas tran at40 find count at=40.5n\nmeas tran at50 find count at=49n\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=":
+            figures[fields[0]] = float(fields[2])
+    # code k holds from (k + 1) periods after cross_at
+    assert [figures[name] for name in ("at20", "at30", "at40", "at50")] == pytest.approx([0, 3, 1, 15], abs=1e-6)
+
+
+def test_script_writes_the_cross_sources(tmp_path):
+    lo_table.main(["--cycles", "30", "--data", str(tmp_path)])
+    text = (tmp_path / "lo_cross.spice").read_text()
+    assert text.startswith("* Generated file")
+    codes = lo.codes(30)
+    for cell in (1, 8, 15):
+        levels = cross_levels(text, cell)
+        assert levels[0][1] == (codes[0] >= cell)
+        assert levels[-1][1] == (codes[-1] >= cell)
