@@ -6,8 +6,8 @@ chequer mixer array: conversion gain of the extracted array from bench phases an
 .param cycles=214
 .csparam tstop={t0+cycles*period}
 
-* Phase timing of the product clock generator on the extracted array, from the timing bench's
-* probes at each corner (runs/array.md, section "Bench sources"). The corner is told by its
+* Phase timing of the product clock generator on the extracted array, from a copy of the timing
+* bench at each corner (Drawn array runs, section "Bench sources"). The corner is told by its
 * supply, so a deck at any other supply stops below.
 .param slow={abs(vdd-1.08)<1m} fast={abs(vdd-1.32)<1m} typical={abs(vdd-1.2)<1m}
 .csparam known={slow+fast+typical}
@@ -36,7 +36,7 @@ chequer mixer array: conversion gain of the extracted array from bench phases an
 .param ph2b_first={slow ? 214p : fast ? 108p : 153p}
 .param ph2b_second={slow ? 95p : fast ? 68p : 46p}
 .param ph2b_width={slow ? 5410p : fast ? 5182p : 5269p}
-* cross lines move this long after the clk edge, as the decoder moves them on average
+* cross sources switch so that the lines cross half supply when the decoder's do on average
 .param cross_at={t0+(slow ? 2659p : fast ? 1135p : 1621p)}
 
 * supplies, one a block group
