@@ -1,5 +1,116 @@
 # Drawn array runs
 
+## Bench sources
+
+The array bench (`benches/array.sp`) now drives the extracted array from bench sources instead of
+the whole IP. The clock generator, LO register and decoder are covered by the timing and chip
+benches, so here ph1, ph1b, ph2 and ph2b come from pulse sources through the resistance of the
+clock generator's last driver stage, and cross1 to cross15 come from PWL sources through the
+resistance of a decoder NAND2. The sources reproduce the phase timing that the product clock
+generator (commit 91ee386) gives on the extracted compact array at each corner. The deck tells
+the corner by its supply and stops at any supply other than 1.08, 1.2 or 1.32 V.
+
+The rest of the bench is as before: vcm through 50 ohm, the IF through 200 ohm a side, the 2 pF
+load, the 50 mV tone, the hold pair off and the IP's wire loads between its blocks (30 fF on each
+phase line, 20 fF on rep, 15 fF on each output). rep drives the clock generator's repn inverter
+(0.3 / 3 um), which drives the gates of NAND A, as in the IP. The post and the record are
+unchanged: 214 cycles, 200 samples from cycle 12, which is exactly one period of the 500 kHz
+difference tone. The record needs 213 cycles, so one cycle could still go.
+
+### Phase timing of the IP
+
+The timing was taken from a copy of the timing bench on the extracted array, with ammeters between
+the clock generator and each phase line, run as `signoff sim` of a development configuration at
+the three corners (14 cycles, 154, 160 and 147 CPU s at typ, slow_cold and fast_hot). Instants are
+half-supply crossings after the rising clk edge, averaged over cycles 3 to 13, and edges are 10 to
+90%. The capacitance is the charge that the driver delivers into the line on a rising edge,
+divided by the supply.
+
+| Line | Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ph1 | rises / falls, ns | 1.241 / 5.447 | 2.020 / 5.666 | 0.878 / 5.331 |
+| ph1b | falls / rises, ns | 1.169 / 5.368 | 1.912 / 5.548 | 0.826 / 5.271 |
+| ph2 | falls / rises, ns | 0.361 / 5.713 | 0.546 / 6.090 | 0.269 / 5.518 |
+| ph2b | rises / falls, ns | 0.340 / 5.698 | 0.507 / 6.059 | 0.251 / 5.516 |
+| ph1, ph1b, ph2, ph2b | rising edge, ps | 101, 89, 138, 225 | 137, 120, 192, 315 | 80, 71, 103, 172 |
+| ph1, ph1b, ph2, ph2b | falling edge, ps | 87, 77, 121, 188 | 126, 109, 172, 271 | 74, 67, 102, 157 |
+| ph1, ph1b, ph2, ph2b | load, fF | 956, 951, 799, 541 | 902, 916, 789, 535 | 1006, 989, 809, 554 |
+| cross1 to cross15 | change after ph1 rises, ns | 0.42 to 0.91, mean 0.60 | 0.68 to 1.47, mean 0.96 | 0.30 to 0.67, mean 0.42 |
+
+The edges and gaps agree with the clock generator's run record for this netlist on the extracted
+array (the row "sized for the estimates").
+
+### Driver resistance
+
+Each last stage (ph1 32 / 64 um, ph1b 48 / 96 um, ph2 24 / 48 um, ph2b 9 / 18 um, all at 0.13 um)
+was swept in DC at each corner with its gate fully on, and a kit sg13g2_nand2_1 the same way. The
+resistance is the one that gives the device's own 10 to 90% edge into a fixed capacitor when its
+gate steps: R = (integral of dV / I(V) from 10 to 90% of the supply) / ln 9. The bench uses the
+mean of the pull-down and the pull-up.
+
+| Stage | typ, ohm (NMOS / PMOS / used) | slow_cold, ohm | fast_hot, ohm |
+|---|---|---|---|
+| ph1 | 40.6 / 47.6 / 44.1 | 58.8 / 67.2 / 63.0 | 33.7 / 34.0 / 33.9 |
+| ph1b | 27.1 / 31.8 / 29.4 | 39.2 / 44.8 / 42.0 | 22.5 / 22.7 / 22.6 |
+| ph2 | 54.2 / 63.5 / 58.8 | 78.4 / 89.6 / 84.0 | 44.9 / 45.4 / 45.2 |
+| ph2b | 140 / 171 / 155 | 200 / 241 / 220 | 117 / 123 / 120 |
+| NAND2 (cross lines) | 3553 / 2679 / 3.1k | 5366 / 3807 / 4.6k | 2929 / 1909 / 2.4k |
+
+Through these resistances into the loads above, a step alone gives edges a little below the IP's
+(for ph1 at typ, 93 ps against 101 ps), because the clock generator's own gates do not switch
+instantly. Each source edge is therefore a ramp, chosen so that the RC line has the IP's 10 to
+90% edge, and starts so that the line crosses half supply at the IP's instant. The falling ramp
+of ph1 sits at its 20 ps floor at typ and fast_hot, where the RC edge alone is 7 and 3 ps slower
+than the IP's. A cross source switches at the mean decode instant less 0.69 R C with 100 fF of line,
+with a 50 ps ramp.
+
+In the runs with the trim DAC and comparator as transistors (below), the bench lands within 6 ps of the IP's half-supply instants at every
+corner. Its edges, read from the bench's own time points, are within 25 ps of the IP's. At cell
+1's gate lines (ph1, ph1b and its rep, rep_b, crs and crs_b), the gaps compare as follows, in ns:
+
+| Corner | ph1 to ph2, IP | ph1 to ph2, bench | ph2 to ph1, IP | ph2 to ph1, bench |
+|---|---|---|---|---|
+| typ | 0.365 to 0.373 | 0.368 to 0.376 | 0.475 to 0.554 | 0.458 to 0.533 |
+| slow_cold | 0.585 to 0.598 | 0.595 to 0.607 | 0.839 to 0.959 | 0.818 to 0.897 |
+| fast_hot | 0.257 to 0.263 | 0.263 to 0.270 | 0.318 to 0.379 | 0.318 to 0.356 |
+
+In the IP phase 1 waits for the dummy cell's rep, so its start moves by up to 27 ps with the
+code. The bench starts it at the mean, which trims the largest gap from phase 2 to phase 1.
+
+### Loads on the outputs
+
+The first runs kept the trim DAC (code 0) and the powered-down comparator as transistors, as in
+the IP. They are 276 of the bench's 992 transistors, and the stand-in below took 23 to 32% off
+the run, so the bench now carries only what they hang on the lines. Each output has the off
+switches of the trim units that land on it, merged by far end (straight units' top plates at vcm,
+crossed units' bottom plates at vss: 7.5 um of NMOS at 0.3 um and 12 um of PMOS at 0.2 um each,
+15 fingers), and the comparator's sense pair (8 um NMOS and PMOS at 0.13 um). The phase lines get
+the gate load of both blocks as capacitors (25 fF on ph1, 2.5 fF on ph1b and 17 fF on ph2), from
+an AC run of the two blocks at typ. In that run, with ph1 high, outp saw 37.5 fF from the blocks
+and 34.1 fF from the stand-in. The gain error moved by less than 0.002 dB (runs below).
+
+### Runs
+
+Every run is on the drawing of commit 087f671 at one corner, two runs side by side. The runs
+with the transistors were `signoff sim signoff/array.toml array --corner typ,slow_cold,fast_hot
+-j 2` on commit 6e20698, those with the stand-in the bench rows of `signoff run signoff/array.toml
+-j 2` on commit 5705f93, beside its DRC. CPU s is ngspice's total analysis time.
+
+| Corner | Whole-IP bench: gain_error_db, CPU s | Bench sources, trim DAC and comparator as transistors: gain_error_db, CPU s | Bench sources, stand-in: gain_error_db, CPU s |
+|---|---|---|---|
+| typ | 0.191, 2403 | 0.151, 482 | 0.152, 350 |
+| slow_cold | 0.992, 2488 | 1.037, 463 | 1.037, 315 |
+| fast_hot | 0.037, 2334 | 0.018, 478 | 0.017, 366 |
+
+The conversion gain with the stand-in is -5.843, -6.728 and -5.709 dB against the equation
+with Ci = 151.6 fF and Cout = 2.286 pF (425 fF of it output wiring), which the post reads from
+the simulated netlist as before. The bench now takes 13 to 16% of the whole-IP bench's CPU time.
+The gain error moved by -0.040, +0.045 and -0.019 dB. Most of that is likely the time-step
+tolerance, since the bench holds no XSPICE device and ngspice keeps its trtol of 7, which moved
+the core bench's gain by similar amounts (Simulator options, section "The array bench from bench
+sources"). The bench's phase timing alone was not separated from the tolerance. At slow_cold
+0.46 dB of margin remains against the 1.5 dB row.
+
 ## Replica line (branch switch)
 
 These runs were made on the branch switch, where the whole IP simulates the extracted array and

@@ -93,3 +93,30 @@ beside a clean-clone make check:
 The 50 mV figures are those of the first pair, and gear moved the 400 mV record's gain by about
 0.02 dB against the trapezoidal method. The combination has not yet been checked against a tight
 reference, nor run at fast_hot with gear in both records, so it is not in the product.
+
+## The array bench from bench sources
+
+The array bench now drives the extracted array from pulse and PWL sources alone (Drawn array runs,
+section "Bench sources"), so it holds no XSPICE device and runs with ngspice's own trtol of 7,
+with `option klu` and the bench's reltol 1e-3, chgtol 1e-13, abstol 1e-10 and 0.5 ns step. The
+first three runs are `signoff sim signoff/array.toml array` with the trim DAC and comparator as
+transistors, the other three the bench rows of `signoff run signoff/array.toml` with their
+stand-in, two runs side by side.
+
+| Corner | Outputs loaded by | Result | Accepted / rejected time points | Iterations | CPU s |
+|---|---|---|---|---|---|
+| typ | transistors | ran through | 25608 / 215 | 85800 | 482 |
+| slow_cold | transistors | ran through | 23895 / 1 | 82961 | 463 |
+| fast_hot | transistors | ran through | 25042 / 1 | 83148 | 478 |
+| typ | stand-in | ran through | 25608 / 214 | 82946 | 350 |
+| slow_cold | stand-in | ran through | 23894 / 1 | 78014 | 315 |
+| fast_hot | stand-in | ran through | 25038 / 1 | 80478 | 366 |
+
+No run stopped on a time step, so no cause had to be searched at vcm. The earlier stops came
+with the clock generator, LO register and decoder in the deck. This bench kept the trim DAC and
+comparator as transistors and ran through, so PWL sources and trtol 7 alone do not stop the
+extracted array. Its trim DAC sits at code 0, though, with no unit on the outputs, so the trim
+DAC with every unit switched is not cleared by these runs. The matrix load took 90% of each
+run. Against the whole-IP bench with trtol 1 (0.191, 0.992 and 0.037 dB), the
+gain error moved by -0.040, +0.045 and -0.019 dB, of the size that xtrtol=7 moved the core
+bench's gain (up to 0.08 dB), against 0.46 dB of margin at slow_cold.
