@@ -13,8 +13,7 @@ the corner by its supply and stops at any supply other than 1.08, 1.2 or 1.32 V.
 The rest of the bench is as before: vcm through 50 ohm, the IF through 200 ohm a side, the 2 pF
 load, the 50 mV tone, the hold pair off and the IP's wire loads between its blocks (30 fF on each
 phase line, 20 fF on rep, 15 fF on each output). rep drives the clock generator's repn inverter
-(0.3 / 3 um), which drives the gates of NAND A, as in the IP. The post and the record are
-unchanged: 214 cycles, 200 samples from cycle 12, which is exactly one period of the 500 kHz
+(0.3 / 3 um), which drives the gates of NAND A, as in the IP. The record is unchanged: 214 cycles, 200 samples from cycle 12, which is exactly one period of the 500 kHz
 difference tone. The record needs 213 cycles, so one cycle could still go.
 
 ### Phase timing of the IP
@@ -105,11 +104,10 @@ with the transistors were `signoff sim signoff/array.toml array --corner typ,slo
 The conversion gain with the stand-in is -5.843, -6.728 and -5.709 dB against the equation
 with Ci = 151.6 fF and Cout = 2.286 pF (425 fF of it output wiring), which the post reads from
 the simulated netlist as before. The bench now takes 13 to 16% of the whole-IP bench's CPU time.
-The gain error moved by -0.040, +0.045 and -0.019 dB. Most of that is likely the time-step
-tolerance, since the bench holds no XSPICE device and ngspice keeps its trtol of 7, which moved
-the core bench's gain by similar amounts (Simulator options, section "The array bench from bench
-sources"). The bench's phase timing alone was not separated from the tolerance. At slow_cold
-0.46 dB of margin remains against the 1.5 dB row.
+The gain error moved by -0.040, +0.045 and -0.019 dB. That shift has not been split between the
+bench sources and the time-step tolerance: the bench holds no XSPICE device, so ngspice keeps its
+trtol of 7, which moved the core bench's gain by up to 0.08 dB (Simulator options, section "The
+array bench from bench sources"). At slow_cold 0.46 dB of margin remains against the 1.5 dB row.
 
 ## Replica line (branch switch)
 
