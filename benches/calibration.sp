@@ -1,13 +1,15 @@
 chequer mixer calibration: reset and offset search with a quiet input, then the residual offset
-.include spice/array.spice
-.include spice/trimdac.spice
-.include spice/mixer.spice
+* no coupled offset unless a row sets one, which the kit header then redefines
+.param couple_v=0
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/mixer.spice
 
 .param period=10n t0=5n
 * The record ends 14 cycles after done: 4 for the output to settle and 10 residual samples for the post.
 .param reset_cycles=7 cycles=63
 .param release={t0+reset_cycles*period-150p}
-.param couple_v=0
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -81,10 +83,15 @@ set wr_singlescale
 set wr_vecnames
 * No xtrtol: at 7 it stopped this record at typ on a time step too small at vcm and moved the trim
 * levels by 4% (runs/calibration_cut.md).
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu $METHOD
 save v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) v(tsign) v(tmag3) v(tmag2) v(tmag1) v(tmag0)
 tran 0.5n $&tstop uic
-wrdata calibration.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) v(tsign) v(tmag3) v(tmag2) v(tmag1) v(tmag0)
 rusage all
+* a run stopped early still reaches this point, so the bench is told by the exit code
+if time[length(time) - 1] < tstop - 1e-9
+  quit 1
+end
+wrdata $RECORD.txt v(outp) v(outn) v(xmix.ph1) v(clk) v(rst_n) v(done) v(tsign) v(tmag3) v(tmag2) v(tmag1) v(tmag0)
+quit 0
 .endc
 .end

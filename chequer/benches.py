@@ -3,6 +3,7 @@
 import sys
 
 from chequer import command, posts, record
+from chequer.posts import calibration as calibration_post
 from chequer.posts import chip as chip_post
 
 BENCHES = record.ROOT / "benches"
@@ -19,7 +20,16 @@ def chip(folder):
     return figures
 
 
-COMMANDS = {"chip": chip}
+def calibration(folder):
+    records = {"calibration": {}}
+    rerun, cpu = command.run_records(BENCHES / "calibration.sp", folder, command.signoff_values(), records)
+    figures = calibration_post.measure(folder, record.supply())
+    figures["calibration_rerun_gear"] = int("calibration" in rerun)
+    figures["calibration_cpu_s"] = cpu["calibration"]
+    return figures
+
+
+COMMANDS = {"chip": chip, "calibration": calibration}
 
 
 def main(argv=None):
