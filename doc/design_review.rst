@@ -253,3 +253,93 @@ and what became of them:
      - chip bench (spur_rejection_db, spur_ideal_db); tests/test_lo.py. At typ, in a run by hand
        on the first-cut clock generator and trim DAC, the transistors gave 33.2 dB against 33.3 dB
        for the ideal codes of the table, against the 26 dB limit
+
+Review of the drawn array's landing
+-----------------------------------
+
+The landing that closed the corners and drew the array was read as a design review would read it,
+with a clean-clone rerun of CI, a 40-cycle calibration run at typ under four simulator settings and
+whole core records at the three corners with the looser truncation tolerance against tight
+references. The change of plan that followed (one chip bench for the whole IP, the IP on its
+extraction, a new CPU budget) was then recounted from the measured costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - D1
+     - CI needed about 720 CPU minutes and 100 to 108 minutes on 8 cores against its 120-minute
+       cut-off, before the extraction (1.3 times the CPU a cycle) and the model. Recounted on the
+       extraction, the sign-off would need about 800 CPU minutes and the chip run at slow_cold
+       about 49 minutes.
+     - blocks every landing once the extraction is in
+     - One chip bench runs the whole IP from reset through calibration into a 50 mV and a 400 mV
+       record, two ngspice runs side by side of 259 cycles each, and the core bench is gone. The
+       calibration bench runs 63 cycles (reset 7, tail 14, was 82). The array's own bench drives
+       the extracted array from bench sources (about 6 CPU minutes a corner, was 40). The chip
+       bench takes xtrtol=7 (32% fewer iterations, errors against each row's margin in
+       runs/simulator_options.md); the calibration bench does not, because it moved the trim
+       levels by 4%. The trimdac bench keeps its 202-cycle walk, because a walk on phase sources
+       failed to settle at slow_cold (doc/failures.rst).
+     - the README's table of each bench's runs, cycles and CPU minutes from the clean-clone run
+   * - D2
+     - With the model's figures only in chip, the planted fault that must move a figure of the
+       model would rerun the whole chip bench at three corners.
+     - blocks CI by time-out
+     - A model bench that runs only block simulations and the model, with model_spur and own rows
+       on it, and the fault aimed there.
+     - not built: the model's work; stands in the pending list
+   * - D3
+     - On the drawn lines the IP would draw 0.94 to 1.01 mW at typ with the logic's estimated share,
+       since the clock generator sized for them draws 0.72 mW.
+     - risks the power row
+     - The array drawn compactly to the 120 fF line aim, the clock generator sized for those
+       lines, each supply group printed on the extraction and the budget rewritten from measured
+       shares.
+     - not built: the drawn array's work; stands in the pending list. The chip bench prints each
+       supply group on the schematic meanwhile
+   * - D4
+     - A spur row judged on the worse of the 50 and 400 mV records, DC included, is a 1.27 mV
+       offset limit at 50 mV: one trim step of residual gives 24.1 dB.
+     - would fail a row that the IP meets at full scale
+     - The spur row is judged on the full-scale 400 mV record with DC included, and the 50 mV
+       record's spur is printed beside it.
+     - chip bench (spur_rejection_db from the 400 mV record, spur_small_db beside it);
+       tests/test_chip.py puts DC in either record and checks that only the 400 mV one moves the
+       row. Done
+   * - D5
+     - A stop of either chip record voids seven rows at that corner, and 'timestep too small' had
+       stopped runs with PWL sources, xtrtol=7, every trim unit on the outputs and vcm decoupled,
+       with its cause not found.
+     - risks seven rows on every landing
+     - Two stops were taken apart (runs/simulator_options.md, section "Where the time step
+       collapses"): the sampling switches' charge pushed through the hold pair into vcm at each
+       fall of ph1, on which the trapezoidal rule rings with 80 to 100 ps steps, and the LO
+       register capturing a code that moves inside its aperture. method=gear passes both. The
+       chip bench takes xtrtol=7 only after both records ran through at three corners, and its
+       runner reruns a stopped record once with method=gear and prints that it did.
+     - chip bench at three corners (no rerun needed); tests/test_command.py on a stalled log and a
+       failing run. Done
+   * - D6
+     - Every whole-IP figure still came from the schematic array with 25 fF estimated lines, while
+       the drawn lines carry 350 to 480 fF, and the trimdac bench on the extraction showed
+       -3.25 mV at trim code 0 at slow_cold with its cause not separated.
+     - figures overstated, an unexplained offset in the drawn core
+     - The whole IP on the extraction, and the code-0 offset's cause found and written down
+       before the drawn array is signed off.
+     - not built: the drawn array's work; stands in the pending list
+   * - D7
+     - The LO table's generator and its test took the IF phase from a tone start of 975 ns while
+       the chip deck and post started the tone at 675 ns, which agreed only because 300 ns is a
+       whole number of IF periods.
+     - a weak test
+     - One tone start in benches/chip_timing.sp, included by the chip deck and read by its post,
+       the table's generator and its test.
+     - tests/test_lo.py (the table is the worst phase at the chip bench's tone start, and a tone
+       start 10 ns off leaves it more than 0.5 dB off that worst); tests/test_chip.py checks that
+       the deck defines no timing of its own. Done

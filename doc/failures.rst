@@ -359,3 +359,30 @@ Replica line apart from the cross lines, with the cell's own inverter
    rep and crs pull-downs of 1.2 um in every cell, which gave 0.547 ns at slow_cold. Pull-downs of
    1.6 um gave 0.548 ns there but a least gap of 0.170 ns at fast_hot (at least 0.15 ns), against
    0.182 ns with 1.2 um.
+
+Time step too small where the LO register captures mixcal's code
+   The calibration bench of commit 5643e81, cut to 40 cycles, with ``xtrtol=7`` stopped at
+   215.15 ns on 'timestep too small', trouble at node clk (the run record of the simulator
+   options had named vcm for the same setting). The saved nodes at the last accepted point show
+   the clk edge at which mixcal first alternates the LO code (7 to 8, all four bits): the code
+   leaves the d_cosim and its bridges about 0.05 ns after the edge and the input buffers swing it
+   at the lo_register flip-flops while their clock clkd rises, so their data and internal clock
+   nodes move together, the step had grown to 51 ps across that race, and Newton failed at every
+   smaller step. Cause: a regenerative capture inside its aperture, which the looser truncation
+   tolerance steps across. method=gear, or a d_cosim delay of 1 ns that moves the code past the
+   capture, each ran the same 40 cycles through. Fix: the whole-IP benches keep ``xtrtol=7`` and
+   their runner reruns a stalled record once with method=gear and says so. The race itself
+   belongs to the timing of mixcal's outputs against lo_register, which its flow will give.
+
+Trimdac bench from phase sources
+   To cut the trimdac bench's CPU, its clock generator and XSPICE code source were replaced by
+   phase sources through driver resistances and PWL codes, with one lead cycle ahead of each code
+   and three cycles of hold (138 cycles, half the CPU, branch trim-cut). At typ and fast_hot the
+   largest step agreed with the full walk within 0.011 mV, but every level was 0.5% low and at
+   slow_cold several codes failed the settle check (0.168 LSB on +7). Cause: the trim charge
+   follows the shape of ph1 where the units' switches open (the clock generator overshoots the
+   supply by 82 mV there, the sources by 28 to 52 mV), and at slow_cold a unit that sat out the
+   lead cycle delivers more charge on its return. Fix: none, the full walk stays (runs/trim.md).
+   The same runs read ranges of about 22.5 mV at slow_cold with the whole IP's later phase 1,
+   against 23.1 mV in the full walk, whose phase and replica lines carry no wire estimates. This
+   has not been run on the whole IP.

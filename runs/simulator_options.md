@@ -120,3 +120,66 @@ DAC with every unit switched is not cleared by these runs. The matrix load took 
 run. Against the whole-IP bench with trtol 1 (0.191, 0.992 and 0.037 dB), the
 gain error moved by -0.040, +0.045 and -0.019 dB, of the size that xtrtol=7 moved the core
 bench's gain (up to 0.08 dB), against 0.46 dB of margin at slow_cold.
+
+## xtrtol=7 in the chip bench
+
+The chip bench runs the whole IP from reset through calibration into a 50 mV and a 400 mV record
+of 200 samples each, in two ngspice runs side by side (259 cycles each). Both records were run at
+typ with and without `xtrtol=7`, and at slow_cold and fast_hot with it, by `signoff sim` on the
+schematic netlist of commit a96bca5, with the bench's reltol 1e-3, chgtol 1e-13, abstol 1e-10,
+KLU and 0.5 ns maximum step. Up to fourteen ngspice runs shared the 8 cores meanwhile, so the
+iteration counts compare the settings better than the times.
+
+| Corner | Options | gain_error_db (50 mV) | 400 mV gain error, dB | compression_db | spur_rejection_db (400 / 50 mV) | Transistor power, mW | Iterations (50 / 400 mV) |
+|---|---|---|---|---|---|---|---|
+| typ | trtol 1 | +0.0003 | +0.0211 | 0.0208 | 33.200 / 33.193 | 0.572 | 151599 / 147656 |
+| typ | xtrtol=7 | +0.0009 | -0.0269 | 0.0278 | 33.175 / 33.171 | 0.582 | 101564 / 102171 |
+| slow_cold | xtrtol=7 | -0.668 | -0.098 | 0.570 | 33.430 / 33.037 | 0.450 | 113671 / 114885 |
+| fast_hot | xtrtol=7 | +0.105 | +0.056 | 0.048 | 33.241 / 33.298 | 0.798 | 104549 / 104275 |
+
+Every record ran through, calibrated in 43 cycles and needed no rerun. xtrtol=7 took 32% of the
+iterations off at typ. Against the rows' margins the errors are small:
+
+| Row | Limit | Worst figure with xtrtol=7 | Error of xtrtol=7 | Margin left |
+|---|---|---|---|---|
+| function_typical, function_corners, conversion_gain | at most 1.5 dB | 0.668 dB at slow_cold | 0.0006 dB at typ here; 0.080 dB at slow_cold and 0.060 dB at fast_hot on the whole core records against a reltol 1e-4, 0.1 ns reference | 0.83 dB |
+| compression | at most 1.0 dB | 0.570 dB at slow_cold | 0.007 dB at typ here; 0.070 dB at slow_cold on the core records | 0.43 dB |
+| spur | at least 26 dB | 33.18 dB at typ | 0.025 dB | 7.2 dB |
+| power (the transistors' part) | at most 1.0 mW | 0.582 mW at typ | +0.010 mW (1.7%) | 0.42 mW less the logic's share |
+
+The core records against the reference are those of the notes on the simulator options (whole
+214-cycle records of the landed netlist, before the chip bench existed). So the chip bench takes
+`xtrtol=7`. The calibration bench does not, because it moved the trim levels by 4% and stopped
+one run (runs/calibration_cut.md, sections "Simulator options" and "The time step collapse").
+The array bench has no XSPICE device and runs with ngspice's own trtol of 7 (section above).
+
+Every record of both runs printed 'XSPICE time is behind vtime' from the d_cosim instance, once a
+cycle after done (127 times with xtrtol=7, 46 with trtol 1), at the instants at which the LO table
+launches a code, with the two times 2 ps apart. It does not depend on the tolerance, and the
+records' spurs sit within 0.1 dB of the LO table's own.
+
+## Where the time step collapses
+
+Two stops with a time step too small were taken apart:
+
+- The calibration bench at typ with `xtrtol=7`, on the present netlist, stopped at 160.544 ns,
+  0.1 ns after a fall of ph1 while the hold pair was on. The sampling switches of the 15 cells
+  return their charge onto inp and inn as ph1 falls, and the hold pair passes it into vcm at
+  0.63 mA a side. vcm, inp and inn have time constants of tens of picoseconds, and with xtrtol=7
+  the step across the edge grew to 80 to 100 ps, the trapezoidal rule rang on them and Newton
+  failed at vcm (runs/calibration_cut.md, section "The time step collapse").
+- The calibration bench of commit 5643e81 with `xtrtol=7` and KLU, cut to 40 cycles, stopped at
+  215.152 ns with trouble at node clk. At the last accepted point the LO code that mixcal launches
+  on that clk edge (7 to 8, all four bits, about 0.05 ns after the edge through the d_cosim and
+  its bridges) was swinging at the lo_register flip-flops' data inputs (lo0_b from 1.30 to
+  0.15 V) while their clock clkd rose (0.63 to 1.10 V) and their internal clock nodes fell, and
+  the step had grown to 51 ps. Two variants of the same deck ran the 40 cycles through: with
+  `method=gear`, and with the d_cosim's delay raised from 10 ps to 1 ns, which moves the code past
+  the capture.
+
+Both are regenerative or stiff events that the looser truncation tolerance steps across in one or
+two large steps, and the gear method, which does not ring, passes both. The whole-IP chip bench
+keeps `xtrtol=7` with the trapezoidal method, because it ran through at the three corners, and its
+runner reruns a record that stops on a time step too small once with `method=gear` and prints
+chip_small_rerun_gear and chip_large_rerun_gear. The calibration bench runs through the same runner
+without xtrtol, so a stop there is rerun the same way.
