@@ -153,6 +153,11 @@ def played_back_codes(folder, deck):
         "let code = 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)\n"
         "meas tran code1 find code at=16n\nmeas tran code2 find code at=26n\nmeas tran code3 find code at=36n\n"
         "meas tran launch when v(b0)=0.5 rise=1\n.endc\n.end\n"))
+    return ngspice_figures(folder)
+
+
+def ngspice_figures(folder):
+    """Run deck.sp in folder and read its measures."""
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     figures = {}
@@ -226,13 +231,7 @@ def test_ngspice_plays_the_cross_sources(tmp_path):
         "let count = (" + " + ".join(f"v(cross{cell}_src)" for cell in range(1, 16)) + ") / 1.2\n"
         "meas tran at20 find count at=20.5n\nmeas tran at30 find count at=30.5n\n"
         "meas tran at40 find count at=40.5n\nmeas tran at50 find count at=49n\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    figures = {}
-    for line in run.stdout.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=":
-            figures[fields[0]] = float(fields[2])
+    figures = ngspice_figures(tmp_path)
     # code k holds from (k + 1) periods after cross_at
     assert [figures[name] for name in ("at20", "at30", "at40", "at50")] == pytest.approx([0, 3, 1, 15], abs=1e-6)
 
