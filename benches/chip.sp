@@ -20,7 +20,7 @@ Vtb vdd_tb 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
 
-* IF source, 200 ohm a side, quiet until the cycle after done
+* IF source, 200 ohm a side, quiet until eight cycles after done
 Vip srcp 0 sin({vcm} {amplitude/2} 10meg {tone_start} 0 0)
 Vin srcn 0 sin({vcm} {-amplitude/2} 10meg {tone_start} 0 0)
 Rsp srcp inp 200

@@ -9,13 +9,13 @@ import pytest
 
 from chequer import equation, netlist, record, waveform
 from chequer.posts import chip
-from tests.test_posts import PERIOD, T0, VDD, clock_like, write
+from tests.test_posts import PERIOD, RESET_CYCLES, T0, VDD, clock_like, write
 
 CASES = Path(__file__).parent / "cases"
 BENCH = chip.timing()
 RATIO = netlist.drawn_ratio(CASES / "chip_deck.sp")
-RELEASE = 44.9e-9
-DONE = 466e-9
+RELEASE = 74.9e-9
+DONE = 496e-9
 CURRENTS = {"i(vsw)": 1e-4, "i(vclk_supply)": 3e-4, "i(vdig)": 2e-5, "i(vcmp)": 5e-6}
 
 
@@ -88,7 +88,7 @@ def test_spur_row_is_the_full_scale_record(tmp_path):
 
 @pytest.mark.parametrize("small_done, large_done", [(DONE, DONE - PERIOD), (DONE - PERIOD, DONE)])
 def test_calibration_time_takes_the_later(tmp_path, small_done, large_done):
-    # edges from 45 ns: up to 455 ns there are 42, up to 465 ns 43
+    # edges from 75 ns: up to 485 ns there are 42, up to 495 ns 43
     figures = records(tmp_path, small={"done_at": small_done}, large={"done_at": large_done})
     assert {figures["cal_cycles_small"], figures["cal_cycles_large"]} == {42, 43}
     assert figures["cal_cycles"] == 43
@@ -123,7 +123,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_timing_file():
-    assert BENCH.tone_start == pytest.approx(475e-9)
+    assert BENCH.tone_start == pytest.approx(575e-9)
     assert BENCH.first * BENCH.period + BENCH.t0 > BENCH.tone_start
     assert BENCH.first + BENCH.length < BENCH.cycles
 
@@ -140,3 +140,8 @@ def test_deck_takes_its_timing_from_the_file():
     assert ".include $ROOT/benches/chip_timing.sp" in deck
     for name in ("tone_start", "release", "cycles", "t0", "period"):
         assert f"{name}=" not in deck
+
+
+def test_reset_is_that_of_the_calibration_bench():
+    # both benches release rst_n 150 ps before the edge that ends the port's shortest reset
+    assert BENCH.release == pytest.approx(BENCH.t0 + RESET_CYCLES * BENCH.period - 150e-12)
