@@ -50,11 +50,11 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 |---|---|---|
 | vdd, vss | supply | 1.2 V, 1.08 to 1.32 V (the macro has separate supply pins vdd_sw, vdd_clk, vdd_dig, vdd_cmp) |
 | inp, inn | input | IF input, common mode 0.6 V, up to 400 mV differential peak |
-| vcm | input | 0.6 V common-mode reference, sources about 5 uA of trim charge |
+| vcm | input | 0.6 V common-mode reference, sources about 5 uA of trim charge; while hold is on it also takes the cells' sampling charge through the hold pair, pulses of about 0.6 mA a side at each fall of ph1 at typ |
 | outp, outn | output | into the 2 pF differential IF load, read in phase 1 |
 | clk | input | 100 MHz, 50% duty |
 | lo[3:0] | input | LO code, launched on the rising clk edge; code n crosses n cells |
-| rst_n | input | power-up reset, low for at least 16 cycles |
+| rst_n | input | power-up reset, low for at least 7 cycles after the supplies are up |
 | done | output | calibration finished |
 
 ## Calibration sequence
@@ -122,8 +122,12 @@ The script prints the moment for every n.
 
 The array's own configuration, `signoff/array.toml`, checks DRC, LVS and extraction and holds
 the conversion gain of the extracted array alone (bench `array`, 214 cycles, against the equation
-for the drawn Ci and Cout, which its post reads from the simulated netlist). The extraction and
-that bench's figures are in runs/array.md.
+for the drawn Ci and Cout, which its post reads from the simulated netlist). The bench drives the
+extracted array from sources: the four phases with the IP's edges and non-overlap at each corner
+through the resistance of the clock generator's last stages, the cross lines from the LO table
+through the resistance of a NAND output, and the outputs loaded by the trim DAC's and the
+comparator's switches that touch them. The whole IP's chip bench covers the clock generator and
+the LO path. The extraction and that bench's figures are in runs/array.md.
 
 `scripts/array_loads.py` prints the extracted loads (each line's capacitance to all other nets,
 both plates of every cell, each line's coupling to outp and outn, and the device count) from
@@ -139,8 +143,8 @@ quarter more CPU (runs/clock.md, runs/array.md).
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-37c9c60 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 100 minutes on 8 cores (scripts/results_table.py made
+c445c98 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 40 minutes on 8 cores (scripts/results_table.py made
 the table from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
 SIGNOFF OPEN: every failure is on the pending list (power, the model and logic rows, the
 comparator offset and trim_step_max at fast_hot). Every whole-IP figure is from the schematic,
@@ -150,14 +154,14 @@ corners have empty cells elsewhere.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical | at most 1.5 dB | 0.00218 |  |  |
-| function_corners | at most 1.5 dB | 0.00218 | 0.367 | 0.153 |
-| conversion_gain | at most 1.5 dB | 0.00575 | 0.587 | 0.162 |
+| function_typical | at most 1.5 dB | 0.000784 |  |  |
+| function_corners | at most 1.5 dB | 0.000784 | 0.668 | 0.105 |
+| conversion_gain | at most 1.5 dB | 0.000784 | 0.668 | 0.105 |
 | spur | at least 26 dB | 33.2 |  |  |
-| offset_residual | at most 2.5 mV | 0.0609 | 0.0291 | 0.0829 |
-| offset_untrimmed | reported mV | -0.0937 | 0.0582 | -0.145 |
+| offset_residual | at most 2.5 mV | 0.0687 | 0.0409 | 0.0888 |
+| offset_untrimmed | reported mV | -0.0938 | 0.0591 | -0.143 |
 | calibration_time | at most 64 cycles | 43 | 43 | 43 |
-| compression | at most 1.0 dB | 0.0215 | 0.507 | 0.0289 |
+| compression | at most 1.0 dB | 0.0277 | 0.57 | 0.0484 |
 | power | at most 1.0 mW |  |  |  |
 | model_agreement | at most 0.5 dB |  |  |  |
 | model_spur | at least 32 dB |  |  |  |
@@ -169,9 +173,9 @@ corners have empty cells elsewhere.
 | trim_step_max | at most 1.59 mV | 1.58 | 1.59 | 1.62 |
 | trim_range_positive | at least 22.5 mV | 22.9 | 23.2 | 23.6 |
 | trim_range_negative | at least 22.5 mV | 22.9 | 23.1 | 23.6 |
-| offset_residual_positive | at most 2.5 mV | 0.0104 |  |  |
-| offset_residual_negative | at most 2.5 mV | 0.0105 |  |  |
-| offset_residual_step_boundary | at most 2.5 mV |  | 0.836 |  |
+| offset_residual_positive | at most 2.5 mV | 0.00633 |  |  |
+| offset_residual_negative | at most 2.5 mV | 0.00633 |  |  |
+| offset_residual_step_boundary | at most 2.5 mV |  | 0.856 |  |
 | sampling_time_constant | at most 2.4 ns | 1.45 | 2.28 | 1.25 |
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
 | comparator_offset | at most 0.4 mV | 0.633 | 0.758 | 0.695 |
@@ -188,62 +192,70 @@ The drawn array alone (signoff/array.toml, extracted layout, same run):
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| array_conversion_gain | at most 1.5 dB | 0.191 | 0.992 | 0.0366 |
+| array_conversion_gain | at most 1.5 dB | 0.152 | 1.04 | 0.0173 |
 
-The whole IP calibrates in 43 cycles at every corner and in every case, from a reset released
-50 ps before a clk edge, and mixes a 200 mV tone at each corner. At typ the chip bench puts the
-largest spur 33.19 dB below the difference tone, against 33.26 dB for the ideal codes of the
-table in use, which is the worst LO phase of a 40000-point sweep, and the transistors draw
-0.573 mW (0.445 and 0.745 mW at slow_cold and fast_hot), of which the clock generator takes
-0.447 mW. The power row stays open, because its figure must add mixcal's power from its flow's
-report, which is not built yet. The step-boundary case at slow_cold kept code 8 and left
-0.836 mV, as in the bisection. The drawn array alone is 0.99 dB below the equation at slow_cold
-on its extraction, against 0.37 dB for the whole IP on the schematic (chip bench), because its
-plates and lines carry far more capacitance than estimated. The cell bench likewise simulates the
-schematic cell without plate wiring: with the compact drawing's 24 fF plates lumped to vss it
-gave 2.425 ns at slow_cold by hand, over the 2.4 ns row (doc/failures.rst).
+The chip bench runs the whole IP from a reset released 50 ps before a clk edge through calibration
+into a 50 mV record and, in a second ngspice run beside it, into a 400 mV record, each of 200
+samples taken after done. Gain and compression come from the two calibrated records, the spur row
+from the 400 mV record with DC included. In the same run it printed:
 
-The compact drawing of the array is in the product, with one-finger sampling NMOS in every cell
-(commit 3e8a430). On its cells the trimdac bench gave largest steps of 1.578, 1.587 and 1.620 mV
-at typ, slow_cold and fast_hot and a least range of 22.93 mV (runs/trim.md), and the step-boundary
-case moved to couple_v 1.057 (runs/offset_cases.md). A trim DAC with every unit on the outputs in
-every phase 2 is kept on the branch trim-allunits (runs/trim.md). On the branch switch the whole
-IP simulates the extracted array, with the clock generator's drivers resized, the replica line
-drawn apart from the cross lines and stronger rep pull-downs, and meets every timing row there at
-the three corners (runs/clock.md, runs/array.md). The other whole-IP benches have not been run on
-it, and a whole-IP run on the extraction costs about a quarter more CPU, which CI's time cannot
-take yet, so the switch stands in signoff/pending.
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| gain error at 400 mV, dB | -0.027 | -0.098 | +0.056 |
+| spur of the 50 mV record, dB | 33.17 | 33.04 | 33.29 |
+| spur of the ideal codes of the LO table, dB | 33.26 | 33.26 | 33.27 |
+| DC of the 50 / 400 mV record, mV | -0.002 / +0.007 | -0.009 / -0.127 | -0.004 / -0.009 |
+| calibration, cycles (both records) | 43 | 43 | 43 |
+| power of the array, trim DAC and hold pair, mW | 0.094 | 0.074 | 0.127 |
+| power of the clock generator, mW | 0.456 | 0.351 | 0.628 |
+| power of the logic input buffers, mW | 0.032 | 0.025 | 0.043 |
+| power of the comparator (powered down), mW | 0.00001 | 0.00001 | 0.0006 |
+| power of the transistors after done, mW | 0.582 | 0.450 | 0.798 |
 
-Block figures of the first cut are in `runs/first_cut.md`. The clock generator and the trim DAC
-have since been reworked: their runs are in `runs/clock.md` and `runs/trim.md`, the drawn array's
-in `runs/array.md`, the crossings in `runs/crossings.md`, the comparator's operating points from
-the sign-off run of commit baaa247 in `runs/comparator.md`, and the simulator settings in `runs/simulator_options.md`.
-Halving the maximum time step moved the 50 mV core gain by 0.001 dB on the first cut
-(runs/first_cut.md); it has not been repeated on the present netlists.
+The LO table is the worst LO phase of a 40000-point sweep at the chip bench's tone start, so the
+spur row is judged at its hardest case. The power row stays open, because its figure must add
+mixcal's power from its flow's report, which is not built yet. The chip bench runs with
+`xtrtol=7`, which reads the transistor power 1.7% high at typ against ngspice's trtol of 1 and
+moves gain and compression by at most 0.08 dB against a tight reference (runs/simulator_options.md).
+No record needed its rerun with the gear method. The step-boundary case at slow_cold kept trim
+code 8 and left 0.856 mV, and the +15 mV cases at typ took code 10 and left 0.006 mV. The drawn
+array alone is 1.04 dB below the equation at slow_cold on its extraction, against 0.67 dB for the
+whole IP on the schematic, because its plates and lines carry far more capacitance than
+estimated. The cell bench likewise simulates the schematic cell without plate wiring: with the
+compact drawing's 24 fF plates lumped to vss it gave 2.425 ns at slow_cold by hand, over the
+2.4 ns row (doc/failures.rst). The whole IP on the extracted array stands in signoff/pending.
+
+The run records are in runs/: the first cut's block figures (`first_cut.md`), the clock
+generator (`clock.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the crossings
+(`crossings.md`), the comparator's operating points (`comparator.md`), the calibration bench's
+reset and tail (`calibration_cut.md`), the offset cases (`offset_cases.md`) and the simulator
+settings (`simulator_options.md`).
 
 ### Simulation time
 
-A clock cycle of the whole IP costs 7 to 10 s of CPU here, 92% of it in the PSP device evaluation
-(runs/simulator_options.md), so CI is far over its 30-minute aim. CPU minutes below were sampled
-from the running ngspice processes of the clean-clone run above every 20 s (short by up to a
-third of a minute a run). For its first 25 minutes three trial runs of the core bench shared the
-machine with it. The whole run needs about 720 CPU minutes here and took 100 minutes; CI's own
-runs of commits baaa247, 34c04de and a8af408 took 6036, 6357 and 6455 s against a 120-minute
-cut-off. The budget of 330 CPU minutes for this stage, set on a machine that ran the first cut's
-sign-off in 340 where this one took about 620, is not met: the three whole-IP benches and the
-extracted array's bench take almost all of it, and every one of their records is a 200-sample
-record or a calibration.
+The whole run took 40 minutes on 8 cores and about 295 CPU minutes, against 380 set for this
+stage and CI's 120-minute cut-off. The clean-clone run of commit 37c9c60, with the core bench,
+82-cycle calibration runs and the array bench inside the whole IP, needed about 720 CPU minutes
+and 100 minutes. CPU minutes below were sampled from the running ngspice processes of that run
+every 5 s; the chip and calibration benches also print the CPU seconds of
+each of their ngspice runs, taken from the kernel's accounting, which agree with the samples. 92%
+of a whole-IP run is the evaluation of the PSP devices (runs/simulator_options.md).
 
-| Bench | Runs | Cycles a run | CPU minutes | Longest run, minutes |
+| Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| core | 3 | 428 (two records) | 165 | 58 |
-| chip | 3 | 282 | 110 | 38 |
-| calibration | 21 (18 mismatch samples, 3 offset cases) | 82 | 216 for the samples, about 12 a run | 13 |
-| array (extracted) | 3 | 214 | 115 | 40 |
-| trimdac | 3 | 202 | 48 | 17 |
-| comparator | 18 (6 mismatch samples a corner) | | 15 | 1 |
-| timing | 3 | 14 | 13 | 5 |
+| chip | 3, each two records side by side | 269 a record | 96.8 | a record at slow_cold: 17.6 CPU minutes, 26.7 minutes |
+| calibration | 21 (18 mismatch samples, 3 offset cases) | 63 | 128.8 | 6.9 CPU minutes, 10.4 minutes |
+| trimdac | 3 | 202 | 28.8 | 9.9 CPU minutes |
+| array (extracted, bench sources) | 3 | 214 | 20.5 | 7.1 CPU minutes, 12.1 minutes |
+| comparator | 18 (6 mismatch samples a corner) | | 8.9 | under 1 |
+| timing | 3 | 14 | 8.3 | 2.9 CPU minutes |
+| d_cosim runs of pytest | 3 | | 1.1 | |
 | cell, hold, comparator_noise, logic_reset | | | under 1 | |
+
+The chip bench costs 3.4 to 3.9 s of CPU a cycle with `xtrtol=7`, the calibration bench about
+5.8 s with ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7`
+moved its trim levels by 4% (runs/calibration_cut.md). The trimdac bench keeps its 202-cycle walk,
+because a walk on phase sources failed to settle at slow_cold (runs/trim.md).
 
 ## Using it
 
@@ -251,7 +263,7 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
 the pending list `signoff/pending`, which CI prints.
 
-    make sim      # the whole IP at typical: reset, calibration, then mixing a 200 mV tone
+    make sim      # the whole IP at typical: reset and calibration, then a 50 mV and a 400 mV record side by side
     make layout   # draws the array into build/layout/array.gds and measures LU.b and wide-line spacing
     make picture  # renders doc/array_layout.png from it
     make crossings  # block benches at the crossings of the corners, into runs/crossings.md (about 70 CPU minutes)
@@ -268,8 +280,8 @@ NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 |---|---|
 | spice/ | one subcircuit a block |
 | rtl/ | mixcal and its d_cosim wrapper, with the Makefile fragment that builds the shared object |
-| benches/ | ngspice decks, one a bench; `benches/data/` holds generated code tables |
-| chequer/ | the Python measurement package: wrdata reading, coherent DFT, the charge-sharing reference, and the post of every bench |
+| benches/ | ngspice decks, one a bench; the chip and calibration decks are templates that `chequer/benches.py` fills with the kit header and netlist; `chip_timing.sp` holds the chip bench's reset, tone start and record; `benches/data/` holds generated code tables |
+| chequer/ | the Python measurement package: wrdata reading, coherent DFT, the charge-sharing reference, the post of every bench, and the runner of the command benches (`command.py`, `benches.py`) |
 | scripts/ | gm/ID and switch tables (`gmid.py`), the generators of the code tables, the array's drawing, rule and picture scripts |
 | signoff/ | the configurations (mixer.toml for the IP, array.toml for the drawn array), the locked limits and the pending list |
 | tests/ | pytest tests, the RTL reset test, the d_cosim test; inputs in tests/cases/, planted faults in tests/faults/ |
