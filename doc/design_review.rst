@@ -57,8 +57,9 @@ First review
      - Half-width dummies on both sides of the share switches. Every cell opens exactly one share
        switch onto each output whatever the code, so the output-side dummies are one line of one
        finger a cell, driven by ph2 and ph2b.
-     - core bench (``common_mode_small_v``, ``common_mode_large_v``): 0.59 to 0.61 V at all
-       corners, inside the preamp's range; comparator bench at 0.5 and 0.7 V
+     - chip bench (``common_mode_small_v``, ``common_mode_large_v``): 0.58 to 0.60 V at all
+       corners in the clean-clone run of commit c445c98, inside the preamp's range; comparator
+       bench at 0.5 and 0.7 V
    * - R6
      - The trim LSB formula left out the switched plate parasitics, and common switches per bit
        gave non-binary weights.
@@ -279,7 +280,7 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        about 49 minutes.
      - blocks every landing once the extraction is in
      - One chip bench runs the whole IP from reset through calibration into a 50 mV and a 400 mV
-       record, two ngspice runs side by side of 259 cycles each, and the core bench is gone. The
+       record, two ngspice runs side by side of 269 cycles each, and the core bench is gone. The
        calibration bench runs 63 cycles (reset 7, tail 14, was 82). The array's own bench drives
        the extracted array from bench sources (about 6 CPU minutes a corner, was 40). The chip
        bench takes xtrtol=7 (32% fewer iterations, errors against each row's margin in
@@ -287,6 +288,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        levels by 4%. The trimdac bench keeps its 202-cycle walk, because a walk on phase sources
        failed to settle at slow_cold (doc/failures.rst).
      - the README's table of each bench's runs, cycles and CPU minutes from the clean-clone run
+       of commit c445c98: about 295 CPU minutes and 40 minutes on 8 cores, the longest run a chip
+       record at slow_cold of 26.7 minutes. Met
    * - D2
      - With the model's figures only in chip, the planted fault that must move a figure of the
        model would rerun the whole chip bench at three corners.
@@ -323,8 +326,9 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        register capturing a code that moves inside its aperture. method=gear passes both. The
        chip bench takes xtrtol=7 only after both records ran through at three corners, and its
        runner reruns a stopped record once with method=gear and prints that it did.
-     - chip bench at three corners (no rerun needed); tests/test_command.py on a stalled log and a
-       failing run. Done
+     - chip bench at three corners, by hand and in the clean-clone run of commit c445c98, and the
+       calibration bench's 21 runs there, none needing a rerun; tests/test_command.py on a
+       stalled log and a failing run. Done
    * - D6
      - Every whole-IP figure still came from the schematic array with 25 fF estimated lines, while
        the drawn lines carry 350 to 480 fF, and the trimdac bench on the extraction showed

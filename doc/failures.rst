@@ -277,7 +277,10 @@ Time step too small at a decision next to a trim level
    the shorter reset ran through as well (residual 0.010 mV). Fix: the bench keeps its 17-cycle
    reset, which the README's 16-cycle minimum asks for anyway, and the trapezoidal method that the
    simulator-option record checked. The case stays a row, because a decision on almost no input
-   is the hardest one for the comparator and the search.
+   is the hardest one for the comparator and the search. The reset was later cut to 7 cycles,
+   with the calibration bench run through a runner that reruns such a stop once with method=gear;
+   the case ran through without a rerun in the clean-clone run of commit c445c98
+   (runs/calibration_cut.md).
 
 Unset trim units with unequal plates
    To take the compression out of the trim steps, unset units were reset to vcm on both plates

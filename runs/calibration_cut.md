@@ -155,6 +155,10 @@ Against the 82-cycle bench, the cut takes 21% of the Newton iterations off at ty
 48390) and at slow_cold (41312 against 52180). At the 12 CPU minutes that a run takes under CI's
 load, the bench's 21 runs come to about 9.5 minutes each, about 200 CPU minutes instead of 250.
 
+The clean-clone make check of commit c445c98 ran the bench's 21 runs (the 18 mismatch samples and
+the three offset cases, all on the runner of the command benches without xtrtol) in 128.8 CPU
+minutes, 5.7 to 6.9 CPU minutes a run, beside the chip, array and block benches. No run stopped.
+
 ## Runs
 
 Sixteen ngspice runs of this bench were made, three at a time at most:

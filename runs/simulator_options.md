@@ -137,7 +137,10 @@ iteration counts compare the settings better than the times.
 | slow_cold | xtrtol=7 | -0.668 | -0.098 | 0.570 | 33.430 / 33.037 | 0.450 | 113671 / 114885 |
 | fast_hot | xtrtol=7 | +0.105 | +0.056 | 0.048 | 33.241 / 33.298 | 0.798 | 104549 / 104275 |
 
-Every record ran through, calibrated in 43 cycles and needed no rerun. xtrtol=7 took 32% of the
+Every record ran through, calibrated in 43 cycles and needed no rerun. The clean-clone make
+check of commit c445c98, whose records start from a 7-cycle reset (269 cycles each), gave the same
+figures with xtrtol=7 within 0.0003 dB (gain error 0.0008, 0.668 and 0.105 dB, compression 0.028,
+0.570 and 0.048 dB at typ, slow_cold and fast_hot), again without a rerun. xtrtol=7 took 32% of the
 iterations off at typ. Against the rows' margins the errors are small:
 
 | Row | Limit | Worst figure with xtrtol=7 | Error of xtrtol=7 | Margin left |
