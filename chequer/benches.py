@@ -9,24 +9,26 @@ from chequer.posts import chip as chip_post
 BENCHES = record.ROOT / "benches"
 
 
-def chip(folder):
-    records = {f"chip_{name}": {"AMPLITUDE": f"{amplitude * 1e3:g}m"}
-               for name, amplitude in chip_post.RECORDS.items()}
-    rerun, cpu = command.run_records(BENCHES / "chip.sp", folder, command.signoff_values(), records)
-    figures = chip_post.measure(folder, record.supply(), record.load_codes())
+def run(deck, folder, records):
+    """Run the records of a deck; figures say which were rerun with gear and their CPU seconds."""
+    rerun, cpu = command.run_records(BENCHES / deck, folder, command.signoff_values(), records)
+    figures = {}
     for name in records:
         figures[f"{name}_rerun_gear"] = int(name in rerun)
         figures[f"{name}_cpu_s"] = cpu[name]
     return figures
 
 
+def chip(folder):
+    records = {f"chip_{name}": {"AMPLITUDE": f"{amplitude * 1e3:g}m"}
+               for name, amplitude in chip_post.RECORDS.items()}
+    runs = run("chip.sp", folder, records)
+    return {**chip_post.measure(folder, record.supply(), record.load_codes()), **runs}
+
+
 def calibration(folder):
-    records = {"calibration": {}}
-    rerun, cpu = command.run_records(BENCHES / "calibration.sp", folder, command.signoff_values(), records)
-    figures = calibration_post.measure(folder, record.supply())
-    figures["calibration_rerun_gear"] = int("calibration" in rerun)
-    figures["calibration_cpu_s"] = cpu["calibration"]
-    return figures
+    runs = run("calibration.sp", folder, {"calibration": {}})
+    return {**calibration_post.measure(folder, record.supply()), **runs}
 
 
 COMMANDS = {"chip": chip, "calibration": calibration}

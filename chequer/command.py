@@ -5,7 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from chequer.record import ROOT
+
 TOKEN = re.compile(r"\$[A-Z][A-Z_]*")
 STALLED = re.compile(r"timestep too small", re.IGNORECASE)
 # ngspice reports a failed include, a bad model or an aborted analysis on lines such as these

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chequer import command
+from chequer import benches, command
 
 CASES = Path(__file__).parent / "cases"
 TEMPLATE = CASES / "command_deck.sp"
@@ -93,3 +93,17 @@ def test_a_run_that_stalls_with_gear_too_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(command, "_wait", fake_wait)
     with pytest.raises(command.RunError, match="method=gear"):
         command.run_records(TEMPLATE, tmp_path, {"SCALE": "1", "EXIT": "0"}, {"only": {}})
+
+
+def test_bench_figures_name_each_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(command, "signoff_values", lambda: {})
+    monkeypatch.setattr(command, "run_records",
+                        lambda template, folder, values, records: (["chip_large"], {"chip_small": 5.0, "chip_large": 9.0}))
+    figures = benches.run("chip.sp", tmp_path, {"chip_small": {}, "chip_large": {}})
+    assert figures == {"chip_small_rerun_gear": 0, "chip_small_cpu_s": 5.0,
+                       "chip_large_rerun_gear": 1, "chip_large_cpu_s": 9.0}
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(SystemExit, match="usage"):
+        benches.main(["core"])
