@@ -1,6 +1,5 @@
 """The command runner: decks from a template, ngspice side by side, a stalled run rerun with gear."""
 
-import shutil
 from pathlib import Path
 
 import numpy as np
