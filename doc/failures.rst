@@ -389,3 +389,13 @@ Trimdac bench from phase sources
    The same runs read ranges of about 22.5 mV at slow_cold with the whole IP's later phase 1,
    against 23.1 mV in the full walk, whose phase and replica lines carry no wire estimates. This
    has not been run on the whole IP.
+
+xtrtol in the calibration bench
+   With ``xtrtol=7`` the cut calibration bench took a quarter of its iterations off, but it stopped
+   the nominal run at typ at 160.544 ns on 'timestep too small' at vcm, and at slow_cold with the
+   coupled offset it put the output under codes -8 to -12 4% further from the untrimmed level, so
+   the step-boundary residual fell from 0.856 to 0.415 mV. Cause: while the hold pair is on it
+   passes the cells' sampling charge into vcm at each fall of ph1 (0.63 mA a side at typ), and
+   with steps of 80 to 100 ps across that edge the trapezoidal rule rings on vcm, inp and inn;
+   the trim units open onto vcm at the same edge. Fix: the calibration bench keeps ngspice's trtol
+   of 1 (runs/calibration_cut.md).
