@@ -399,3 +399,14 @@ xtrtol in the calibration bench
    with steps of 80 to 100 ps across that edge the trapezoidal rule rings on vcm, inp and inn;
    the trim units open onto vcm at the same edge. Fix: the calibration bench keeps ngspice's trtol
    of 1 (runs/calibration_cut.md).
+
+Trim range read without the IP's phase-line loads
+   The trimdac bench drove the array and trim DAC from the clock generator alone, whose phase and
+   replica lines carried none of the IP's estimated loads, and gave ranges of 23.15 and 23.12 mV
+   at slow_cold. On the whole IP in the state of the search (input held, comparator off, LO code
+   8 and 7 in turn) the same staircase gave 22.05 mV there (at least 22.5 mV), and the LSB spans
+   1.470 to 1.566 mV over the corners. Cause: with the IP's loads phase 1 starts later at slow_cold,
+   so the trim units, whose minimum switches recharge them about as far as the cells sample, leave
+   more of their charge behind. Fix: the trimdac bench now holds the whole IP, so its rows are
+   judged on the IP's own timing, and the range rows stand in the pending list; the trim DAC
+   itself is not mended yet (runs/trim.md, section "The trim DAC inside the whole IP").

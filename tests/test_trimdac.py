@@ -45,7 +45,7 @@ def staircase(path, levels, pole=0.0, cycles=None):
     phase = (time - T0) % PERIOD
     ph1 = VDD * np.clip(np.minimum(phase - 0.2e-9, 4.8e-9 - phase) / 50e-12 + 0.5, 0, 1)
     columns = {"time": time, "v(outp)": 0.6 + differential / 2, "v(outn)": 0.6 - differential / 2,
-               "v(ph1)": ph1}
+               trimdac.PH1: ph1}
     lines = [" ".join(f"{name:16s}" for name in columns)]
     lines += [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(list(columns.values()))]
     path.write_text("\n".join(lines) + "\n")
@@ -139,9 +139,9 @@ def test_short_record_fails(tmp_path):
 
 def test_record_without_phase1_fails(tmp_path):
     staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, 1.5)))
-    text = (tmp_path / "trimdac.txt").read_text().replace("v(ph1)", "v(ph2)", 1)
+    text = (tmp_path / "trimdac.txt").read_text().replace(trimdac.PH1, "v(xmix.ph2)", 1)
     (tmp_path / "trimdac.txt").write_text(text)
-    with pytest.raises(waveform.WaveformError, match="no column 'v\\(ph1\\)'"):
+    with pytest.raises(waveform.WaveformError, match="no column 'v\\(xmix.ph1\\)'"):
         trimdac.measure(tmp_path, VDD)
 
 

@@ -12,6 +12,7 @@ CODES = [(1, magnitude) for magnitude in range(15, 0, -1)] + [(0, magnitude) for
 FIRST_CYCLES = 20
 CYCLES_PER_CODE = 6
 LSB_TARGET_MV = 1.5
+PH1 = "v(xmix.ph1)"
 
 # The output approaches each level by about half of the remaining error a cycle, so a level is
 # taken from the last sample of its code, and only if the sample before it agrees within this
@@ -31,7 +32,7 @@ def record_cycles():
 
 def phase1_samples(wave, vdd):
     stimulus = record.Stimulus()
-    falls = waveform.falling_edges(wave.time, wave["v(ph1)"], vdd / 2)
+    falls = waveform.falling_edges(wave.time, wave[PH1], vdd / 2)
     falls = falls[falls > stimulus.t0]
     cycle = np.floor((falls - stimulus.t0) / stimulus.period).astype(int)
     if len(cycle) < 2 or np.any(np.diff(cycle) != 1):

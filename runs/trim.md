@@ -314,3 +314,32 @@ per-cycle saving of runs 8 and 9 (361 iterations a cycle against 484) it would t
 the full walk's CPU. The table of phase timing covers typ, slow_cold and fast_hot only, so the
 post fails the bench at the corners of benches/crossings.toml. The slow_cold drivers are scaled,
 not matched, and the slow_cold loads are those of typ.
+
+## The trim DAC inside the whole IP
+
+The phase-source runs above read ranges of about 22.5 mV at slow_cold with the whole IP's phase
+timing, against 23.1 mV in the full walk, whose clock generator drives the array without the IP's
+estimated line loads. A hand run of the whole IP at slow_cold settled that: the schematic `mixer`
+with the input held, the comparator powered down, the LO code alternating 8 and 7 as mixcal
+drives it during the search, and trim codes +15, 0 and -15 held from power-up (40 cycles each,
+trtol 1) gave +22.070, 0.000 and -22.070 mV, so ranges of 22.07 mV.
+
+The trimdac bench now walks the same staircase (-15 to +15 codes, 202 cycles) on the whole IP in
+that state, so every phase line carries the IP's loads. `signoff sim` at the three corners, three
+runs side by side on an otherwise idle machine, on the netlist of commit 0900164 with the bench's
+options and KLU:
+
+| Corner | LSB, mV | Largest / smallest step, mV | Range + / -, mV | Code 0, mV | Settling, LSB | Elapsed s | Iterations |
+|---|---|---|---|---|---|---|---|
+| typ | 1.520 | 1.569 / 1.457 | 22.80 / 22.79 | -0.013 | 0.012 | 999 | 118182 |
+| slow_cold | 1.470 | 1.526 / 1.420 | 22.05 / 22.05 | -0.017 | 0.026 | 1141 | 131922 |
+| fast_hot | 1.566 | 1.612 / 1.514 | 23.50 / 23.49 | -0.012 | 0.010 | 1012 | 117198 |
+
+Against the full walk on the array and clock generator alone in the clean-clone run of commit
+c445c98 (ranges 22.95, 23.15 and 23.61 mV, largest steps 1.578, 1.587 and 1.620 mV), the ranges
+are 0.5 to 0.6% smaller at typ and fast_hot and 4.8% smaller at slow_cold. The LSB now spans
+1.470 to 1.566 mV over the corners, 6.5%, wider than the window of about 6% that a least range of
+22.5 mV and a largest step of 1.59 mV leave. So trim_range_positive and trim_range_negative miss
+at slow_cold and trim_step_max at fast_hot; all three stand in the pending list. The units recharge
+their top plates through minimum switches that settle about as far as the cells sample, and at
+slow_cold the IP's shorter phase 1 leaves them further from settled than the full walk did.
