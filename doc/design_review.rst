@@ -175,7 +175,10 @@ and what became of them:
        commit baaa247 gave 1.621 mV at fast_hot after the clock generator and the cells' plate
        estimates changed, and the compact array's cells give 1.578, 1.587 and 1.620 mV with a
        least range of 22.93 mV, so the step row stands in the pending list with three further
-       trials (runs/trim.md). The calibration case at a step boundary at slow_cold is in C3
+       trials (runs/trim.md). Inside the whole IP, whose phase lines carry its estimated loads, the
+       trimdac bench gives ranges of 22.05 mV at slow_cold and a largest step of 1.612 mV at
+       fast_hot (commit 443bdd5), so the range rows stand in the pending list as well. The
+       calibration case at a step boundary at slow_cold is in C3
    * - C3
      - Every calibration ended at trim code 0, so the search was never shown away from it.
      - risk to residual offset
@@ -286,7 +289,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        bench takes xtrtol=7 (32% fewer iterations, errors against each row's margin in
        runs/simulator_options.md); the calibration bench does not, because it moved the trim
        levels by 4%. The trimdac bench keeps its 202-cycle walk, because a walk on phase sources
-       failed to settle at slow_cold (doc/failures.rst).
+       failed to settle at slow_cold (doc/failures.rst), and now holds the whole IP, whose phase
+       lines set how far the trim units recharge.
      - the README's table of each bench's runs, cycles and CPU minutes from the clean-clone run
        of commit c445c98: about 295 CPU minutes and 40 minutes on 8 cores, the longest run a chip
        record at slow_cold of 26.7 minutes. Met
