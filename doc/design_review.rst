@@ -58,7 +58,7 @@ First review
        switch onto each output whatever the code, so the output-side dummies are one line of one
        finger a cell, driven by ph2 and ph2b.
      - chip bench (``common_mode_small_v``, ``common_mode_large_v``): 0.58 to 0.60 V at all
-       corners in the clean-clone run of commit c445c98, inside the preamp's range; comparator
+       corners in the clean-clone run of commit f94a1d1, inside the preamp's range; comparator
        bench at 0.5 and 0.7 V
    * - R6
      - The trim LSB formula left out the switched plate parasitics, and common switches per bit
@@ -292,8 +292,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        failed to settle at slow_cold (doc/failures.rst), and now holds the whole IP, whose phase
        lines set how far the trim units recharge.
      - the README's table of each bench's runs, cycles and CPU minutes from the clean-clone run
-       of commit c445c98: about 295 CPU minutes and 40 minutes on 8 cores, the longest run a chip
-       record at slow_cold of 26.7 minutes. Met
+       of commit f94a1d1: about 340 CPU minutes and 51 minutes on 8 cores, the longest run a chip
+       record at slow_cold of 28.6 minutes. Met
    * - D2
      - With the model's figures only in chip, the planted fault that must move a figure of the
        model would rerun the whole chip bench at three corners.
@@ -330,8 +330,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        register capturing a code that moves inside its aperture. method=gear passes both. The
        chip bench takes xtrtol=7 only after both records ran through at three corners, and its
        runner reruns a stopped record once with method=gear and prints that it did.
-     - chip bench at three corners, by hand and in the clean-clone run of commit c445c98, and the
-       calibration bench's 21 runs there, none needing a rerun; tests/test_command.py on a
+     - chip bench at three corners, by hand and in the clean-clone runs of commits c445c98 and
+       f94a1d1, and the calibration bench's 21 runs there, none needing a rerun; tests/test_command.py on a
        stalled log and a failing run. Done
    * - D6
      - Every whole-IP figure still came from the schematic array with 25 fF estimated lines, while

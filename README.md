@@ -143,11 +143,11 @@ quarter more CPU (runs/clock.md, runs/array.md).
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-c445c98 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 40 minutes on 8 cores (scripts/results_table.py made
+f94a1d1 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 51 minutes on 8 cores (scripts/results_table.py made
 the table from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
 SIGNOFF OPEN: every failure is on the pending list (power, the model and logic rows, the
-comparator offset and trim_step_max at fast_hot). Every whole-IP figure is from the schematic,
+comparator offset, trim_step_max at fast_hot and the trim ranges at slow_cold). Every whole-IP figure is from the schematic,
 with the estimated lines of spice/mixer.spice; only the array row is from the extracted layout.
 Rows with mismatch give the worst of their six fixed-seed samples. Rows that run at fewer
 corners have empty cells elsewhere.
@@ -170,9 +170,9 @@ corners have empty cells elsewhere.
 | logic_routing | at most 0 violations |  |  |  |
 | logic_setup_slack | at least 0 ns |  |  |  |
 | logic_hold_slack | at least 0 ns |  |  |  |
-| trim_step_max | at most 1.59 mV | 1.58 | 1.59 | 1.62 |
-| trim_range_positive | at least 22.5 mV | 22.9 | 23.2 | 23.6 |
-| trim_range_negative | at least 22.5 mV | 22.9 | 23.1 | 23.6 |
+| trim_step_max | at most 1.59 mV | 1.57 | 1.53 | 1.61 |
+| trim_range_positive | at least 22.5 mV | 22.8 | 22 | 23.5 |
+| trim_range_negative | at least 22.5 mV | 22.8 | 22.1 | 23.5 |
 | offset_residual_positive | at most 2.5 mV | 0.00633 |  |  |
 | offset_residual_negative | at most 2.5 mV | 0.00633 |  |  |
 | offset_residual_step_boundary | at most 2.5 mV |  | 0.856 |  |
@@ -218,7 +218,12 @@ mixcal's power from its flow's report, which is not built yet. The chip bench ru
 `xtrtol=7`, which reads the transistor power 1.7% high at typ against ngspice's trtol of 1 and
 moves gain and compression by at most 0.08 dB against a tight reference (runs/simulator_options.md).
 No record needed its rerun with the gear method. The step-boundary case at slow_cold kept trim
-code 8 and left 0.856 mV, and the +15 mV cases at typ took code 10 and left 0.006 mV. The drawn
+code 8 and left 0.856 mV, and the +15 mV cases at typ took code 10 and left 0.006 mV. The
+trimdac bench walks the trim code inside the whole IP in the state of the search, where the LSB
+spans 1.470 to 1.566 mV over the corners: the ranges reach only 22.05 mV at slow_cold and the
+largest step 1.612 mV at fast_hot, so those rows stand in the pending list (runs/trim.md). The
+earlier bench of the array and clock generator alone had read 23.15 mV at slow_cold, because its
+phase lines carried none of the IP's loads. The drawn
 array alone is 1.04 dB below the equation at slow_cold on its extraction, against 0.67 dB for the
 whole IP on the schematic, because its plates and lines carry far more capacitance than
 estimated. The cell bench likewise simulates the schematic cell without plate wiring: with the
@@ -233,29 +238,30 @@ settings (`simulator_options.md`).
 
 ### Simulation time
 
-The whole run took 40 minutes on 8 cores and about 295 CPU minutes, against 380 set for this
+The whole run took 51 minutes on 8 cores and about 340 CPU minutes, against 380 set for this
 stage and CI's 120-minute cut-off. The clean-clone run of commit 37c9c60, with the core bench,
 82-cycle calibration runs and the array bench inside the whole IP, needed about 720 CPU minutes
 and 100 minutes. CPU minutes below were sampled from the running ngspice processes of that run
-every 5 s; the chip and calibration benches also print the CPU seconds of
-each of their ngspice runs, taken from the kernel's accounting, which agree with the samples. 92%
-of a whole-IP run is the evaluation of the PSP devices (runs/simulator_options.md).
+every 5 s; the chip and calibration benches also print the CPU seconds of each of their ngspice
+runs, taken from the kernel's accounting, which agree with the samples. 92% of a whole-IP run is
+the evaluation of the PSP devices (runs/simulator_options.md).
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| chip | 3, each two records side by side | 269 a record | 96.8 | a record at slow_cold: 17.6 CPU minutes, 26.7 minutes |
-| calibration | 21 (18 mismatch samples, 3 offset cases) | 63 | 128.8 | 6.9 CPU minutes, 10.4 minutes |
-| trimdac | 3 | 202 | 28.8 | 9.9 CPU minutes |
-| array (extracted, bench sources) | 3 | 214 | 20.5 | 7.1 CPU minutes, 12.1 minutes |
-| comparator | 18 (6 mismatch samples a corner) | | 8.9 | under 1 |
-| timing | 3 | 14 | 8.3 | 2.9 CPU minutes |
-| d_cosim runs of pytest | 3 | | 1.1 | |
+| chip | 3, each two records side by side | 269 a record | 104.1 | a record at slow_cold: 18.6 CPU minutes, 28.6 minutes |
+| calibration | 21 (18 mismatch samples, 3 offset cases) | 63 | 137.1 | 7.3 CPU minutes, 10.9 minutes |
+| trimdac (whole IP) | 3 | 202 | 58.0 | 20.3 CPU minutes |
+| array (extracted, bench sources) | 3 | 214 | 21.7 | 7.4 CPU minutes, 12.6 minutes |
+| timing | 3 | 14 | 9.8 | 3.3 CPU minutes |
+| comparator | 18 (6 mismatch samples a corner) | | 8.7 | under 1 |
+| d_cosim runs of pytest | 3 | | 0.9 | |
 | cell, hold, comparator_noise, logic_reset | | | under 1 | |
 
-The chip bench costs 3.4 to 3.9 s of CPU a cycle with `xtrtol=7`, the calibration bench about
-5.8 s with ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7`
+The chip bench costs 3.7 to 4.2 s of CPU a cycle with `xtrtol=7`, the calibration bench about
+6.2 s with ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7`
 moved its trim levels by 4% (runs/calibration_cut.md). The trimdac bench keeps its 202-cycle walk,
-because a walk on phase sources failed to settle at slow_cold (runs/trim.md).
+because a walk on phase sources failed to settle at slow_cold (runs/trim.md), and now holds the
+whole IP, which doubles its CPU.
 
 ## Using it
 
