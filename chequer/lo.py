@@ -69,13 +69,18 @@ def bits(code):
     return [(int(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def dsource_table(code_list, t0=5e-9, period=PERIOD, launch=LAUNCH, command=None):
-    """Lines of a d_source input file driving [lo3 lo2 lo1 lo0], code k launched at t0 + k T + launch."""
+def _checked(code_list):
     code_list = np.asarray(code_list)
     if code_list.ndim != 1 or len(code_list) == 0:
         raise ValueError("no codes")
     if np.any((code_list < 0) | (code_list > LEVELS - 1)):
         raise ValueError("codes must lie in 0..15")
+    return code_list
+
+
+def dsource_table(code_list, t0=5e-9, period=PERIOD, launch=LAUNCH, command=None):
+    """Lines of a d_source input file driving [lo3 lo2 lo1 lo0], code k launched at t0 + k T + launch."""
+    code_list = _checked(code_list)
     if not (math.isfinite(t0) and t0 >= 0):
         raise ValueError(f"t0 must be at least 0, got {t0}")
 
@@ -107,11 +112,7 @@ def cross_sources(code_list, period=PERIOD, ramp=CROSS_RAMP, delay="cross_at", c
     Code k holds from (k + 1) periods after the deck's parameter named by delay, as the decoder
     passes it in the phase 1 after the capturing clk edge. The first code also holds from time 0.
     """
-    code_list = np.asarray(code_list)
-    if code_list.ndim != 1 or len(code_list) == 0:
-        raise ValueError("no codes")
-    if np.any((code_list < 0) | (code_list > LEVELS - 1)):
-        raise ValueError("codes must lie in 0..15")
+    code_list = _checked(code_list)
     if not (math.isfinite(ramp) and 0 < ramp < period / 2):
         raise ValueError(f"ramp must lie between 0 and half a period, got {ramp}")
 

@@ -26,11 +26,10 @@ def main(argv=None):
     if not arguments.t0 >= 0:
         parser.error("--t0 must be at least 0")
 
-    # the chip bench's timing sets the IF phase of its record
-    bench = chip.timing()
-    phase_of_if = lo.if_phase(bench.t0, bench.tone_start)
     if arguments.search:
-        phase, rejection = lo.worst_phase(record.CI, record.COUT, phase_of_if)
+        # the chip bench's timing sets the IF phase of its record
+        bench = chip.timing()
+        phase, rejection = lo.worst_phase(record.CI, record.COUT, lo.if_phase(bench.t0, bench.tone_start))
         print(f"worst LO phase {phase!r} rad: ideal spur rejection {rejection:.2f} dB")
         return
 
