@@ -3,7 +3,6 @@ chequer mixer calibration: reset and offset search with a quiet input, then the 
 .param couple_v=0
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/array.spice
 .include $ROOT/spice/mixer.spice
 
 .param period=10n t0=5n

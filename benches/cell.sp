@@ -1,36 +1,41 @@
-chequer mixer cell: sampling time constant over the input range
+chequer mixer cell: sampling time constant of a drawn cell over the input range
 .param level=0.6 step=10m
 
 Vdd vdd 0 {vdd}
 
-* phase 1 held on through kit drivers, phase 2 off
-Vhi hi 0 {vdd}
-Xph1 ph1 hi vdd 0 sg13g2_buf_4
-Xph1b ph1b ph1 vdd 0 sg13g2_inv_4
-Xph2b ph2b hi vdd 0 sg13g2_buf_1
-Xph2 ph2 ph2b vdd 0 sg13g2_inv_1
-Xcross cross 0 vdd 0 sg13g2_buf_1
+* phase 1 held on, phase 2 off, every cell straight
+Vph1 ph1 0 {vdd}
+Vph1b ph1b 0 0
+Vph2 ph2 0 0
+Vph2b ph2b 0 {vdd}
+Vcross cross 0 0
+Vvcm vcm 0 {level}
 
-* one cell's share of the 200 ohm source, which feeds fifteen cells: 15 x 200 ohm a side
+* The 200 ohm source feeds the fifteen signal cells of the extracted array at once, which is a
+* 3 kohm share a cell, and the drawn input lines and plates load it as they do in the IP.
 Vip srcp 0 pwl(0 {level} 2n {level} 2.01n {level+step/2})
 Vin srcn 0 pwl(0 {level} 2n {level} 2.01n {level-step/2})
-Rsp srcp inp 3k
-Rsn srcn inn 3k
+Rsp srcp inp 200
+Rsn srcn inn 200
 
-* outputs held at the level as the array would hold them
+* outputs held at the level as the IF load would hold them
 Vop outp 0 {level}
 Von outn 0 {level}
 
-Xdut inp inn outp outn ph1 ph1b ph2 ph2b cross rep vdd 0 cell
+Xar inp inn outp outn ph1 ph1b ph2 ph2b
++ cross cross cross cross cross cross cross cross
++ cross cross cross cross cross cross cross rep vcm vdd 0 array
 
 .control
 set num_threads=1
+option klu
+save v(xar.x1_top) v(xar.x1_bot)
 let worst = 0
 foreach value 0.4 0.5 0.6 0.7 0.8
   alterparam level = $value
   reset
-  tran 5p 20n
-  let plate = v(xdut.top) - v(xdut.bot)
+  tran 20p 20n
+  let plate = v(xar.x1_top) - v(xar.x1_bot)
   meas tran final find plate at=19.9n
   let target = final * (1 - exp(-1))
   meas tran crossed when plate=target rise=1
@@ -41,5 +46,6 @@ foreach value 0.4 0.5 0.6 0.7 0.8
   end
 end
 echo "tau_sample_ns = $&worst"
+rusage all
 .endc
 .end

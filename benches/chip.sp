@@ -1,7 +1,6 @@
 chequer mixer chip: reset, calibration through mixcal, then one record of mixing at $AMPLITUDE
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/array.spice
 .include $ROOT/spice/mixer.spice
 .include $ROOT/benches/chip_timing.sp
 

@@ -1,5 +1,4 @@
 chequer mixer timing: non-overlap gap, edges, and the cross bits against the gated phase 2
-.include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
 
@@ -52,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-3
 * gate lines of both devices and the clock supply, as listed by chequer/posts/timing.py
-set probes = ( v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.ph2b) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1.rep_b) v(xmix.xar.x1.crs) v(xmix.xar.x1.crs_b) v(xmix.xar.rep2) v(xmix.xar.x2.rep_b) v(xmix.xar.x2.crs) v(xmix.xar.x2.crs_b) v(xmix.xar.rep3) v(xmix.xar.x3.rep_b) v(xmix.xar.x3.crs) v(xmix.xar.x3.crs_b) v(xmix.xar.rep4) v(xmix.xar.x4.rep_b) v(xmix.xar.x4.crs) v(xmix.xar.x4.crs_b) v(xmix.xar.rep5) v(xmix.xar.x5.rep_b) v(xmix.xar.x5.crs) v(xmix.xar.x5.crs_b) v(xmix.xar.rep6) v(xmix.xar.x6.rep_b) v(xmix.xar.x6.crs) v(xmix.xar.x6.crs_b) v(xmix.xar.rep7) v(xmix.xar.x7.rep_b) v(xmix.xar.x7.crs) v(xmix.xar.x7.crs_b) v(xmix.xar.rep8) v(xmix.xar.x8.rep_b) v(xmix.xar.x8.crs) v(xmix.xar.x8.crs_b) v(xmix.xar.rep9) v(xmix.xar.x9.rep_b) v(xmix.xar.x9.crs) v(xmix.xar.x9.crs_b) v(xmix.xar.rep10) v(xmix.xar.x10.rep_b) v(xmix.xar.x10.crs) v(xmix.xar.x10.crs_b) v(xmix.xar.rep11) v(xmix.xar.x11.rep_b) v(xmix.xar.x11.crs) v(xmix.xar.x11.crs_b) v(xmix.xar.rep12) v(xmix.xar.x12.rep_b) v(xmix.xar.x12.crs) v(xmix.xar.x12.crs_b) v(xmix.xar.rep13) v(xmix.xar.x13.rep_b) v(xmix.xar.x13.crs) v(xmix.xar.x13.crs_b) v(xmix.xar.rep14) v(xmix.xar.x14.rep_b) v(xmix.xar.x14.crs) v(xmix.xar.x14.crs_b) v(xmix.xar.rep15) v(xmix.xar.x15.rep_b) v(xmix.xar.x15.crs) v(xmix.xar.x15.crs_b) i(vclk_supply) )
+set probes = ( v(xmix.ph1) v(xmix.ph1b) v(xmix.ph2) v(xmix.ph2b) v(xmix.cross1) v(xmix.cross2) v(xmix.cross3) v(xmix.cross4) v(xmix.cross5) v(xmix.cross6) v(xmix.cross7) v(xmix.cross8) v(xmix.cross9) v(xmix.cross10) v(xmix.cross11) v(xmix.cross12) v(xmix.cross13) v(xmix.cross14) v(xmix.cross15) v(xmix.xar.rep1) v(xmix.xar.x1_rep_b) v(xmix.xar.x1_crs) v(xmix.xar.x1_crs_b) v(xmix.xar.rep2) v(xmix.xar.x2_rep_b) v(xmix.xar.x2_crs) v(xmix.xar.x2_crs_b) v(xmix.xar.rep3) v(xmix.xar.x3_rep_b) v(xmix.xar.x3_crs) v(xmix.xar.x3_crs_b) v(xmix.xar.rep4) v(xmix.xar.x4_rep_b) v(xmix.xar.x4_crs) v(xmix.xar.x4_crs_b) v(xmix.xar.rep5) v(xmix.xar.x5_rep_b) v(xmix.xar.x5_crs) v(xmix.xar.x5_crs_b) v(xmix.xar.rep6) v(xmix.xar.x6_rep_b) v(xmix.xar.x6_crs) v(xmix.xar.x6_crs_b) v(xmix.xar.rep7) v(xmix.xar.x7_rep_b) v(xmix.xar.x7_crs) v(xmix.xar.x7_crs_b) v(xmix.xar.rep8) v(xmix.xar.x8_rep_b) v(xmix.xar.x8_crs) v(xmix.xar.x8_crs_b) v(xmix.xar.rep9) v(xmix.xar.x9_rep_b) v(xmix.xar.x9_crs) v(xmix.xar.x9_crs_b) v(xmix.xar.rep10) v(xmix.xar.x10_rep_b) v(xmix.xar.x10_crs) v(xmix.xar.x10_crs_b) v(xmix.xar.rep11) v(xmix.xar.x11_rep_b) v(xmix.xar.x11_crs) v(xmix.xar.x11_crs_b) v(xmix.xar.rep12) v(xmix.xar.x12_rep_b) v(xmix.xar.x12_crs) v(xmix.xar.x12_crs_b) v(xmix.xar.rep13) v(xmix.xar.x13_rep_b) v(xmix.xar.x13_crs) v(xmix.xar.x13_crs_b) v(xmix.xar.rep14) v(xmix.xar.x14_rep_b) v(xmix.xar.x14_crs) v(xmix.xar.x14_crs_b) v(xmix.xar.rep15) v(xmix.xar.x15_rep_b) v(xmix.xar.x15_crs) v(xmix.xar.x15_crs_b) i(vclk_supply) i(vsw) i(vdig) i(vcmp) )
 save $probes
 tran 0.05n $&tstop uic
 wrdata timing.txt $probes

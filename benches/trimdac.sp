@@ -1,5 +1,4 @@
 chequer mixer trimdac: LSB, code steps and range of the trim DAC inside the whole IP
-.include spice/array.spice
 .include spice/trimdac.spice
 .include spice/mixer.spice
 

@@ -1,5 +1,4 @@
 * mixer: the chequer mixer macro, analog blocks and the buffers of its control inputs
-.param array_lines=1
 .subckt mixer inp inn vcm outp outn clk lo3 lo2 lo1 lo0
 + hold az sense pd tsign tmag3 tmag2 tmag1 tmag0 cmp
 + vdd_sw vdd_clk vdd_dig vdd_cmp vss
@@ -47,32 +46,4 @@ XW4 rep vss cparasitic c=20f
 XW5 outp vss cparasitic c=15f
 XW6 outn vss cparasitic c=15f
 
-* Lines inside the array, as estimated for the schematic. They sit here because the array's own
-* netlist must match its layout. The drawn array carries far more (runs/array.md), and the whole IP
-* stays on these estimates until the array is drawn compactly. A bench of the extracted array sets
-* array_lines to 0.
-XWA1 ph1 vss cparasitic c={25f*array_lines}
-XWA2 ph1b vss cparasitic c={25f*array_lines}
-XWA3 ph2 vss cparasitic c={25f*array_lines}
-XWA4 ph2b vss cparasitic c={25f*array_lines}
-XWA5 inp vss cparasitic c={20f*array_lines}
-XWA6 inn vss cparasitic c={20f*array_lines}
-XWA7 outp vss cparasitic c={20f*array_lines}
-XWA8 outn vss cparasitic c={20f*array_lines}
-XWA9 rep vss cparasitic c={15f*array_lines}
-XWC1 cross1 vss cparasitic c={8f*array_lines}
-XWC2 cross2 vss cparasitic c={8f*array_lines}
-XWC3 cross3 vss cparasitic c={8f*array_lines}
-XWC4 cross4 vss cparasitic c={8f*array_lines}
-XWC5 cross5 vss cparasitic c={8f*array_lines}
-XWC6 cross6 vss cparasitic c={8f*array_lines}
-XWC7 cross7 vss cparasitic c={8f*array_lines}
-XWC8 cross8 vss cparasitic c={8f*array_lines}
-XWC9 cross9 vss cparasitic c={8f*array_lines}
-XWC10 cross10 vss cparasitic c={8f*array_lines}
-XWC11 cross11 vss cparasitic c={8f*array_lines}
-XWC12 cross12 vss cparasitic c={8f*array_lines}
-XWC13 cross13 vss cparasitic c={8f*array_lines}
-XWC14 cross14 vss cparasitic c={8f*array_lines}
-XWC15 cross15 vss cparasitic c={8f*array_lines}
 .ends mixer

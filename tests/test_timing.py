@@ -65,8 +65,10 @@ def columns(timings=None, cell_timings=None):
         data[timing.cell_net(cell, "rep_b")] = VDD - pulse(time, *own["rep_b"], RAMPS["rep_b"])
         data[timing.cell_net(cell, "crs")] = 0 * time
         data[timing.cell_net(cell, "crs_b")] = VDD + 0 * time
-    # 0.5 mA drawn in the first half of every cycle, 0.3 mW
-    data[timing.SUPPLY] = np.where((time - T0) % PERIOD < PERIOD / 2, -0.5e-3, 0.0)
+    # each group draws its own current in the first half of every cycle (0.3, 0.12, 0.06 and 0.024 mW)
+    for group, current in timing.SUPPLIES.items():
+        drawn = {"clock": 0.5e-3, "switch": 0.2e-3, "logic": 0.1e-3, "comparator": 0.04e-3}[group]
+        data[current] = np.where((time - T0) % PERIOD < PERIOD / 2, -drawn, 0.0)
     return data
 
 
@@ -81,7 +83,7 @@ def test_record_holds_every_probe(tmp_path):
     write(tmp_path, columns())
     names = waveform.read(tmp_path / "timing.txt").names
     assert sorted(names[1:]) == sorted(timing.probes())
-    assert len(timing.probes()) == 4 + timing.CELLS + 4 * timing.CELLS + 1
+    assert len(timing.probes()) == 4 + timing.CELLS + 4 * timing.CELLS + 4
 
 
 def test_known_gaps_and_edges(tmp_path):
@@ -96,6 +98,9 @@ def test_known_gaps_and_edges(tmp_path):
     assert figures["cross_margin_ns"] == pytest.approx(CROSS_CHANGE - 0.15, abs=2e-3)
     assert figures["decode_settle_ns"] == pytest.approx(CROSS_CHANGE - 0.45, abs=2e-3)
     assert figures["clock_power_mw"] == pytest.approx(0.3, rel=0.01)
+    assert figures["switch_power_mw"] == pytest.approx(0.12, rel=0.01)
+    assert figures["logic_power_mw"] == pytest.approx(0.06, rel=0.01)
+    assert figures["comparator_power_mw"] == pytest.approx(0.024, rel=0.01)
 
 
 def test_nmos_lines_alone_do_not_set_the_gap(tmp_path):

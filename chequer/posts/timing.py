@@ -11,13 +11,14 @@ from chequer.posts.chip import mean_power
 CELLS = 15
 SKIP = 3   # cycles of power-up left out
 CLOCKS = ("ph1", "ph1b", "ph2", "ph2b")
-SUPPLY = "i(vclk_supply)"
+# supply groups of the IP; vdd_clk feeds the clock generator alone
+SUPPLIES = {"clock": "i(vclk_supply)", "switch": "i(vsw)", "logic": "i(vdig)", "comparator": "i(vcmp)"}
 
 
 # Probed nets, the one list that the deck copies (tests/test_timing.py compares them).
-# Cell-internal nets become flat names once the array is extracted, so only cell_net needs to change.
+# The array is simulated as extracted, whose cell-internal nets have flat names.
 def cell_net(cell, net):
-    return f"v(xmix.xar.x{cell}.{net})"
+    return f"v(xmix.xar.x{cell}_{net})"
 
 
 def phase1_lines():
@@ -41,7 +42,7 @@ def cross_lines():
 def probes():
     names = [f"v(xmix.{name})" for name in CLOCKS] + list(cross_lines())
     names += [name for name, _ in phase1_lines() + phase2_lines()]
-    return list(dict.fromkeys(names)) + [SUPPLY]
+    return list(dict.fromkeys(names)) + list(SUPPLIES.values())
 
 
 def switchings(wave, lines, half):
@@ -167,7 +168,8 @@ def measure(folder, vdd):
     cycles = int((time[-1] - begin) // stimulus.period)
     if cycles < 1:
         raise waveform.WaveformError(f"{wave.path}: no whole cycle for the clock power")
-    figures["clock_power_mw"] = mean_power(wave, vdd, SUPPLY, begin, begin + cycles * stimulus.period) * 1e3
+    for group, current in SUPPLIES.items():
+        figures[f"{group}_power_mw"] = mean_power(wave, vdd, current, begin, begin + cycles * stimulus.period) * 1e3
     return figures
 
 
