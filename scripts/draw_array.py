@@ -27,23 +27,39 @@ NWELL = (31, 0)
 PIN = {METAL3: (30, 2), METAL4: (50, 2)}
 TEXT = {METAL3: (30, 25), METAL4: (50, 25)}
 
-# routing pitches, um
+# routing, um
 TRACK = 0.6          # Metal3 tracks and Metal4 spines
 TRACK_WIDTH = 0.3
-DROP_WIDTH = 0.29    # Metal2, as wide as the via pads
-BUS = 1.2
-BUS_WIDTH = 0.6
+DROP_WIDTH = 0.29    # as wide as the via pads
+ROW_GAP = 1.2        # from a row's base to its nearest track
+GAP = 0.3            # between neighbouring devices of a row
 STRAP = 1.64         # TopMetal1 may never be narrower (TM1.a)
+M4_SPACE = 0.21
 
-# Column lines of every cell position, left to right. Inputs and outputs sit as mirror images
-# about vcm, with supply lines between them and between the outputs and the cross lines.
-# Empty positions between the phase lines, and around inputs and outputs, cut their coupling.
-COLUMN = ["vss", "ph2b", "", "ph2", "", "ph1b", "", "ph1", "", "slot0", "slot1", "slot2", "slot3",
-          "vdd", "", "inp", "", "vss", "", "outp", "", "vcm", "", "outn", "", "vss", "", "inn", "", "vdd"]
-# Buses below the array, top to bottom, with the same shields
-BUSES = ["vcm", "vss", "outp", "outn", "vdd", "inp", "inn", "vss", "ph1", "ph1b", "ph2", "ph2b"]
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
+
+# Tracks of the upper channel, bottom to top. The NMOS row hangs below it and the PMOS row stands
+# above it. Positions p0 to p3 carry the cross line of the cell in that column, p4 the dummy's rep.
+# Each signal pair sits as a mirror image about a vcm track, behind supply shields, and the
+# phases keep to the far side of the inputs.
+UPPER = ["p0", "p1", "p2", "p3", "p4", "rep", "crs", "na1", "nc1", "rep_b", "crs_b", "plate",
+         "vss_a", "outp", "vcm_o", "outn", "vdd_a", "inp", "vcm_i", "inn", "vss_b",
+         "ph2b", "ph2", "ph1b", "ph1", "vdd_b"]
+# Tracks of the lower channel, which serves the gating logic only
+LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
+# Upper tracks that run through a whole row of cells, by net
+ROW_TRACKS = {"outp": ["outp"], "outn": ["outn"], "inp": ["inp"], "inn": ["inn"], "vcm": ["vcm_o", "vcm_i"],
+              "vss": ["vss_a", "vss_b"], "vdd": ["vdd_a", "vdd_b"],
+              "ph1": ["ph1"], "ph1b": ["ph1b"], "ph2": ["ph2"], "ph2b": ["ph2b"]}
+# The plate swap is a choice of via: every drop of the cell's own inp, inn, outp or outn crosses
+# all three tracks of its group, and the array puts the via on one of them.
+GROUPS = {"A": ("inp", "vcm_i", "inn"), "B": ("inp", "vcm_i", "inn"),
+          "C": ("outp", "vcm_o", "outn"), "D": ("outp", "vcm_o", "outn")}
+# Row spines left of the array, outermost first. The pairs are mirror images about vcm.
+SPINES = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "inp", "outp", "vcm", "outn", "inn", "vss"]
+# Output-side dummies hang below a channel under the array
+DUMMY_TRACKS = ["outp", "outn", "ph2b", "ph2", "vss", "vdd"]
 
 # Thermometer order: (column, row) of cell k, and of the dummy. An exhaustive search at the
 # drawn pitch (55.35 x 51.50 um) found no order whose first moment of cells 1 to n about the
@@ -175,238 +191,271 @@ def stripes(drawing, device_cell, spec):
     return sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in shapes.each()})
 
 
-def draw_device(drawing, cell, device, x, y, flip):
-    """One transistor with its gate strap; returns its pins as (x, y, net) in cell coordinates.
+class Metal4:
+    """Metal4 drawn so far in one cell, so that spines and straps can find a free place."""
 
-    In the device's own frame the routing channel lies below (flip puts it above). The gate
-    fingers are joined by a poly bar on the channel side, contacted left of the active.
+    def __init__(self):
+        self.boxes = []
+
+    def add(self, x1, y1, x2, y2):
+        self.boxes.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def free(self, x1, y1, x2, y2):
+        return all(x2 + M4_SPACE <= a or b + M4_SPACE <= x1 or y2 + M4_SPACE <= c or d + M4_SPACE <= y1
+                   for a, c, b, d in self.boxes)
+
+
+def pin_via(drawing, cell, metal, x, y, bottom, m4):
+    drawing.via(cell, bottom, metal, x, y)
+    if metal == "Metal4":
+        # the via stack's own Metal2 and Metal3 pads are below the minimum area (M2.d, M3.d)
+        for spec in (METAL2, METAL3):
+            drawing.box(cell, spec, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+        m4.add(x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def draw_device(drawing, cell, device, x, y, flip, metal, m4):
+    """One transistor with its gate strap; returns its pins as (x, y, net) and its width.
+
+    The channel lies below the device (flip puts it above). The gate fingers are joined by a poly
+    bar on the channel side, contacted left of the active. PMOS pins rise to Metal4, so that their
+    drops pass the NMOS drops of the same channel.
     """
     child = drawing.pcell(device.kind, device.params())
     sign = -1 if flip else 1
     drawing.place(cell, child, x, y, mirror=flip)
-    metal = stripes(drawing, child, METAL1)
+    metal1 = stripes(drawing, child, METAL1)
     poly = stripes(drawing, child, POLY)
-    if len(metal) != device.ng + 1 or len(poly) != device.ng:
-        raise RuntimeError(f"{device.name}: unexpected PCell ({len(metal)} stripes, {len(poly)} fingers)")
+    if len(metal1) != device.ng + 1 or len(poly) != device.ng:
+        raise RuntimeError(f"{device.name}: unexpected PCell ({len(metal1)} stripes, {len(poly)} fingers)")
 
     pins = []
-    for index, (left, right) in enumerate(metal):
+    for index, (left, right) in enumerate(metal1):
         centre = x + (left + right) / 2
-        drawing.via(cell, "Metal1", "Metal2", centre, y + sign * 0.15)
+        pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
         pins.append((centre, y + sign * 0.15, device.source if index % 2 == 0 else device.drain))
 
     # gate bar and contact
     drawing.box(cell, POLY, x - 0.6, y - sign * 0.48, x + poly[-1][1], y - sign * 0.15)
-    drawing.via(cell, "GatPoly", "Metal2", x - 0.45, y - sign * 0.33)
+    pin_via(drawing, cell, metal, x - 0.45, y - sign * 0.33, "GatPoly", m4)
     # the contact's own Metal1 is below the minimum area (M1.d)
     drawing.box(cell, METAL1, x - 0.595, y - sign * 0.13, x - 0.305, y - sign * 0.53)
     pins.append((x - 0.45, y - sign * 0.33, device.gate))
     width = child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
-    height = device.w / device.ng
-    return pins, width, height
+    return pins, width
 
 
-def draw_tap(drawing, cell, kind, net, x, y, flip):
+def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
     size = 0.78 if kind == "ptap1" else 1.0
     child = drawing.pcell(kind, {"w": f"{size}u", "l": f"{size}u"})
     if kind == "ntap1":
         child = drawing.without_buried_layer(child)
     drawing.place(cell, child, x, y, mirror=flip)
     centre_y = y + (-1 if flip else 1) * size / 2
-    drawing.via(cell, "Metal1", "Metal2", x + size / 2, centre_y)
-    return [(x + size / 2, centre_y, net)], size, size
+    pin_via(drawing, cell, metal, x + size / 2, centre_y, "Metal1", m4)
+    return [(x + size / 2, centre_y, net)], size
 
 
-def place_row(drawing, cell, entries, x, y, flip):
-    """Devices and taps left to right from x; returns pins, right edge, tallest finger."""
-    pins, tallest = [], 0.0
+def place_row(drawing, cell, entries, x, y, flip, m4):
+    """Devices and taps left to right from x; returns pins and the next free x."""
+    pins = []
     for entry in entries:
         if isinstance(entry, Mos):
+            metal = "Metal4" if entry.kind == "pmos" else "Metal2"
             x += 0.6
-            found, width, height = draw_device(drawing, cell, entry, x, y, flip)
+            found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4)
         else:
-            found, width, height = draw_tap(drawing, cell, entry[0], entry[1], x, y, flip)
-        pins += found
-        tallest = max(tallest, height)
-        x += width + 0.5
-    return pins, x, tallest
+            metal = "Metal4" if entry[0] == "ntap1" else "Metal2"
+            found, width = draw_tap(drawing, cell, entry[0], entry[1], x, y, flip, metal, m4)
+        pins += [(px, py, net, metal) for px, py, net in found]
+        x += width + GAP
+    return pins, x
 
 
-def drop(drawing, cell, pin, track_y):
-    x, y, _ = pin
-    drawing.box(cell, METAL2, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, track_y)
-    drawing.via(cell, "Metal2", "Metal3", x, track_y)
+def drop(drawing, cell, pin, track_y, m4, via=True):
+    """A pin's drop to a track: Metal2 for NMOS pins, Metal4 for PMOS pins."""
+    x, y, _, metal = pin
+    spec = METAL2 if metal == "Metal2" else METAL4
+    drawing.box(cell, spec, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, track_y)
+    if metal == "Metal4":
+        m4.add(x - DROP_WIDTH / 2, min(y, track_y) - 0.1, x + DROP_WIDTH / 2, max(y, track_y) + 0.1)
+    if via:
+        drawing.via(cell, "Metal2" if metal == "Metal2" else "Metal3", "Metal3" if metal == "Metal2" else "Metal4",
+                    x, track_y)
 
 
-def channel_order(nets, supply, plates):
-    """Tracks from the devices outwards: the plates, other local nets, phases, then inputs and
-    outputs behind supply shields. Empty tracks between the phases, around inputs and outputs and
-    between the two nets of each pair cut their coupling."""
-    ends = ["A", "B", "C", "D", "cross"]
-    local = [net for net in nets if net not in PHASES + ends + ["vdd", "vss"] + plates]
-    phases = ["gap_l"]
-    for net in PHASES:
-        if net in nets:
-            phases += [net, f"gap{len(phases)}"]
-    return (plates + local + phases + ["cross", supply, "gap_a", "A", "gap_ab", "B", "gap_b", supply + "_", "gap_c",
-                                       "C", "gap_cd", "D", "gap_d", supply + "__"])
+def row_height(devices):
+    return max([device.w / device.ng for device in devices] + [1.0])
+
+
+def role(device):
+    """Order of a plate's devices along its group: input switch, dummies, share switches."""
+    nets = {device.drain, device.source}
+    if nets & {"A", "B"}:
+        return 0
+    if device.drain == device.source:
+        return 1 if device.gate in ("ph1", "ph1b") else 2
+    return 3 if device.gate in ("rep", "rep_b") else 4
+
+
+class Unit:
+    """The drawn unit cell and what the array needs of it."""
+
+    def __init__(self, cell, width, height, upper, choices, spines):
+        self.cell, self.width, self.height = cell, width, height
+        self.upper = upper          # y of every upper track
+        self.choices = choices      # (x, metal, letter) of every drop that ends in a via choice
+        self.spines = spines        # x of the cross and rep spines
 
 
 def draw_unit(drawing, mos, unit):
     """The unit cell with its local routing. Nets A, B, C and D are its inp, inn, outp and outn,
-    which the array joins to its lines. Returns the cell, its size and its track heights."""
+    which the array joins to its row tracks."""
     cell = drawing.layout.create_cell("unit")
+    m4 = Metal4()
     rename = {"inp": "A", "inn": "B", "outp": "C", "outn": "D"}
     for device in mos:
         device.drain, device.gate, device.source = (rename.get(n, n) for n in (device.drain, device.gate, device.source))
-    plates = {unit["top"], unit["bottom"]}
+    top, bottom = unit["top"], unit["bottom"]
 
-    # Gating logic next to the column lines, then the switches and the plate dummies towards Ci,
-    # so the plate tracks stay short and the lines reach the switches past the logic only.
-    def order(device):
+    # Switches and dummies of each plate stand in one group of the upper rows, the top plate's
+    # group left of the bottom plate's, so the plates share a track. The gating logic that ph2
+    # drives closes the upper rows, and the rest of the logic has rows of its own.
+    def group(device):
         nets = {device.drain, device.source}
-        if not nets & plates:
-            return 0
-        return 1 if nets & {"C", "D"} else 2 if nets & {"A", "B"} else 3
+        return 0 if top in nets else 1 if bottom in nets else 2 if device.gate == "ph2" else 3
 
-    nmos = sorted((device for device in mos if device.kind == "nmos"), key=order)
-    pmos = sorted((device for device in mos if device.kind == "pmos"), key=order)
-    n_nets = sorted({n for d in nmos for n in (d.drain, d.gate, d.source)} | {"vss"}, key=str)
-    p_nets = sorted({n for d in pmos for n in (d.drain, d.gate, d.source)} | {"vdd"}, key=str)
-    # Each plate is the innermost track of one channel and the next of the other, so both plates
-    # see the same neighbours and their straps to Ci cross no other track.
-    n_tracks = channel_order(n_nets, "vss", [unit["bottom"], unit["top"]])
-    p_tracks = channel_order(p_nets, "vdd", [unit["top"], unit["bottom"]])
-    columns = set(PHASES) | {"cross", "A", "B", "C", "D", "vss", "vdd"}
-    shared = [net for net in n_tracks if net in p_tracks and net.rstrip("_") not in columns
-              and not net.startswith("gap")]
+    rows = {}
+    for kind in ("nmos", "pmos"):
+        for index in range(4):
+            rows[(kind, index)] = sorted((d for d in mos if d.kind == kind and group(d) == index),
+                                         key=lambda d: (role(d), d.name))
+    if len(rows[("nmos", 0)]) != len(rows[("nmos", 1)]) or len(rows[("pmos", 0)]) != len(rows[("pmos", 1)]):
+        raise RuntimeError("the two plates must have the same devices")
+    lower_n, lower_p = rows[("nmos", 3)], rows[("pmos", 3)]
 
-    # The column lines run on Metal4 over the gating logic at the left of the rows.
-    strip = len(COLUMN) * TRACK + 0.3
-    start = 0.9
+    # heights, bottom to top: lower PMOS row, lower channel, lower NMOS row beside Ci, upper NMOS
+    # row, upper channel, upper PMOS row
+    start = 0.4
+    lower_p_base = row_height(lower_p) + 0.7
+    lower = {net: lower_p_base + ROW_GAP + index * TRACK for index, net in enumerate(LOWER)}
+    lower_n_base = lower[LOWER[-1]] + ROW_GAP
+    cap_y = 0.9
+    tier = max(lower_n_base + row_height(lower_n), cap_y + unit["l"] + 0.6)
+    upper_n_base = tier + 0.6 + row_height(rows[("nmos", 0)] + rows[("nmos", 2)])
+    upper = {net: upper_n_base + ROW_GAP + index * TRACK for index, net in enumerate(UPPER)}
+    upper_p_base = upper[UPPER[-1]] + ROW_GAP
+    height = upper_p_base + row_height(rows[("pmos", 0)] + rows[("pmos", 2)]) + 0.31
 
-    # NMOS: channel at the bottom, devices above it
-    track_y = {}
-    for index, net in enumerate(reversed(n_tracks)):
-        track_y[("n", net)] = 0.45 + index * TRACK
-    n_base = 0.45 + len(n_tracks) * TRACK + 0.6
-    n_row = [("ptap1", "vss")] + nmos[: len(nmos) // 2] + [("ptap1", "vss")] + nmos[len(nmos) // 2:] + [("ptap1", "vss")]
-    # PMOS: devices hang from p_base, channel above
-    p_row = [("ntap1", "vdd")] + pmos[: len(pmos) // 2] + [("ntap1", "vdd")] + pmos[len(pmos) // 2:] + [("ntap1", "vdd")]
-    n_height = max(device.w / device.ng for device in nmos)
-    p_height = max(max(device.w / device.ng for device in pmos), 1.0)
-    cap_height = unit["l"] + 1.2
-    rows = max(n_height + 1.5 + p_height + 0.31, cap_height + 2.0)
-    p_base = n_base + rows
-    for index, net in enumerate(p_tracks):
-        track_y[("p", net)] = p_base + 1.1 + index * TRACK
-    height = p_base + 1.1 + len(p_tracks) * TRACK + 0.15
+    # upper rows: both groups start at the same x in both rows
+    def span(entries):
+        return sum(0.6 + (0.98 if d.kind == "nmos" else 0.88) + GAP for d in entries)
 
-    n_pins, n_end, _ = place_row(drawing, cell, n_row, start, n_base, False)
-    p_pins, p_end, _ = place_row(drawing, cell, p_row, start, p_base, True)
-    drawing.box(cell, NWELL, start - 0.4, p_base - p_height - 0.31, p_end, p_base + 0.31)
+    first = start + 1.0 + GAP + 0.24
+    pitch = max(span(rows[("nmos", 0)]), span(rows[("pmos", 0)]))
+    pins, ends = [], []
+    for kind, tap, base, flip in (("nmos", "ptap1", upper_n_base, True), ("pmos", "ntap1", upper_p_base, False)):
+        net = "vss" if kind == "nmos" else "vdd"
+        found, _ = place_row(drawing, cell, [(tap, net)], start + (0.24 if tap == "ntap1" else 0), base, flip, m4)
+        pins += found
+        for index, x in ((0, first), (1, first + pitch)):
+            found, _ = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4)
+            pins += found
+        found, end = place_row(drawing, cell, rows[(kind, 2)] + [(tap, net)], first + 2 * pitch, base, flip, m4)
+        pins += found
+        ends.append(end)
+    upper_pins = pins
 
-    # plates: capacitor right of the devices
-    cap_x = max(n_end, p_end) + 1.5 + 0.6
-    cap_y = n_base + (rows - unit["l"]) / 2
+    # Ci below the plate groups, the lower logic rows right of it
+    boundary = first + pitch
+    cap_x = boundary - unit["w"] / 2 - 0.3
     drawing.place(cell, drawing.pcell("cmim", {"w": f"{unit['w']:.4g}u", "l": f"{unit['l']:.4g}u"}), cap_x, cap_y)
-    width = cap_x + unit["w"] + 0.6 + 0.6
+    logic_x = cap_x + unit["w"] + 0.6 + 0.6
+    lower_pins, n_end = place_row(drawing, cell, [("ptap1", "vss")] + lower_n + [("ptap1", "vss")],
+                                  logic_x, lower_n_base, False, m4)
+    found, p_end = place_row(drawing, cell, [("ntap1", "vdd")] + lower_p + [("ntap1", "vdd")],
+                             logic_x + 0.24, lower_p_base, True, m4)
+    lower_pins += found
+    width = max(ends + [n_end, p_end]) + 0.2
+    # wells reach the cell's edges, so they merge with the neighbours' (NW.b)
+    drawing.box(cell, NWELL, 0, upper_p_base - 0.31, width, height)
+    drawing.box(cell, NWELL, logic_x, 0, width, lower_p_base + 0.31)
 
-    bottom_x = cap_x + 1.0
-    bottom_y = track_y[("n", unit["bottom"])]
-    drawing.box(cell, METAL5, bottom_x - 0.5, bottom_y - 0.3, bottom_x + 0.5, cap_y)
-    drawing.via(cell, "Metal3", "Metal5", bottom_x, bottom_y)
-    # a lone via pad on Metal4 is below the minimum area (M4.d)
-    drawing.box(cell, METAL4, bottom_x - 0.25, bottom_y - 0.25, bottom_x + 0.25, bottom_y + 0.25)
-    top_x = cap_x + unit["w"] - 1.0
-    top_y = track_y[("p", unit["top"])]
-    if top_y - 0.82 < cap_y + unit["l"] + 0.6 + 1.0:
-        raise RuntimeError("the top plate's landing is too close to the bottom plate")
-    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, cap_y + unit["l"] - 1.0, top_x + STRAP / 2, top_y)
-    drawing.via(cell, "Metal5", "TopMetal1", top_x, top_y)
-    drawing.via(cell, "Metal3", "Metal5", top_x, top_y)
-    drawing.box(cell, METAL4, top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
-    drawing.box(cell, METAL5, top_x - 0.31, top_y - 0.31, top_x + 0.31, top_y + 0.31)
-
-    # drops, and the span of every track between its vias
     low, high = {}, {}
 
     def reach(key, x):
         low[key] = min(low.get(key, x), x - 0.3)
         high[key] = max(high.get(key, x), x + 0.3)
 
-    reach(("n", unit["bottom"]), bottom_x)
-    reach(("p", unit["top"]), top_x)
-    for side, pins in (("n", n_pins), ("p", p_pins)):
-        for pin in pins:
-            drop(drawing, cell, pin, track_y[(side, pin[2])])
-            reach((side, pin[2]), pin[0])
+    # drops into the upper channel; a drop of the cell's own inp, inn, outp or outn crosses its
+    # whole group and gets its via from the array
+    choices = []
+    for pin in upper_pins:
+        x, y, net, metal = pin
+        if net in GROUPS:
+            far = GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
+            drop(drawing, cell, pin, upper[far], m4, via=False)
+            choices.append((x, metal, net))
+        elif net in ("vss", "vdd"):
+            drop(drawing, cell, pin, upper["vss_a" if net == "vss" else "vdd_b"], m4)
+        else:
+            drop(drawing, cell, pin, upper["plate" if net in (top, bottom) else net], m4)
+            if net in UPPER or net in (top, bottom):
+                reach(("upper", net), x)
+    for pin in lower_pins:
+        drop(drawing, cell, pin, lower[pin[2]], m4)
+        reach(("lower", pin[2]), pin[0])
 
-    # Each local spine sits inside both of its tracks' spans where it can, on the grid of the
-    # column lines and right of them, since one in a gap between them would load its neighbours.
-    taken = set(range(len(COLUMN)))
-    spine_x = {}
-    for net in sorted(shared, key=lambda net: low[("n", net)] + low[("p", net)]):
-        first = max(low[("n", net)], low[("p", net)]) + 0.3
-        last = min(high[("n", net)], high[("p", net)]) - 0.3
-        index = max(0, round(((first + last) / 2 - 0.45) / TRACK))
-        step = 0
-        while index in taken or index < 0:
-            step += 1
-            index += step if step % 2 else -step
-        taken.add(index)
-        x = 0.45 + index * TRACK
-        spine_x[net] = x
-        reach(("n", net), x)
-        reach(("p", net), x)
+    # plates: straps from Ci up to the plate track, each inside its own group
+    plate_y = upper["plate"]
 
-    # lines leave the cell at the left and cross the whole strip, so every cell reaches any of
-    # its column lines; supply shields run as far as the inputs and outputs
-    for key in list(low):
-        if key[1].rstrip("_") in columns | {"rep"}:
-            low[key] = 0.15
-            high[key] = max(high[key], strip)
-    for side, supply in (("n", "vss"), ("p", "vdd")):
-        shielded = max(high[(side, net)] for net in "ABCD" if (side, net) in high)
-        for suffix in ("", "_", "__"):
-            low[(side, supply + suffix)] = 0.15
-            high[(side, supply + suffix)] = max(high.get((side, supply + suffix), 0), shielded)
-    for (side, net), y in track_y.items():
-        if net.startswith("gap"):
+    # Each strap lands on the end of one of its plate's PMOS drops, whose Metal4 it shares,
+    # because the drops leave no room for a via pad of its own.
+    strapped = {}
+    for net, target in ((top, cap_x + 1.0), (bottom, cap_x + unit["w"] - 1.0)):
+        strapped[net] = min((pin[0] for pin in upper_pins if pin[2] == net and pin[3] == "Metal4"),
+                            key=lambda x: abs(x - target))
+    top_x, bottom_x = strapped[top], strapped[bottom]
+    drawing.box(cell, METAL5, bottom_x - 0.5, cap_y + unit["l"] - 1.0, bottom_x + 0.5, plate_y + 0.3)
+    drawing.via(cell, "Metal3", "Metal5", bottom_x, plate_y)
+    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, cap_y + unit["l"] - 1.0, top_x + STRAP / 2, plate_y + 0.82)
+    drawing.via(cell, "Metal5", "TopMetal1", top_x, plate_y)
+    drawing.via(cell, "Metal3", "Metal5", top_x, plate_y)
+    drawing.box(cell, METAL5, top_x - 0.31, plate_y - 0.31, top_x + 0.31, plate_y + 0.31)
+    reach(("upper", top), top_x)
+    reach(("upper", bottom), bottom_x)
+
+    # Spines join the lower channel to the upper one over the logic rows. The cross spine crosses
+    # every position and the rep spine reaches past p4, so that a via on either is the array's choice.
+    spines = {}
+    targets = {"cross": upper["p4"], "vss": upper["vss_a"], "vdd": upper["vdd_a"]}
+    for net in ["cross", "rep", "crs", "na1", "nc1", "rep_b", "crs_b", "vss", "vdd"]:
+        bottom_y, top_y = lower[net] - 0.15, targets.get(net, upper.get(net, 0)) + 0.15
+        candidates = [logic_x + 0.3 + index * 0.05 for index in range(int((width - logic_x) / 0.05))]
+        centre = (low.get(("lower", net), logic_x) + high.get(("lower", net), width)) / 2
+        candidates.sort(key=lambda x: abs(x - centre))
+        for x in candidates:
+            if m4.free(x - 0.15, bottom_y, x + 0.15, top_y):
+                break
+        else:
+            raise RuntimeError(f"no free place for the {net} spine")
+        drawing.box(cell, METAL4, x - 0.15, bottom_y, x + 0.15, top_y)
+        m4.add(x - 0.15, bottom_y, x + 0.15, top_y)
+        drawing.via(cell, "Metal3", "Metal4", x, lower[net])
+        reach(("lower", net), x)
+        if net == "cross":
+            spines[net] = x
             continue
-        drawing.box(cell, METAL3, low[(side, net)], y - TRACK_WIDTH / 2, high[(side, net)], y + TRACK_WIDTH / 2)
+        drawing.via(cell, "Metal3", "Metal4", x, top_y - 0.15)
+        if net == "rep":
+            spines[net] = x
+        if net not in ("vss", "vdd"):
+            reach(("upper", net), x)
 
-    # local spines join the two channels
-    for net, x in spine_x.items():
-        bottom, top = track_y[("n", net)], track_y[("p", net)]
-        drawing.box(cell, METAL4, x - TRACK_WIDTH / 2, bottom - 0.15, x + TRACK_WIDTH / 2, top + 0.15)
-        drawing.via(cell, "Metal3", "Metal4", x, bottom)
-        drawing.via(cell, "Metal3", "Metal4", x, top)
-    return cell, width, height, track_y
-
-
-def column_x(name):
-    return 0.45 + COLUMN.index(name) * TRACK
-
-
-def connections(nets, row):
-    """Column line of every track that leaves the cell, and the ports its slot lines carry."""
-    lines = {"A": nets["inp"], "B": nets["inn"], "C": nets["outp"], "D": nets["outn"]}
-    lines.update({phase: phase for phase in PHASES})
-    for suffix in ("", "_", "__"):
-        lines["vss" + suffix] = "vss"
-        lines["vdd" + suffix] = "vdd"
-    slots = {}
-    if nets["cross"] == "vss":
-        lines["cross"] = "vss"
-    else:
-        lines["cross"] = f"slot{row}"
-        slots[f"slot{row}"] = nets["cross"]
-    if nets["rep"] == "rep":
-        free = row if nets["cross"] == "vss" else (row + 1) % 4
-        lines["rep"] = f"slot{free}"
-        slots[f"slot{free}"] = nets["rep"]
-    return lines, slots
+    for (channel, net), left in low.items():
+        y = (upper if channel == "upper" else lower)["plate" if net in (top, bottom) else net]
+        drawing.box(cell, METAL3, left, y - TRACK_WIDTH / 2, high[(channel, net)], y + TRACK_WIDTH / 2)
+    return Unit(cell, width, height, upper, choices, spines)
 
 
 def centroid_moments(pitch_x, pitch_y):
@@ -420,24 +469,32 @@ def centroid_moments(pitch_x, pitch_y):
     return moments
 
 
-def draw_output_dummies(drawing, top, dummies, bus_y, y, middle):
-    """Output-side dummy lines below the buses, their drops going up to the buses."""
+def connections(nets):
+    """Row track of every group letter of one cell."""
+    lines = {"A": nets["inp"], "B": nets["inn"], "C": nets["outp"], "D": nets["outn"]}
+    return {letter: ("vcm_i" if letter in "AB" else "vcm_o") if net == "vcm" else net for letter, net in lines.items()}
+
+
+def spine_x(net):
+    return -1.2 - (len(SPINES) - 1 - SPINES.index(net)) * TRACK
+
+
+def draw_output_dummies(drawing, top, dummies, m4):
+    """Output-side dummies hanging below their own channel under the array; returns its tracks."""
+    tracks = {net: -1.0 - index * TRACK for index, net in enumerate(DUMMY_TRACKS)}
+    base = tracks[DUMMY_TRACKS[-1]] - ROW_GAP
     nmos = [device for device in dummies if device.kind == "nmos"]
     pmos = [device for device in dummies if device.kind == "pmos"]
-    estimate = sum(device.ng * (device.l + 0.38) + 1.1 for device in dummies) + 8
-    x = middle - estimate / 2
-    pins = []
-    found, x, _ = place_row(drawing, top, [("ptap1", "vss"), nmos[0], ("ptap1", "vss")], x, y, True)
-    pins += found
-    well = x
-    found, x, _ = place_row(drawing, top, [("ntap1", "vdd")] + pmos + [("ntap1", "vdd")], x + 0.5, y, True)
-    pins += found
-    tallest = max(max(device.w / device.ng for device in pmos), 1.0)
-    drawing.box(top, NWELL, well + 0.1, y - tallest - 0.31, x, y + 0.31)
-    found, x, _ = place_row(drawing, top, [("ptap1", "vss")] + nmos[1:] + [("ptap1", "vss")], x + 0.5, y, True)
+    pins, x = place_row(drawing, top, [("ptap1", "vss")] + nmos + [("ptap1", "vss")], 0.4, base, True, m4)
+    found, end = place_row(drawing, top, [("ntap1", "vdd")] + pmos + [("ntap1", "vdd")], x + 0.8, base, True, m4)
+    drawing.box(top, NWELL, x + 0.5, base - row_height(pmos) - 0.31, end, base + 0.31)
     pins += found
     for pin in pins:
-        drop(drawing, top, pin, bus_y[pin[2]])
+        drop(drawing, top, pin, tracks[pin[2]], m4)
+    for net, y in tracks.items():
+        right = max(pin[0] for pin in pins if pin[2] == net) + 0.3
+        drawing.box(top, METAL3, spine_x(net) - 0.15, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+    return tracks
 
 
 def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlist=ROOT / "spice" / "array.spice"):
@@ -450,60 +507,65 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
         place = {1: (0, 0)}
     else:
         place = PLACE
-    unit_cell, width, height, track_y = draw_unit(drawing, mos, unit)
+    drawn = draw_unit(drawing, mos, unit)
+    width, height = drawn.width, drawn.height
     top = drawing.layout.create_cell("cell" if single else "array")
     columns = 1 + max(column for column, _ in place.values())
     rows = 1 + max(row for _, row in place.values())
+    m4 = Metal4()
 
-    # cells and their vias onto the column lines
-    slot_ports = {}
+    # cells, and the vias of their choices
+    labels = {}
+    positions = {}
     for k, (column, row) in place.items():
         x0, y0 = column * width, row * height
-        drawing.place(top, unit_cell, x0, y0)
-        lines, slots = connections(cells[k], row)
-        for slot, port in slots.items():
-            slot_ports[(column, slot)] = port
-        for (side, net), y in track_y.items():
-            if net in lines:
-                drawing.via(top, "Metal3", "Metal4", x0 + column_x(lines[net]), y0 + y)
+        drawing.place(top, drawn.cell, x0, y0)
+        lines = connections(cells[k])
+        for x, metal, letter in drawn.choices:
+            bottom = "Metal2" if metal == "Metal2" else "Metal3"
+            drawing.via(top, bottom, "Metal4" if metal == "Metal4" else "Metal3", x0 + x, y0 + drawn.upper[lines[letter]])
+        cross = f"p{column}"
+        drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["cross"], y0 + drawn.upper[cross])
+        positions[(row, cross)] = (cells[k]["cross"], x0 + drawn.spines["cross"])
+        if cells[k]["rep"] == "rep":
+            drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["rep"], y0 + drawn.upper["p4"])
+            positions[(row, "p4")] = ("rep", x0 + drawn.spines["rep"])
 
-    # column lines and buses
-    buses = [(net, -1.0 - index * BUS) for index, net in enumerate(BUSES) if net in ports]
-    bus_y = {}
-    for net, y in buses:
-        bus_y.setdefault(net, y)
-    lowest = min(y for _, y in buses) - BUS
-    array_top = rows * height
-    for column in range(columns):
-        for index, line in enumerate(COLUMN):
-            x = column * width + 0.45 + index * TRACK
-            if line in bus_y:
-                low = min(y for net, y in buses if net == line)
-                drawing.box(top, METAL4, x - 0.15, low - 0.3, x + 0.15, array_top - 0.15)
-                for net, y in buses:
-                    if net == line:
-                        drawing.via(top, "Metal3", "Metal4", x, y)
-            elif (column, line) in slot_ports:
-                drawing.box(top, METAL4, x - 0.15, lowest, x + 0.15, array_top - 0.15)
-                drawing.label(top, METAL4, slot_ports[(column, line)], x - 0.15, lowest, x + 0.15, lowest + 0.6)
-    # The plates of the last column face a set of column lines as every other plate does. Here
-    # they are all vss.
-    edge = columns * width
-    strip = edge + len(COLUMN) * TRACK + 0.3
-    for index, line in enumerate(COLUMN):
-        if not line:
-            continue
-        x = edge + 0.45 + index * TRACK
-        drawing.box(top, METAL4, x - 0.15, bus_y["vss"] - 0.3, x + 0.15, array_top - 0.15)
-        drawing.via(top, "Metal3", "Metal4", x, bus_y["vss"])
-    for net, y in buses:
-        drawing.box(top, METAL3, 0.15, y - BUS_WIDTH / 2, strip - 0.15, y + BUS_WIDTH / 2)
-    for net, y in bus_y.items():
-        drawing.label(top, METAL3, net, 0.15, y - BUS_WIDTH / 2, 1.15, y + BUS_WIDTH / 2)
+    # Row tracks run from their spine past the last column by as much as they pass the first,
+    # so the outer cells see the same neighbours.
+    right_end = columns * width - spine_x(SPINES[0]) - 1.2
+    reach = {}
+    for row in range(rows):
+        for net, names in ROW_TRACKS.items():
+            for name in names:
+                y = row * height + drawn.upper[name]
+                drawing.box(top, METAL3, spine_x(net) - 0.15, y - TRACK_WIDTH / 2, right_end, y + TRACK_WIDTH / 2)
+                drawing.via(top, "Metal3", "Metal4", spine_x(net), y)
+                reach.setdefault(net, []).append(y)
+    # cross lines and rep leave at the left; the dummy's cross line is tied to vss there
+    for (row, name), (net, x) in positions.items():
+        y = row * height + drawn.upper[name]
+        left = spine_x("vss") if net == "vss" else -0.6
+        drawing.box(top, METAL3, left - 0.15, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
+        if net == "vss":
+            drawing.via(top, "Metal3", "Metal4", left, y)
+        else:
+            drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
+            labels[net] = True
 
     if not single:
-        draw_output_dummies(drawing, top, dummies, bus_y, lowest - 1.5, columns * width / 2)
-    missing = set(ports) - set(bus_y) - set(slot_ports.values())
+        for net, y in draw_output_dummies(drawing, top, dummies, m4).items():
+            drawing.via(top, "Metal3", "Metal4", spine_x(net), y)
+            reach[net].append(y)
+    for net in SPINES:
+        if net not in reach or net not in ports:
+            continue
+        x, low, high = spine_x(net), min(reach[net]), max(reach[net])
+        drawing.box(top, METAL4, x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+        drawing.label(top, METAL4, net, x - 0.15, low - 0.15, x + 0.15, low + 0.45)
+        labels[net] = True
+
+    missing = set(ports) - set(labels)
     if missing:
         raise RuntimeError(f"ports without a line: {sorted(missing)}")
     return drawing, top, width, height

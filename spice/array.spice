@@ -24,11 +24,11 @@ X15 inp inn outp outn ph1 ph1b ph2 ph2b cross15 rep15 vdd vss cell
 * dummy cell: no signal, cross held low, so its gated ph2 toggles every cycle
 X0 vcm vcm vcm vcm ph1 ph1b ph2 ph2b vss rep vdd vss cell
 
-* half-width dummies on the output side of the share switches, one finger a cell
+* half-width dummies on the output side of the share switches
 * every cell opens exactly one share switch onto each output, whatever the code, so one dummy line serves all
-XNDP outp ph2b outp vss sg13_lv_nmos w=11.25u l=0.3u ng=15
-XPDP outp ph2 outp vdd sg13_lv_pmos w=45u l=0.2u ng=15
-XNDN outn ph2b outn vss sg13_lv_nmos w=11.25u l=0.3u ng=15
-XPDN outn ph2 outn vdd sg13_lv_pmos w=45u l=0.2u ng=15
+XNDP outp ph2b outp vss sg13_lv_nmos w=11.25u l=0.3u
+XPDP outp ph2 outp vdd sg13_lv_pmos w=45u l=0.2u ng=4
+XNDN outn ph2b outn vss sg13_lv_nmos w=11.25u l=0.3u
+XPDN outn ph2 outn vdd sg13_lv_pmos w=45u l=0.2u ng=4
 
 .ends array

@@ -7,12 +7,12 @@ XC top bot cap_cmim w=10u l=10u
 * sampling switches (phase 1)
 * 2.9 kohm at 0.6 V, slow_cold, with the dummies and plate parasitics: 2 x 2.9k x 152f,
 * plus a cell's share of the 200 ohm source, gives 2.39 ns (7 um PMOS gave 2.85 ns, 11 um 2.45 ns)
-* The NMOS are one finger, because Magic extracts every finger as a device and the plate keeps
-* the same diffusion either way (it is the source, on the outer stripes of two fingers).
+* Every device is one finger, because Magic extracts every finger as a device. The plate is the
+* source, one stripe of diffusion.
 XNS1 inp ph1 top vss sg13_lv_nmos w=4u l=0.3u
-XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u ng=2
+XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u
 XNS2 inn ph1 bot vss sg13_lv_nmos w=4u l=0.3u
-XPS2 inn ph1b bot vdd sg13_lv_pmos w=13u l=0.2u ng=2
+XPS2 inn ph1b bot vdd sg13_lv_pmos w=13u l=0.2u
 * half-width dummies on the capacitor side
 XNDS1 top ph1b top vss sg13_lv_nmos w=2u l=0.3u
 XPDS1 top ph1 top vdd sg13_lv_pmos w=6.5u l=0.2u
@@ -43,14 +43,14 @@ XPD crs crs_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 * 1.6 ns into Ci at 0.6 V, slow_cold, so sharing is 94% complete: the trim step scales with the
 * incompleteness of sampling and sharing (2.3 um PMOS gave a 2.43 mV trim LSB at slow_cold)
 XNT1 top rep outp vss sg13_lv_nmos w=1.5u l=0.3u
-XPT1 top rep_b outp vdd sg13_lv_pmos w=6u l=0.2u ng=2
+XPT1 top rep_b outp vdd sg13_lv_pmos w=6u l=0.2u
 XNT2 bot rep outn vss sg13_lv_nmos w=1.5u l=0.3u
-XPT2 bot rep_b outn vdd sg13_lv_pmos w=6u l=0.2u ng=2
+XPT2 bot rep_b outn vdd sg13_lv_pmos w=6u l=0.2u
 * crossed share (phase 2)
 XNX1 top crs outn vss sg13_lv_nmos w=1.5u l=0.3u
-XPX1 top crs_b outn vdd sg13_lv_pmos w=6u l=0.2u ng=2
+XPX1 top crs_b outn vdd sg13_lv_pmos w=6u l=0.2u
 XNX2 bot crs outp vss sg13_lv_nmos w=1.5u l=0.3u
-XPX2 bot crs_b outp vdd sg13_lv_pmos w=6u l=0.2u ng=2
+XPX2 bot crs_b outp vdd sg13_lv_pmos w=6u l=0.2u
 
 * half-width dummies on the plate side of the share switches
 * one pair a plate serves both polarities, because exactly one share switch of a plate opens each phase 2
