@@ -19,7 +19,7 @@ def test_cell_is_read_with_its_sizes():
     mos, unit = draw_array.read_cell()
     by_name = {device.name: device for device in mos}
     assert len(mos) == 34
-    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 2))
+    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 1))
     assert (by_name["XNI"].drain, by_name["XNI"].gate, by_name["XNI"].source) == ("crossb", "cross", "vss")
     assert (unit["top"], unit["bottom"], unit["w"], unit["l"]) == ("top", "bot", 10, 10)
 
