@@ -39,13 +39,16 @@ M4_SPACE = 0.21
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 
-# Tracks of the upper channel, bottom to top. The NMOS row hangs below it and the PMOS row stands
-# above it. Positions p0 to p3 carry the cross line of the cell in that column, p4 the dummy's rep.
-# Each signal pair sits as a mirror image about a vcm track, behind supply shields, and the
-# phases keep to the far side of the inputs.
-UPPER = ["p0", "p1", "p2", "p3", "p4", "rep", "crs", "na1", "nc1", "rep_b", "crs_b", "plate",
-         "vss_a", "outp", "vcm_o", "outn", "vdd_a", "inp", "vcm_i", "inn", "vss_b",
-         "ph2b", "ph2", "ph1b", "ph1", "vdd_b"]
+# Tracks of the upper channel, bottom to top, and their pitch. The NMOS row hangs below it and
+# the PMOS row stands above it, and each row has its own plate track next to it. Positions p0 to
+# p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
+# through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
+# track behind supply shields, and the phases beyond the inputs.
+UPPER = [("plate_n", 0.6), ("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
+         ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
+         ("vss_a", 0.9), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
+         ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
+         ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 0.6)]
 # Tracks of the lower channel, which serves the gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
 # Upper tracks that run through a whole row of cells, by net
@@ -56,10 +59,14 @@ ROW_TRACKS = {"outp": ["outp"], "outn": ["outn"], "inp": ["inp"], "inn": ["inn"]
 # all three tracks of its group, and the array puts the via on one of them.
 GROUPS = {"A": ("inp", "vcm_i", "inn"), "B": ("inp", "vcm_i", "inn"),
           "C": ("outp", "vcm_o", "outn"), "D": ("outp", "vcm_o", "outn")}
-# Row spines left of the array, outermost first. The pairs are mirror images about vcm.
-SPINES = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "inp", "outp", "vcm", "outn", "inn", "vss"]
-# Output-side dummies hang below a channel under the array
-DUMMY_TRACKS = ["outp", "outn", "ph2b", "ph2", "vss", "vdd"]
+# Row spines beside the array, from its edge outwards, as mirror images. Every row track reaches
+# past the far edge as far as its spine stands off the near one. The two empty places on the right
+# hold the short ph2b and ph2 spines of the right output dummies.
+SPINES = {"left": ["vss", "outp", "vdd", "inp", "ph2b", "ph2", "vcm"],
+          "right": ["vss", "outn", "vdd", "inn", "", "", "ph1b", "ph1"]}
+SPINE_PITCH = 1.2
+# The output-side dummies of each output hang below a channel under the array, at its own side
+DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
 # Thermometer order: (column, row) of cell k, and of the dummy. An exhaustive search at the
 # drawn pitch (55.35 x 51.50 um) found no order whose first moment of cells 1 to n about the
@@ -264,9 +271,15 @@ def place_row(drawing, cell, entries, x, y, flip, m4):
             metal = "Metal4" if entry.kind == "pmos" else "Metal2"
             x += 0.6
             found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4)
+        elif entry[0] == "space":
+            x += entry[1]
+            continue
         else:
+            # the n-tap's own well reaches 0.24 um past its diffusion
+            well = 0.24 if entry[0] == "ntap1" else 0.0
             metal = "Metal4" if entry[0] == "ntap1" else "Metal2"
-            found, width = draw_tap(drawing, cell, entry[0], entry[1], x, y, flip, metal, m4)
+            found, width = draw_tap(drawing, cell, entry[0], entry[1], x + well, y, flip, metal, m4)
+            width += 2 * well
         pins += [(px, py, net, metal) for px, py, net in found]
         x += width + GAP
     return pins, x
@@ -319,8 +332,8 @@ def draw_unit(drawing, mos, unit):
     top, bottom = unit["top"], unit["bottom"]
 
     # Switches and dummies of each plate stand in one group of the upper rows, the top plate's
-    # group left of the bottom plate's, so the plates share a track. The gating logic that ph2
-    # drives closes the upper rows, and the rest of the logic has rows of its own.
+    # group left of the bottom plate's. The gating logic that ph2 drives closes the upper rows,
+    # and the rest of the logic has rows of its own beside Ci.
     def group(device):
         nets = {device.drain, device.source}
         return 0 if top in nets else 1 if bottom in nets else 2 if device.gate == "ph2" else 3
@@ -330,51 +343,54 @@ def draw_unit(drawing, mos, unit):
         for index in range(4):
             rows[(kind, index)] = sorted((d for d in mos if d.kind == kind and group(d) == index),
                                          key=lambda d: (role(d), d.name))
-    if len(rows[("nmos", 0)]) != len(rows[("nmos", 1)]) or len(rows[("pmos", 0)]) != len(rows[("pmos", 1)]):
+    if [d.gate for d in rows[("nmos", 0)]] != [d.gate for d in rows[("nmos", 1)]] or \
+            [d.gate for d in rows[("pmos", 0)]] != [d.gate for d in rows[("pmos", 1)]]:
         raise RuntimeError("the two plates must have the same devices")
     lower_n, lower_p = rows[("nmos", 3)], rows[("pmos", 3)]
 
     # heights, bottom to top: lower PMOS row, lower channel, lower NMOS row beside Ci, upper NMOS
     # row, upper channel, upper PMOS row
-    start = 0.4
     lower_p_base = row_height(lower_p) + 0.7
     lower = {net: lower_p_base + ROW_GAP + index * TRACK for index, net in enumerate(LOWER)}
     lower_n_base = lower[LOWER[-1]] + ROW_GAP
-    cap_y = 0.9
+    cap_x, cap_y = 1.2, 0.9
     tier = max(lower_n_base + row_height(lower_n), cap_y + unit["l"] + 0.6)
     upper_n_base = tier + 0.6 + row_height(rows[("nmos", 0)] + rows[("nmos", 2)])
-    upper = {net: upper_n_base + ROW_GAP + index * TRACK for index, net in enumerate(UPPER)}
-    upper_p_base = upper[UPPER[-1]] + ROW_GAP
+    upper, y = {}, upper_n_base + ROW_GAP - UPPER[0][1]
+    for net, pitch in UPPER:
+        y += pitch
+        upper[net] = y
+    upper_p_base = y + ROW_GAP
     height = upper_p_base + row_height(rows[("pmos", 0)] + rows[("pmos", 2)]) + 0.31
 
-    # upper rows: both groups start at the same x in both rows
+    # Upper rows: a tap before and after each plate group, so that every drop of the cell's inp,
+    # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
+    # in both rows.
     def span(entries):
         return sum(0.6 + (0.98 if d.kind == "nmos" else 0.88) + GAP for d in entries)
 
-    first = start + 1.0 + GAP + 0.24
-    pitch = max(span(rows[("nmos", 0)]), span(rows[("pmos", 0)]))
-    pins, ends = [], []
-    for kind, tap, base, flip in (("nmos", "ptap1", upper_n_base, True), ("pmos", "ntap1", upper_p_base, False)):
+    tap = 1.48 + GAP
+    first = 0.4 + tap
+    pitch = max(span(rows[("nmos", 0)]), span(rows[("pmos", 0)])) + tap
+    upper_pins, ends = [], []
+    for kind, name, base, flip in (("nmos", "ptap1", upper_n_base, True), ("pmos", "ntap1", upper_p_base, False)):
         net = "vss" if kind == "nmos" else "vdd"
-        found, _ = place_row(drawing, cell, [(tap, net)], start + (0.24 if tap == "ntap1" else 0), base, flip, m4)
-        pins += found
-        for index, x in ((0, first), (1, first + pitch)):
-            found, _ = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4)
-            pins += found
-        found, end = place_row(drawing, cell, rows[(kind, 2)] + [(tap, net)], first + 2 * pitch, base, flip, m4)
-        pins += found
+        for index, x in ((0, first), (1, first + pitch), (2, first + 2 * pitch)):
+            found, _ = place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)
+            upper_pins += found
+            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4)
+            upper_pins += found
+        found, end = place_row(drawing, cell, [(name, net)], end, base, flip, m4)
+        upper_pins += found
         ends.append(end)
-    upper_pins = pins
 
-    # Ci below the plate groups, the lower logic rows right of it
-    boundary = first + pitch
-    cap_x = boundary - unit["w"] / 2 - 0.3
+    # Ci at the left of the lower tier, the rest of the logic right of it
     drawing.place(cell, drawing.pcell("cmim", {"w": f"{unit['w']:.4g}u", "l": f"{unit['l']:.4g}u"}), cap_x, cap_y)
     logic_x = cap_x + unit["w"] + 0.6 + 0.6
     lower_pins, n_end = place_row(drawing, cell, [("ptap1", "vss")] + lower_n + [("ptap1", "vss")],
                                   logic_x, lower_n_base, False, m4)
     found, p_end = place_row(drawing, cell, [("ntap1", "vdd")] + lower_p + [("ntap1", "vdd")],
-                             logic_x + 0.24, lower_p_base, True, m4)
+                             logic_x, lower_p_base, True, m4)
     lower_pins += found
     width = max(ends + [n_end, p_end]) + 0.2
     # wells reach the cell's edges, so they merge with the neighbours' (NW.b)
@@ -387,43 +403,55 @@ def draw_unit(drawing, mos, unit):
         low[key] = min(low.get(key, x), x - 0.3)
         high[key] = max(high.get(key, x), x + 0.3)
 
-    # drops into the upper channel; a drop of the cell's own inp, inn, outp or outn crosses its
-    # whole group and gets its via from the array
+    # Drops into the upper channel, each plate to the track next to its own row. A drop of the
+    # cell's own inp, inn, outp or outn crosses its whole group and gets its via from the array.
     choices = []
     for pin in upper_pins:
-        x, y, net, metal = pin
+        x, _, net, metal = pin
         if net in GROUPS:
             far = GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
             drop(drawing, cell, pin, upper[far], m4, via=False)
             choices.append((x, metal, net))
-        elif net in ("vss", "vdd"):
-            drop(drawing, cell, pin, upper["vss_a" if net == "vss" else "vdd_b"], m4)
-        else:
-            drop(drawing, cell, pin, upper["plate" if net in (top, bottom) else net], m4)
-            if net in UPPER or net in (top, bottom):
-                reach(("upper", net), x)
+            continue
+        track = {"vss": "vss_a", "vdd": "vdd_b"}.get(net, net)
+        if net in (top, bottom):
+            track = "plate_n" if metal == "Metal2" else "plate_p"
+        drop(drawing, cell, pin, upper[track], m4)
+        if net not in ("vss", "vdd") and net not in ROW_TRACKS:
+            reach(("upper", track, net), x)
     for pin in lower_pins:
         drop(drawing, cell, pin, lower[pin[2]], m4)
-        reach(("lower", pin[2]), pin[0])
+        reach(("lower", pin[2], pin[2]), pin[0])
 
-    # plates: straps from Ci up to the plate track, each inside its own group
-    plate_y = upper["plate"]
+    # Plate straps rise from Ci across the whole channel and join both plate tracks of their
+    # plate. Each lands on the end of one of its plate's PMOS drops, whose Metal4 it shares,
+    # because the drops leave no room for a via pad of its own. The bottom plate's group lies
+    # right of Ci, so its Metal5 turns right above Ci.
+    def landing(net, target):
+        return min((pin[0] for pin in upper_pins if pin[2] == net and pin[3] == "Metal4"), key=lambda x: abs(x - target))
 
-    # Each strap lands on the end of one of its plate's PMOS drops, whose Metal4 it shares,
-    # because the drops leave no room for a via pad of its own.
-    strapped = {}
-    for net, target in ((top, cap_x + 1.0), (bottom, cap_x + unit["w"] - 1.0)):
-        strapped[net] = min((pin[0] for pin in upper_pins if pin[2] == net and pin[3] == "Metal4"),
-                            key=lambda x: abs(x - target))
-    top_x, bottom_x = strapped[top], strapped[bottom]
-    drawing.box(cell, METAL5, bottom_x - 0.5, cap_y + unit["l"] - 1.0, bottom_x + 0.5, plate_y + 0.3)
-    drawing.via(cell, "Metal3", "Metal5", bottom_x, plate_y)
-    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, cap_y + unit["l"] - 1.0, top_x + STRAP / 2, plate_y + 0.82)
-    drawing.via(cell, "Metal5", "TopMetal1", top_x, plate_y)
-    drawing.via(cell, "Metal3", "Metal5", top_x, plate_y)
-    drawing.box(cell, METAL5, top_x - 0.31, plate_y - 0.31, top_x + 0.31, plate_y + 0.31)
-    reach(("upper", top), top_x)
-    reach(("upper", bottom), bottom_x)
+    top_x = landing(top, cap_x + unit["w"] / 2)
+    bottom_x = landing(bottom, first + pitch + pitch / 2)
+    if not cap_x + STRAP / 2 <= top_x <= cap_x + unit["w"] - STRAP / 2:
+        raise RuntimeError("the top plate's strap misses Ci")
+    rise = cap_y + unit["l"] - 1.0
+    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, upper["plate_p"] + 0.82)
+    drawing.box(cell, METAL5, cap_x + unit["w"] - 1.0, rise, bottom_x + 0.5, rise + 1.0)
+    drawing.box(cell, METAL5, bottom_x - 0.5, rise, bottom_x + 0.5, upper["plate_p"] + 0.3)
+    for track in ("plate_n", "plate_p"):
+        y = upper[track]
+        for x in (top_x, bottom_x):
+            drawing.via(cell, "Metal3", "Metal5", x, y)
+            if track == "plate_n":
+                # a lone via pad on Metal4 is below the minimum area (M4.d)
+                drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+                m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        drawing.via(cell, "Metal5", "TopMetal1", top_x, y)
+        drawing.box(cell, METAL5, top_x - 0.31, y - 0.31, top_x + 0.31, y + 0.31)
+        reach(("upper", track, top), top_x)
+        reach(("upper", track, bottom), bottom_x)
+    # no spine under the bottom plate's strap
+    m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, upper["plate_p"])
 
     # Spines join the lower channel to the upper one over the logic rows. The cross spine crosses
     # every position and the rep spine reaches past p4, so that a via on either is the array's choice.
@@ -432,7 +460,7 @@ def draw_unit(drawing, mos, unit):
     for net in ["cross", "rep", "crs", "na1", "nc1", "rep_b", "crs_b", "vss", "vdd"]:
         bottom_y, top_y = lower[net] - 0.15, targets.get(net, upper.get(net, 0)) + 0.15
         candidates = [logic_x + 0.3 + index * 0.05 for index in range(int((width - logic_x) / 0.05))]
-        centre = (low.get(("lower", net), logic_x) + high.get(("lower", net), width)) / 2
+        centre = (low.get(("lower", net, net), logic_x) + high.get(("lower", net, net), width)) / 2
         candidates.sort(key=lambda x: abs(x - centre))
         for x in candidates:
             if m4.free(x - 0.15, bottom_y, x + 0.15, top_y):
@@ -442,7 +470,7 @@ def draw_unit(drawing, mos, unit):
         drawing.box(cell, METAL4, x - 0.15, bottom_y, x + 0.15, top_y)
         m4.add(x - 0.15, bottom_y, x + 0.15, top_y)
         drawing.via(cell, "Metal3", "Metal4", x, lower[net])
-        reach(("lower", net), x)
+        reach(("lower", net, net), x)
         if net == "cross":
             spines[net] = x
             continue
@@ -450,11 +478,11 @@ def draw_unit(drawing, mos, unit):
         if net == "rep":
             spines[net] = x
         if net not in ("vss", "vdd"):
-            reach(("upper", net), x)
+            reach(("upper", net, net), x)
 
-    for (channel, net), left in low.items():
-        y = (upper if channel == "upper" else lower)["plate" if net in (top, bottom) else net]
-        drawing.box(cell, METAL3, left, y - TRACK_WIDTH / 2, high[(channel, net)], y + TRACK_WIDTH / 2)
+    for (channel, track, net), left in low.items():
+        y = (upper if channel == "upper" else lower)[track]
+        drawing.box(cell, METAL3, left, y - TRACK_WIDTH / 2, high[(channel, track, net)], y + TRACK_WIDTH / 2)
     return Unit(cell, width, height, upper, choices, spines)
 
 
@@ -475,26 +503,48 @@ def connections(nets):
     return {letter: ("vcm_i" if letter in "AB" else "vcm_o") if net == "vcm" else net for letter, net in lines.items()}
 
 
-def spine_x(net):
-    return -1.2 - (len(SPINES) - 1 - SPINES.index(net)) * TRACK
+def spine_places(net, right_edge):
+    """x of every spine of a net, and how far its row tracks reach past the array."""
+    places = []
+    for side, names in SPINES.items():
+        if net in names:
+            offset = (names.index(net) + 1) * SPINE_PITCH
+            places.append(-offset if side == "left" else right_edge + offset)
+    if not places:
+        raise RuntimeError(f"no spine for {net}")
+    return places, max(-x if x < 0 else x - right_edge for x in places)
 
 
-def draw_output_dummies(drawing, top, dummies, m4):
-    """Output-side dummies hanging below their own channel under the array; returns its tracks."""
-    tracks = {net: -1.0 - index * TRACK for index, net in enumerate(DUMMY_TRACKS)}
+def draw_output_dummies(drawing, top, dummies, right_edge, m4):
+    """Output-side dummies of each output below the array at its spine's side, with a channel of
+    their own; returns the channel's tracks by side and net."""
+    tracks = {net: -1.0 - index * SPINE_PITCH for index, net in enumerate(DUMMY_TRACKS)}
     base = tracks[DUMMY_TRACKS[-1]] - ROW_GAP
-    nmos = [device for device in dummies if device.kind == "nmos"]
-    pmos = [device for device in dummies if device.kind == "pmos"]
-    pins, x = place_row(drawing, top, [("ptap1", "vss")] + nmos + [("ptap1", "vss")], 0.4, base, True, m4)
-    found, end = place_row(drawing, top, [("ntap1", "vdd")] + pmos + [("ntap1", "vdd")], x + 0.8, base, True, m4)
-    drawing.box(top, NWELL, x + 0.5, base - row_height(pmos) - 0.31, end, base + 0.31)
-    pins += found
-    for pin in pins:
-        drop(drawing, top, pin, tracks[pin[2]], m4)
-    for net, y in tracks.items():
-        right = max(pin[0] for pin in pins if pin[2] == net) + 0.3
-        drawing.box(top, METAL3, spine_x(net) - 0.15, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-    return tracks
+    by_output = {}
+    for device in dummies:
+        by_output.setdefault(device.drain, {})[device.kind] = device
+    found = {}
+    for output, side in (("outp", "left"), ("outn", "right")):
+        if output not in by_output or set(by_output[output]) != {"nmos", "pmos"}:
+            raise RuntimeError(f"{output}: one NMOS and one PMOS dummy expected")
+        nmos, pmos = by_output[output]["nmos"], by_output[output]["pmos"]
+        entries = [("ptap1", "vss"), nmos, ("ptap1", "vss"), ("space", 0.8), ("ntap1", "vdd"), pmos, ("ntap1", "vdd")]
+        scratch = drawing.layout.create_cell("scratch")
+        _, width = place_row(drawing, scratch, entries, 0, base, True, Metal4())
+        drawing.layout.delete_cell(scratch.cell_index())
+        x = 0.4 if side == "left" else right_edge - 0.4 - width
+        if side == "right":
+            entries.reverse()
+        pins, end = place_row(drawing, top, entries, x, base, True, m4)
+        wells = [pin[0] for pin in pins if pin[2] == "vdd"]
+        drawing.box(top, NWELL, min(wells) - 0.9, base - row_height([pmos]) - 0.31, max(wells) + 0.9, base + 0.31)
+        for pin in pins:
+            net = "out" if pin[2] == output else pin[2]
+            drop(drawing, top, pin, tracks[net], m4)
+        for net, y in tracks.items():
+            xs = [pin[0] for pin in pins if pin[2] == (output if net == "out" else net)]
+            found[(side, output if net == "out" else net)] = (y, min(xs) - 0.3, max(xs) + 0.3)
+    return found
 
 
 def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlist=ROOT / "spice" / "array.spice"):
@@ -512,10 +562,11 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
     top = drawing.layout.create_cell("cell" if single else "array")
     columns = 1 + max(column for column, _ in place.values())
     rows = 1 + max(row for _, row in place.values())
+    right_edge = columns * width
     m4 = Metal4()
 
     # cells, and the vias of their choices
-    labels = {}
+    labels = set()
     positions = {}
     for k, (column, row) in place.items():
         x0, y0 = column * width, row * height
@@ -531,41 +582,53 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
             drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["rep"], y0 + drawn.upper["p4"])
             positions[(row, "p4")] = ("rep", x0 + drawn.spines["rep"])
 
-    # Row tracks run from their spine past the last column by as much as they pass the first,
-    # so the outer cells see the same neighbours.
-    right_end = columns * width - spine_x(SPINES[0]) - 1.2
+    # row tracks, each reaching past both outer columns as far as its spine stands off
     reach = {}
-    for row in range(rows):
-        for net, names in ROW_TRACKS.items():
+    for net, names in ROW_TRACKS.items():
+        places, offset = spine_places(net, right_edge)
+        for row in range(rows):
             for name in names:
                 y = row * height + drawn.upper[name]
-                drawing.box(top, METAL3, spine_x(net) - 0.15, y - TRACK_WIDTH / 2, right_end, y + TRACK_WIDTH / 2)
-                drawing.via(top, "Metal3", "Metal4", spine_x(net), y)
-                reach.setdefault(net, []).append(y)
+                drawing.box(top, METAL3, -offset - 0.15, y - TRACK_WIDTH / 2, right_edge + offset + 0.15,
+                            y + TRACK_WIDTH / 2)
+                for x in places:
+                    drawing.via(top, "Metal3", "Metal4", x, y)
+                    reach.setdefault((net, x), []).append(y)
     # cross lines and rep leave at the left; the dummy's cross line is tied to vss there
+    vss_x = spine_places("vss", right_edge)[0][0]
     for (row, name), (net, x) in positions.items():
         y = row * height + drawn.upper[name]
-        left = spine_x("vss") if net == "vss" else -0.6
+        left = vss_x if net == "vss" else -0.6
         drawing.box(top, METAL3, left - 0.15, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
         if net == "vss":
             drawing.via(top, "Metal3", "Metal4", left, y)
         else:
             drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
-            labels[net] = True
+            labels.add(net)
 
+    # Output dummies. The right one takes ph2 and ph2b from row 0's tracks, where they reach past
+    # the right column, by spines as far below the array as the left ones.
     if not single:
-        for net, y in draw_output_dummies(drawing, top, dummies, m4).items():
-            drawing.via(top, "Metal3", "Metal4", spine_x(net), y)
-            reach[net].append(y)
-    for net in SPINES:
-        if net not in reach or net not in ports:
-            continue
-        x, low, high = spine_x(net), min(reach[net]), max(reach[net])
-        drawing.box(top, METAL4, x - 0.15, low - 0.15, x + 0.15, high + 0.15)
-        drawing.label(top, METAL4, net, x - 0.15, low - 0.15, x + 0.15, low + 0.45)
-        labels[net] = True
+        for (side, net), (y, left, right) in draw_output_dummies(drawing, top, dummies, right_edge, m4).items():
+            places, _ = spine_places(net, right_edge)
+            mine = [x for x in places if (x < 0) == (side == "left")]
+            if not mine:
+                x = right_edge + spine_places(net, right_edge)[1]
+                row_y = drawn.upper[net]
+                drawing.box(top, METAL4, x - 0.15, y - 0.15, x + 0.15, row_y + 0.15)
+                drawing.via(top, "Metal3", "Metal4", x, row_y)
+            else:
+                x = mine[0]
+                reach[(net, x)].append(y)
+            drawing.box(top, METAL3, min(x, left) - 0.15, y - TRACK_WIDTH / 2, max(x, right) + 0.15, y + TRACK_WIDTH / 2)
+            drawing.via(top, "Metal3", "Metal4", x, y)
+    for (net, x), ys in reach.items():
+        drawing.box(top, METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        if net in ports and net not in labels:
+            drawing.label(top, METAL4, net, x - 0.15, min(ys) - 0.15, x + 0.15, min(ys) + 0.45)
+            labels.add(net)
 
-    missing = set(ports) - set(labels)
+    missing = set(ports) - labels
     if missing:
         raise RuntimeError(f"ports without a line: {sorted(missing)}")
     return drawing, top, width, height
