@@ -1,6 +1,7 @@
 """Draws the multiplier array of spice/array.spice as a 4 x 4 common centroid into build/layout/array.gds."""
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -43,11 +44,12 @@ PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 # the PMOS row stands above it, and each row has its own plate track next to it. Positions p0 to
 # p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
 # through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
-# track behind supply shields, and the phases beyond the inputs.
+# track behind supply shields. ph2b drives NMOS gates only, so it sits next to the NMOS row, and
+# the other phases next to the PMOS row.
 UPPER = [("plate_n", 0.6), ("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
          ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
-         ("vss_a", 0.9), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
-         ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
+         ("ph2b", 0.9), ("vss_a", 1.2), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
+         ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
          ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 0.6)]
 # Tracks of the lower channel, which serves the gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
@@ -302,13 +304,52 @@ def row_height(devices):
 
 
 def role(device):
-    """Order of a plate's devices along its group: input switch, dummies, share switches."""
+    """A device's part in its group: input switch, dummies, share switches, gating logic."""
     nets = {device.drain, device.source}
     if nets & {"A", "B"}:
         return 0
     if device.drain == device.source:
         return 1 if device.gate in ("ph1", "ph1b") else 2
-    return 3 if device.gate in ("rep", "rep_b") else 4
+    if device.gate in ("rep", "rep_b"):
+        return 3
+    if device.gate in ("crs", "crs_b"):
+        return 4
+    return 5 if nets & {"rep_b", "na1"} else 6
+
+
+def arrange(devices, length):
+    """Order and source-drain sense of a row group that keep long drops from running side by
+    side: the cost is the shorter drop of every neighbouring pair of different nets, and a third
+    of it for the pair beyond. The group never ends on a drop of the cell's own inp, inn, outp or
+    outn, because the two plate groups are followed by different gates."""
+    best = None
+    for order in itertools.permutations(devices):
+        for turns in itertools.product((False, True), repeat=len(order)):
+            nets = ["tap"]
+            for device, turn in zip(order, turns):
+                nets += [device.gate] + ([device.drain, device.source] if turn else [device.source, device.drain])
+            if nets[-1] in GROUPS:
+                continue
+            nets.append("tap")
+            drops = [0.0 if net == "tap" else length(net) for net in nets]
+            cost = sum(min(drops[i], drops[i + step]) * (1.0 if step == 1 else 0.3)
+                       for step in (1, 2) for i in range(len(nets) - step) if nets[i] != nets[i + step])
+            if best is None or cost < best[0]:
+                best = (cost, [role(device) for device in order], turns)
+    return best[1], best[2]
+
+
+def apply(devices, roles, turns):
+    by_role = {role(device): device for device in devices}
+    if sorted(by_role) != sorted(roles) or len(by_role) != len(devices):
+        raise RuntimeError("the plate groups must hold one device of every role")
+    ordered = []
+    for index, turn in zip(roles, turns):
+        device = by_role[index]
+        if turn:
+            device.drain, device.source = device.source, device.drain
+        ordered.append(device)
+    return ordered
 
 
 class Unit:
@@ -343,9 +384,6 @@ def draw_unit(drawing, mos, unit):
         for index in range(4):
             rows[(kind, index)] = sorted((d for d in mos if d.kind == kind and group(d) == index),
                                          key=lambda d: (role(d), d.name))
-    if [d.gate for d in rows[("nmos", 0)]] != [d.gate for d in rows[("nmos", 1)]] or \
-            [d.gate for d in rows[("pmos", 0)]] != [d.gate for d in rows[("pmos", 1)]]:
-        raise RuntimeError("the two plates must have the same devices")
     lower_n, lower_p = rows[("nmos", 3)], rows[("pmos", 3)]
 
     # heights, bottom to top: lower PMOS row, lower channel, lower NMOS row beside Ci, upper NMOS
@@ -362,6 +400,23 @@ def draw_unit(drawing, mos, unit):
         upper[net] = y
     upper_p_base = y + ROW_GAP
     height = upper_p_base + row_height(rows[("pmos", 0)] + rows[("pmos", 2)]) + 0.31
+
+    def track(net, metal):
+        if net in GROUPS:
+            return GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
+        if net in (top, bottom):
+            return "plate_n" if metal == "Metal2" else "plate_p"
+        return {"vss": "vss_a", "vdd": "vdd_b"}.get(net, net)
+
+    # order and sense of the upper groups, the same for both plates
+    for kind, metal, base in (("nmos", "Metal2", upper_n_base), ("pmos", "Metal4", upper_p_base)):
+        def length(net):
+            return abs(upper[track(net, metal)] - base)
+        roles, turns = arrange(rows[(kind, 0)], length)
+        rows[(kind, 0)] = apply(rows[(kind, 0)], roles, turns)
+        rows[(kind, 1)] = apply(rows[(kind, 1)], roles, turns)
+        roles, turns = arrange(rows[(kind, 2)], length)
+        rows[(kind, 2)] = apply(rows[(kind, 2)], roles, turns)
 
     # Upper rows: a tap before and after each plate group, so that every drop of the cell's inp,
     # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
@@ -409,16 +464,12 @@ def draw_unit(drawing, mos, unit):
     for pin in upper_pins:
         x, _, net, metal = pin
         if net in GROUPS:
-            far = GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
-            drop(drawing, cell, pin, upper[far], m4, via=False)
+            drop(drawing, cell, pin, upper[track(net, metal)], m4, via=False)
             choices.append((x, metal, net))
             continue
-        track = {"vss": "vss_a", "vdd": "vdd_b"}.get(net, net)
-        if net in (top, bottom):
-            track = "plate_n" if metal == "Metal2" else "plate_p"
-        drop(drawing, cell, pin, upper[track], m4)
+        drop(drawing, cell, pin, upper[track(net, metal)], m4)
         if net not in ("vss", "vdd") and net not in ROW_TRACKS:
-            reach(("upper", track, net), x)
+            reach(("upper", track(net, metal), net), x)
     for pin in lower_pins:
         drop(drawing, cell, pin, lower[pin[2]], m4)
         reach(("lower", pin[2], pin[2]), pin[0])
@@ -541,8 +592,9 @@ def draw_output_dummies(drawing, top, dummies, right_edge, m4):
         for pin in pins:
             net = "out" if pin[2] == output else pin[2]
             drop(drawing, top, pin, tracks[net], m4)
+        # every track spans the whole block, so the output drops cross the same tracks at both sides
+        xs = [pin[0] for pin in pins]
         for net, y in tracks.items():
-            xs = [pin[0] for pin in pins if pin[2] == (output if net == "out" else net)]
             found[(side, output if net == "out" else net)] = (y, min(xs) - 0.3, max(xs) + 0.3)
     return found
 
@@ -582,10 +634,14 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
             drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["rep"], y0 + drawn.upper["p4"])
             positions[(row, "p4")] = ("rep", x0 + drawn.spines["rep"])
 
-    # row tracks, each reaching past both outer columns as far as its spine stands off
+    # Row tracks, each reaching past both outer columns as far as its spine stands off. The
+    # supply tracks reach as far as the farthest, so that they shield the outputs to their ends.
     reach = {}
+    farthest = max(spine_places(net, right_edge)[1] for net in ROW_TRACKS)
     for net, names in ROW_TRACKS.items():
         places, offset = spine_places(net, right_edge)
+        if net in ("vss", "vdd"):
+            offset = farthest
         for row in range(rows):
             for name in names:
                 y = row * height + drawn.upper[name]
