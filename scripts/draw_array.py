@@ -569,7 +569,7 @@ def spine_places(net, right_edge):
 def draw_output_dummies(drawing, top, dummies, right_edge, m4):
     """Output-side dummies of each output below the array at its spine's side, with a channel of
     their own; returns the channel's tracks by side and net."""
-    tracks = {net: -1.0 - index * SPINE_PITCH for index, net in enumerate(DUMMY_TRACKS)}
+    tracks = {net: -2.6 - index * SPINE_PITCH for index, net in enumerate(DUMMY_TRACKS)}
     base = tracks[DUMMY_TRACKS[-1]] - ROW_GAP
     by_output = {}
     for device in dummies:
@@ -650,17 +650,25 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
                 for x in places:
                     drawing.via(top, "Metal3", "Metal4", x, y)
                     reach.setdefault((net, x), []).append(y)
-    # cross lines and rep leave at the left; the dummy's cross line is tied to vss there
-    vss_x = spine_places("vss", right_edge)[0][0]
-    for (row, name), (net, x) in positions.items():
-        y = row * height + drawn.upper[name]
-        left = vss_x if net == "vss" else -0.6
-        drawing.box(top, METAL3, left - 0.15, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
-        if net == "vss":
-            drawing.via(top, "Metal3", "Metal4", left, y)
-        else:
-            drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
-            labels.add(net)
+    # Cross lines and rep leave at the left, and the dummy's cross line is tied to vss there.
+    # Every position continues on vss to the right end of its row, so that every cell sees the
+    # same tracks.
+    vss_left, vss_right = sorted(spine_places("vss", right_edge)[0])
+    for row in range(rows):
+        for index in range(5):
+            name = f"p{index}"
+            y = row * height + drawn.upper[name]
+            net, x = positions.get((row, name), ("vss", vss_left - 0.6))
+            left = vss_left if net == "vss" else -0.6
+            if x > left:
+                drawing.box(top, METAL3, left - 0.15, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
+            if net == "vss":
+                drawing.via(top, "Metal3", "Metal4", left, y)
+            else:
+                drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
+                labels.add(net)
+            drawing.box(top, METAL3, max(x + 0.6, left - 0.15), y - TRACK_WIDTH / 2, vss_right + 0.15, y + TRACK_WIDTH / 2)
+            drawing.via(top, "Metal3", "Metal4", vss_right, y)
 
     # Output dummies. The right one takes ph2 and ph2b from row 0's tracks, where they reach past
     # the right column, by spines as far below the array as the left ones.
