@@ -70,12 +70,13 @@ SPINE_PITCH = 1.2
 # The output-side dummies of each output hang below a channel under the array, at its own side
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. An exhaustive search at the
-# drawn pitch (55.35 x 51.50 um) found no order whose first moment of cells 1 to n about the
-# centre stays within 61 um for every n. This one keeps it within 75.6 um, one pitch diagonally,
-# and every odd n at the least possible, half a pitch diagonally.
-PLACE = {1: (1, 2), 2: (1, 0), 3: (2, 2), 4: (1, 3), 5: (2, 0), 6: (2, 1), 7: (2, 3), 8: (0, 0),
-         9: (3, 2), 10: (0, 1), 11: (3, 3), 12: (0, 2), 13: (3, 0), 14: (0, 3), 15: (3, 1), 0: (1, 1)}
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (29.94 x 56.11 um)
+# a search over every order found none whose first moment of cells 1 to n about the centre stays
+# below one row pitch for every n. This one stays within it, puts codes 7 and 8, between which the
+# calibration alternates, at the least possible (half a pitch diagonally, and zero), keeps the
+# dummy at the centre, and has the least sum of moments of such orders.
+PLACE = {1: (2, 1), 2: (1, 3), 3: (0, 0), 4: (3, 3), 5: (1, 0), 6: (2, 3), 7: (2, 0), 8: (1, 2),
+         9: (3, 1), 10: (0, 3), 11: (3, 0), 12: (0, 2), 13: (3, 2), 14: (0, 1), 15: (2, 2), 0: (1, 1)}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
