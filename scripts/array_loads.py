@@ -70,6 +70,17 @@ def plates(coupling):
     return found
 
 
+def neighbours(coupling, net):
+    """A net's wiring capacitance by neighbour, largest first; a cell's own nets (x3_rep_b) are
+    summed over the cells under one name (cell rep_b)."""
+    if net not in coupling:
+        raise LoadError(f"no net {net} in the extraction")
+    summed = defaultdict(float)
+    for other, value in coupling[net].items():
+        summed[re.sub(r"^x\d+_", "cell ", other)] += value
+    return sorted(summed.items(), key=lambda item: (-item[1], item[0]))
+
+
 def worst_asymmetry(coupling):
     """The phase whose coupling to outp differs most from its coupling to outn, with the difference."""
     missing = [phase for phase in PHASES if phase not in coupling]
@@ -111,9 +122,16 @@ def report(coupling, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", nargs="?", default=str(ROOT / "build" / "extracted" / "array.spice"))
+    parser.add_argument("--neighbours", action="append", default=[], metavar="NET",
+                        help="also list the neighbours of NET, largest first")
     arguments = parser.parse_args(argv)
     try:
-        print(report(*read(arguments.netlist)))
+        coupling, devices = read(arguments.netlist)
+        print(report(coupling, devices))
+        for net in arguments.neighbours:
+            print(f"neighbours of {net}, fF")
+            for other, value in neighbours(coupling, net):
+                print(f"  {other:14s} {value * 1e15:8.2f}")
     except LoadError as error:
         sys.exit(f"array_loads: {error}")
 

@@ -35,6 +35,27 @@ def test_phase_asymmetry_keeps_its_sign_in_either_order():
     assert array_loads.worst_asymmetry(outn_heavy) == ("ph2", pytest.approx(-1.5e-15))
 
 
+def test_neighbours_largest_first_with_cells_summed(case):
+    coupling, _ = case
+    assert array_loads.neighbours(coupling, "outp") == [
+        ("vss", pytest.approx(60e-15)), ("outn", pytest.approx(3e-15)),
+        ("ph1", pytest.approx(2e-15)), ("ph2", pytest.approx(0.5e-15))]
+    made_up = {"ph1": {"x1_rep_b": 1e-15, "x12_rep_b": 2e-15, "vss": 2.5e-15, "outp": 0.5e-15}}
+    assert array_loads.neighbours(made_up, "ph1") == [
+        ("cell rep_b", pytest.approx(3e-15)), ("vss", pytest.approx(2.5e-15)), ("outp", pytest.approx(0.5e-15))]
+    with pytest.raises(array_loads.LoadError):
+        array_loads.neighbours(coupling, "ph3")
+
+
+def test_neighbours_are_printed(capsys):
+    array_loads.main([str(CASES / "array_loads.spice"), "--neighbours", "outp"])
+    text = capsys.readouterr().out
+    assert "neighbours of outp, fF" in text
+    assert text.index("  vss") < text.index("  outn") < text.index("  ph1") < text.index("  ph2")
+    with pytest.raises(SystemExit):
+        array_loads.main([str(CASES / "array_loads.spice"), "--neighbours", "ph3"])
+
+
 def test_report_figures(case):
     text = array_loads.report(*case)
     assert "plate_max_fF = 9.50" in text

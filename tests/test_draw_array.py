@@ -31,16 +31,88 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
+PITCH = (29.94, 56.11)
+
+
+def least_largest_moment(pitch_x, pitch_y):
+    """The least, over every order of fifteen of the sixteen places, of the largest first moment."""
+    vectors = [((column - 1.5) * pitch_x, (row - 1.5) * pitch_y) for column in range(4) for row in range(4)]
+    moment = [math.hypot(sum(vectors[i][0] for i in range(16) if mask >> i & 1),
+                         sum(vectors[i][1] for i in range(16) if mask >> i & 1)) for mask in range(1 << 16)]
+    values = sorted(set(round(value, 6) for value in moment))
+    for bound in values:
+        reached = bytearray(1 << 16)
+        reached[0] = 1
+        for mask in range(1, 1 << 16):
+            if moment[mask] <= bound + 1e-9 and bin(mask).count("1") <= 15:
+                reached[mask] = any(reached[mask ^ (1 << i)] for i in range(16) if mask >> i & 1)
+        if any(reached[mask] for mask in range(1 << 16) if bin(mask).count("1") == 15):
+            return bound
+    raise AssertionError("no order at all")
+
+
 def test_thermometer_order_keeps_the_moment_small():
     positions = list(draw_array.PLACE.values())
     assert sorted(positions) == [(column, row) for column in range(4) for row in range(4)]
-    moments = draw_array.centroid_moments(55.0, 50.0)
-    assert max(math.hypot(x, y) for _, x, y in moments) <= math.hypot(55.0, 50.0) + 1e-9
-    # odd counts sit half a pitch diagonally from the centre
-    assert all(math.hypot(x, y) == pytest.approx(math.hypot(27.5, 25.0)) for k, x, y in moments if k % 2)
-    column, row = draw_array.PLACE[0]
+    moments = {k: math.hypot(x, y) for k, x, y in draw_array.centroid_moments(*PITCH)}
+    largest = max(moments.values())
+    assert largest == pytest.approx(PITCH[1]) == pytest.approx(least_largest_moment(*PITCH), abs=1e-5)
+    # the calibration codes at the least possible, the dummy at the centre
+    assert moments[7] == pytest.approx(math.hypot(PITCH[0] / 2, PITCH[1] / 2))
+    assert moments[8] == pytest.approx(0.0, abs=1e-9)
+    assert draw_array.PLACE[0] in [(1, 1), (1, 2), (2, 1), (2, 2)]
     # all fifteen cells are the whole array less the dummy
-    assert moments[-1][1:] == pytest.approx((-(column - 1.5) * 55.0, -(row - 1.5) * 50.0))
+    column, row = draw_array.PLACE[0]
+    last = draw_array.centroid_moments(*PITCH)[-1]
+    assert last[1:] == pytest.approx((-(column - 1.5) * PITCH[0], -(row - 1.5) * PITCH[1]))
+
+
+def test_every_cell_device_is_one_finger():
+    mos, _ = draw_array.read_cell()
+    assert all(device.ng == 1 for device in mos)
+    _, _, dummies = draw_array.read_array()
+    assert sorted((device.kind, device.ng) for device in dummies) == [("nmos", 1), ("nmos", 1), ("pmos", 4), ("pmos", 4)]
+
+
+def test_plate_swap_is_a_choice_of_track():
+    _, cells, _ = draw_array.read_array()
+    assert draw_array.connections(cells[1]) == {"A": "inp", "B": "inn", "C": "outp", "D": "outn"}
+    assert draw_array.connections(cells[2]) == {"A": "inn", "B": "inp", "C": "outn", "D": "outp"}
+    assert draw_array.connections(cells[0]) == {"A": "vcm_i", "B": "vcm_i", "C": "vcm_o", "D": "vcm_o"}
+    for letter, tracks in draw_array.GROUPS.items():
+        assert all(track in tracks for track in {draw_array.connections(cells[k])[letter] for k in range(16)})
+
+
+def test_pairs_have_mirrored_spines():
+    edge = 100.0
+    for left, right in (("inp", "inn"), ("outp", "outn")):
+        (x_left,), reach_left = draw_array.spine_places(left, edge)
+        (x_right,), reach_right = draw_array.spine_places(right, edge)
+        assert x_left < 0 < edge < x_right
+        assert -x_left == pytest.approx(x_right - edge) == pytest.approx(reach_left) == pytest.approx(reach_right)
+    assert len(draw_array.spine_places("vss", edge)[0]) == 2
+    with pytest.raises(RuntimeError):
+        draw_array.spine_places("cross1", edge)
+
+
+def test_long_drops_are_kept_apart():
+    mos, _ = draw_array.read_cell()
+    group = [device for device in mos if device.name in ("XNS1", "XNDS1", "XNT1")]
+    for device in group:
+        device.drain, device.source = {"inp": "A", "outp": "C"}.get(device.drain, device.drain), \
+            {"inp": "A", "outp": "C"}.get(device.source, device.source)
+    lengths = {"A": 20.0, "C": 15.0, "ph1": 22.0, "ph1b": 21.0, "rep": 3.0, "top": 1.0}
+    roles, turns = draw_array.arrange(group, lengths.get)
+    ordered = draw_array.apply(group, roles, turns)
+    pins = []
+    for device in ordered:
+        pins += [device.gate, device.source, device.drain]
+    long = {net for net, length in lengths.items() if length > 10}
+    # no two long drops side by side, and the group never ends on an input or output
+    assert not any(a in long and b in long and a != b for a, b in zip(pins, pins[1:]))
+    assert pins[-1] not in draw_array.GROUPS
+    with pytest.raises(RuntimeError):
+        draw_array.apply(group[:2], roles, turns)
 
 
 def test_a_new_width_is_redrawn(tmp_path):
@@ -52,3 +124,8 @@ def test_a_new_width_is_redrawn(tmp_path):
     widths = {cell.pcell_parameters_by_name().get("w") for cell in drawing.layout.each_cell()
               if cell.is_pcell_variant() and cell.pcell_declaration().name() == "pmos"}
     assert "15u" in widths and "cell" in names
+
+
+def test_order_was_searched_at_the_drawn_pitch():
+    _, _, width, height = draw_array.build(single=True)
+    assert (width, height) == pytest.approx(PITCH, abs=0.01)
