@@ -109,6 +109,137 @@ bench sources and the time-step tolerance: the bench holds no XSPICE device, so 
 trtol of 7, which moved the core bench's gain by up to 0.08 dB (Simulator options, section "The
 array bench from bench sources"). At slow_cold 0.46 dB of margin remains against the 1.5 dB row.
 
+## Row-track array of 29.94 x 56.11 um cells
+
+This drawing (scripts/draw_array.py as of this section's commit) places the sixteen cells at a
+pitch of 29.94 x 56.11 um in the same 4 x 4 common centroid. Each cell has one upper channel
+between its NMOS row (below) and its PMOS row (above), and the rest of the gating logic in a
+lower tier beside Ci. Every line that serves all cells (the phases, inp, inn, outp, outn, vcm and
+the supplies) runs as one Metal3 track through a row of four cells, at twice the local pitch, and
+the four rows are joined by one Metal4 spine per net beside the array. NMOS pins drop to the
+channel on Metal2 and PMOS pins on Metal4, so the two rows share the channel. Every device is one
+finger, except the output-side PMOS dummies (45 um in four fingers of 11.25 um), as set in
+spice/cell.spice and spice/array.spice with the same widths and lengths. The plate swap
+stays a choice of via: each drop of a cell's own inp, inn, outp or outn crosses the three tracks
+of its group (inp, vcm, inn or outp, vcm, outn) and the array puts its via on one of them, so
+every cell has the same metal. The spines stand as mirror images (outp and inp at the left, outn
+and inn at the right, each pair at equal distances), and every row track reaches past the far
+column as far as its spine stands off the near one. The order and source-drain sense of each
+row group are searched so that no two long drops of different nets run side by side, and no
+group ends on a drop of an input or output. The cross positions continue on vss to the right end
+of every row, so every cell sees the same tracks.
+
+The figures below are from `signoff extract signoff/array.toml array` and `python3
+scripts/array_loads.py` on the drawing of this section's commit, against the compact drawing
+(section "Compact drawing", as drawn at commit 11058d8).
+
+| Figure | Row-track drawing | Compact drawing | Aim |
+|---|---|---|---|
+| Cell pitch, um | 29.94 x 56.11 | 55.35 x 51.50 | |
+| Array, um | 139.3 x 244.6 (34,063 um2) | 239.4 x 226.1 | |
+| ph1, ph1b, ph2, ph2b, fF | 247, 243, 322, 158 | 376, 400, 463, 352 | 120 |
+| inp, inn, fF | 196, 191 | 353, 356 | 120 |
+| outp, outn, fF | 286, 286 (10.2 between them) | 481, 478 (70 between them) | 120 |
+| Ci top plate, bottom plate, fF | 20.1 to 20.2, 22.7 to 22.9 | 24.0, 23.5 | 10 |
+| cross1 to cross15, fF | 16 to 45 | 75 to 98 | |
+| rep, fF | 22.3 | 102.2 | |
+| Largest phase coupling difference, outp less outn, fF | -0.065 (ph1b) | 0.54 (ph1b) | 0.1 |
+| Extracted devices | 274 NMOS, 280 PMOS, 16 MIM | 302 NMOS, 398 PMOS, 16 MIM | |
+| Wiring capacitors | 2,446 | 2,387 | |
+
+The plates differ by 0.09 fF (top) and 0.17 fF (bottom) from cell to cell, most of it at the
+left column and the corner cell next to the output dummies. The schematic holds 548 devices and
+16 MIM, so the extraction adds only the six extra fingers of the two PMOS dummies. Each phase
+couples to both outputs as follows:
+
+| Phase | To outp, fF | To outn, fF |
+|---|---|---|
+| ph1 | 9.93 | 9.93 |
+| ph1b | 3.05 | 3.11 |
+| ph2 | 17.01 | 16.99 |
+| ph2b | 2.07 | 2.06 |
+
+The difference left is the cell's own: drawn alone (`--single`, its C drops on outp and D drops
+on outn) the cell gives -0.055 fF on ph1b and +0.052 fF on ph2, and the array has eight cells with
+C on outp against seven with C on outn. The array's tracks and spines alone give no difference.
+
+DRC (KLayout, one thread), LVS and extraction pass (`signoff run signoff/array.toml --only
+lock,drc,lvs,pex`, 8 to 10 s, 3 to 4 s and 3 to 4 s), and the planted fault is still caught by
+LVS (`--only faults`). The fault patch was written again for this script, since the old one no
+longer applies: every cell's output drops take their vias as in an odd cell.
+
+### What holds the aims
+
+The lines stay 1.3 to 2.7 times above the 120 fF aim. To find where the load sits, variants of
+the drawing were extracted by hand with Magic and the kit's magicrc, with signoff's extraction
+settings: the row tracks and spines alone (cells left out), and the whole array with one kind of
+drop left out. A drop that is left out takes its coupling and its share of the crossings with it.
+
+| Line | Whole array, fF | Row tracks and spines alone, fF | NMOS drops, fF | PMOS drops, fF | Rest, fF |
+|---|---|---|---|---|---|
+| ph1 | 247 | 72 | 118 | 48 | 9 |
+| ph1b | 243 | 71 | 99 | 64 | 9 |
+| ph2 | 322 | 93 | 110 | 110 | 9 |
+| ph2b | 158 | 76 | 54 | 0 | 28 |
+| inp | 196 | 74 | 55 | 59 | 8 |
+| outp | 286 | 83 | 80 | 113 | 10 |
+
+The row tracks and spines carry 70 to 90 fF of each line (about 550 um of track and 170 to 200 um
+of spine, 0.10 to 0.13 fF/um with the substrate and the neighbours 0.9 um away), and the drops the
+rest. The NMOS gates of ph1, ph1b and ph2 drop about 22 um across the channel to their tracks,
+which sit next to the PMOS row, and each such drop costs about 3.5 fF with its crossings and
+neighbours (32 of them on ph1). The largest neighbours (`python3 scripts/array_loads.py --neighbours ph2`) are the
+substrate and vss (87 fF on ph2), the cells' rep_b (39 fF), the next phase tracks (ph1b 33, ph2b
+16 fF) and vdd (30 fF). On outp they are vss (68 fF), the plates (51 fF), vcm (26 fF), the
+cells' crs_b, rep_b and crs (51 fF together) and vdd (21 fF). The row tracks and spine of one line
+already come to 70 fF, so the aim needs cells of roughly half this area as well as gate drops of a
+few um on both rows, which one channel shared by both rows cannot give.
+
+The top plate of a cell drawn alone (`--single`) carries 20.1 fF. With the PMOS plate drops left
+out, which also leaves the PMOS source and dummy stripes off the plate, it falls to 11.3 fF, and
+with the plate track by the PMOS row and the straps above the NMOS side's plate track left out as
+well, to 8.1 fF: Ci, its straps to the NMOS side, that side's drops and the NMOS stripes. The PMOS
+stripes on each plate are 44 um of Metal1 (13 um of it the sampling PMOS) and the NMOS stripes
+12.5 um. Their share has not been measured apart from the drops, but the PMOS drops are only
+1.2 um long, so the stripes alone come near the 10 fF aim.
+
+### Thermometer order
+
+The order was searched again for the new pitch over every order of fifteen of the sixteen places.
+The least largest first moment is one row pitch (56.11 um), and the new order reaches it, with
+codes 7 and 8, between which the calibration alternates, at the least possible (31.80 um and
+zero) and the dummy at the centre (place (1, 1), as before). The earlier order would have given
+63.60 um at this pitch.
+
+### Earlier cuts
+
+Two drawings were committed on the way, both passing DRC, LVS and extraction (DRC 10 s, LVS 3 s,
+extraction 3 s):
+
+| Drawing | Cell pitch, um | Array, um | ph1, ph1b, ph2, ph2b, fF | inp, inn, fF | outp, outn, fF | Plates, fF | Phase coupling difference, fF |
+|---|---|---|---|---|---|---|---|
+| First cut: dense tracks, one plate track | 28.83 x 47.41 | 128.7 x 206.4 | 351, 397, 414, 343 | 328, 326 | 427, 426 | 37 to 39 | -0.466 (ph2b) |
+| Tracks at twice the pitch, a plate track by each row, mirrored spines | 29.94 x 56.11 | 139.3 x 243.0 | 238, 284, 301, 188 | 211, 206 | 319, 319 | 19.5 to 23.0 | -0.120 (ph2) |
+
+### Array bench
+
+`signoff sim signoff/array.toml array --corner typ,slow_cold,fast_hot -j 3` on the final drawing,
+three runs side by side, one core each. CPU s is ngspice's total analysis time. The bench's
+phase sources still have the timing that the clock generator gave on the compact drawing, and it
+will be set again once the clock generator is sized for these lines.
+
+| Corner | gain_error_db | Conversion gain, dB | Cout, pF (output wiring, fF) | CPU s | Iterations |
+|---|---|---|---|---|---|
+| typ | 0.128 | -5.819 | 2.160 (291) | 299 | 81,231 |
+| slow_cold | 1.052 | -6.742 | 2.160 (291) | 274 | 79,365 |
+| fast_hot | 0.055 | -5.636 | 2.160 (291) | 282 | 80,311 |
+
+The compact drawing gave 0.152, 1.037 and 0.017 dB in 350, 315 and 366 s. The row is met at every
+corner, with 0.45 dB of margin at slow_cold. An earlier start of the same three runs on the
+previous thermometer order was stopped after about two and a half minutes, when the order was
+searched again. The whole IP still simulates the schematic array, whose sampling and share PMOS
+are now one finger as well. Its benches have not been run again on that change.
+
 ## Replica line (branch switch)
 
 These runs were made on the branch switch, where the whole IP simulates the extracted array and
