@@ -16,7 +16,6 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # layers (layer, datatype)
-ACTIV = (1, 0)
 POLY = (5, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
@@ -38,7 +37,6 @@ STRAP = 1.64         # TopMetal1 may never be narrower (TM1.a)
 M4_SPACE = 0.21
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
-PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
 
 # Tracks of the upper channel, bottom to top, and their pitch. The NMOS row hangs below it and
 # the PMOS row stands above it, and each row has its own plate track next to it. Positions p0 to
@@ -711,6 +709,7 @@ def main():
     if not arguments.single:
         print("first moment of cells 1 to n about the centre, um")
         for k, x, y in centroid_moments(width, height):
+            x, y = round(x, 2) + 0.0, round(y, 2) + 0.0
             print(f"  n = {k:2d}  x = {x:7.2f}  y = {y:7.2f}  |M| = {math.hypot(x, y):6.2f}")
 
 
