@@ -5,19 +5,19 @@
 XC top bot cap_cmim w=10u l=10u
 
 * sampling switches (phase 1)
-* 2.9 kohm at 0.6 V, slow_cold, with the dummies and plate parasitics: 2 x 2.9k x 152f,
-* plus a cell's share of the 200 ohm source, gives 2.39 ns (7 um PMOS gave 2.85 ns, 11 um 2.45 ns)
+* 2.6 kohm at 0.6 V, slow_cold: with the drawn plates (20 to 23 fF) and a cell's share of the
+* 200 ohm source the time constant is 2.3 ns in the extracted array (4 / 13 um gave 2.45 ns)
 * Every device is one finger, because Magic extracts every finger as a device. The plate is the
 * source, one stripe of diffusion.
-XNS1 inp ph1 top vss sg13_lv_nmos w=4u l=0.3u
-XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u
-XNS2 inn ph1 bot vss sg13_lv_nmos w=4u l=0.3u
-XPS2 inn ph1b bot vdd sg13_lv_pmos w=13u l=0.2u
+XNS1 inp ph1 top vss sg13_lv_nmos w=4.4u l=0.3u
+XPS1 inp ph1b top vdd sg13_lv_pmos w=14.4u l=0.2u
+XNS2 inn ph1 bot vss sg13_lv_nmos w=4.4u l=0.3u
+XPS2 inn ph1b bot vdd sg13_lv_pmos w=14.4u l=0.2u
 * half-width dummies on the capacitor side
-XNDS1 top ph1b top vss sg13_lv_nmos w=2u l=0.3u
-XPDS1 top ph1 top vdd sg13_lv_pmos w=6.5u l=0.2u
-XNDS2 bot ph1b bot vss sg13_lv_nmos w=2u l=0.3u
-XPDS2 bot ph1 bot vdd sg13_lv_pmos w=6.5u l=0.2u
+XNDS1 top ph1b top vss sg13_lv_nmos w=2.2u l=0.3u
+XPDS1 top ph1 top vdd sg13_lv_pmos w=7.2u l=0.2u
+XNDS2 bot ph1b bot vss sg13_lv_nmos w=2.2u l=0.3u
+XPDS2 bot ph1 bot vdd sg13_lv_pmos w=7.2u l=0.2u
 
 * phase-2 gating, one NAND2 and inverter a polarity
 * crossb: minimum inverter, it moves only in phase 1
