@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all check test signoff sim tables logic-reset crossings layout picture clean
+.PHONY: all check test signoff sim tables logic-reset crossings phase-sources layout picture clean
 all: mixcal-cosim layout
 
 include rtl/mixcal.mk
@@ -38,6 +38,11 @@ clean:
 # block benches at the crossings of the corners, outside CI; results in runs/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# the array bench's phase and cross sources, from the whole IP's phase timing at three corners
+phase-sources: all
+	signoff sim benches/phase_timing.toml phase_timing --corner typ,slow_cold,fast_hot -j 3
+	$(PYTHON) scripts/phase_sources.py
 
 # drawn array, redrawn from the sizes in spice/cell.spice and spice/array.spice
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
