@@ -6,38 +6,11 @@ chequer mixer array: conversion gain of the extracted array from bench phases an
 .param cycles=214
 .csparam tstop={t0+cycles*period}
 
-* Phase timing of the product clock generator on the extracted array, from a copy of the timing
-* bench at each corner (Drawn array runs, section "Bench sources"). The corner is told by its
-* supply, so a deck at any other supply stops below.
+* Phase timing of the whole IP at each corner, written by scripts/phase_sources.py (`make
+* phase-sources`). The corner is told by its supply, so a deck at any other supply stops below.
 .param slow={abs(vdd-1.08)<1m} fast={abs(vdd-1.32)<1m} typical={abs(vdd-1.2)<1m}
 .csparam known={slow+fast+typical}
-
-* driver resistances: last stage of each phase, and a decoder NAND2 for the cross lines
-.param rph1={slow ? 63 : fast ? 33.9 : 44.1}
-.param rph1b={slow ? 42 : fast ? 22.6 : 29.4}
-.param rph2={slow ? 84 : fast ? 45.2 : 58.8}
-.param rph2b={slow ? 220 : fast ? 120 : 155}
-.param rcross={slow ? 4.6k : fast ? 2.4k : 3.1k}
-
-* source edges: start after the clk edge, first and second ramp, and the width between them
-.param ph1_at={slow ? 1945p : fast ? 837p : 1186p}
-.param ph1_first={slow ? 65p : fast ? 32p : 47p}
-.param ph1_second={slow ? 25p : fast ? 20p : 20p}
-.param ph1_width={slow ? 3604p : fast ? 4428p : 4174p}
-.param ph1b_at={slow ? 1837p : fast ? 778p : 1118p}
-.param ph1b_first={slow ? 83p : fast ? 56p : 56p}
-.param ph1b_second={slow ? 105p : fast ? 63p : 80p}
-.param ph1b_width={slow ? 3540p : fast ? 4385p : 4130p}
-.param ph2_at={slow ? 439p : fast ? 200p : 286p}
-.param ph2_first={slow ? 108p : fast ? 76p : 74p}
-.param ph2_second={slow ? 152p : fast ? 78p : 112p}
-.param ph2_width={slow ? 5410p : fast ? 5172p : 5255p}
-.param ph2b_at={slow ? 303p : fast ? 144p : 194p}
-.param ph2b_first={slow ? 214p : fast ? 108p : 153p}
-.param ph2b_second={slow ? 95p : fast ? 68p : 46p}
-.param ph2b_width={slow ? 5410p : fast ? 5182p : 5269p}
-* cross sources switch so that the lines cross half supply when the decoder's do on average
-.param cross_at={t0+(slow ? 2659p : fast ? 1135p : 1621p)}
+.include benches/data/phase_sources.spice
 
 * supplies, one a block group
 Vsw vdd_sw 0 {vdd}
