@@ -23,18 +23,20 @@ XNA2 na1 clkd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 XPA1 x1 clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XPA2 x1 repn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * phase 2 waits for the ph1b line to rise
-* NAND B: 1 um stacks into 7.5 um of gates took 99 ps at slow_cold, 2 um stacks into 10.5 um 85 ps
-XNB1 x2 ph1bd nb1 vss sg13_lv_nmos w=2u l=0.13u
-XNB2 nb1 clkn vss vss sg13_lv_nmos w=2u l=0.13u
-XPB1 x2 clkn vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XPB2 x2 ph1bd vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+* NAND B: 1 um stacks into 7.5 um of gates took 99 ps at slow_cold, 2 um stacks into 10.5 um 85 ps;
+* 3 um stacks drive the 15 um of the drivers for the drawn lines
+XNB1 x2 ph1bd nb1 vss sg13_lv_nmos w=3u l=0.13u
+XNB2 nb1 clkn vss vss sg13_lv_nmos w=3u l=0.13u
+XPB1 x2 clkn vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XPB2 x2 ph1bd vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 
-* gap delay, two minimum inverters
+* gap delay, two inverters
 * ph1 falls one stage after ph1b rises, and these two stages hold phase 2 until ph1 is down
-XNG1 ph1bm ph1b vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPG1 ph1bm ph1b vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-XNG2 ph1bd ph1bm vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPG2 ph1bd ph1bm vdd vdd sg13_lv_pmos w=0.75u l=0.13u
+* (minimum inverters left the largest gap at 0.566 ns at slow_cold on the drawn lines, 1 / 1.5 um 0.531 ns)
+XNG1 ph1bm ph1b vss vss sg13_lv_nmos w=1u l=0.13u
+XPG1 ph1bm ph1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XNG2 ph1bd ph1bm vss vss sg13_lv_nmos w=1u l=0.13u
+XPG2 ph1bd ph1bm vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 
 * phase-1 drivers
 * w1 feeds ph1b, the ph1 taper and the strobe, so the path from rep to ph1b has four stages
@@ -53,18 +55,18 @@ XP13 ph1 y2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
 XN16 strobe w1 vss vss sg13_lv_nmos w=1u l=0.13u
 XP16 strobe w1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* ph2 driver, into about 0.6 pF of gating inputs and dummy gates, 0.75 pF with 1.5 times the dummies
-* (16 / 32 um gave 162 ps at slow_cold, 24 / 48 um 133 ps with the larger dummies)
-XN21 y3 x2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XP21 y3 x2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-XN22 y4 y3 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XP22 y4 y3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-XN23 ph2 y4 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
-XP23 ph2 y4 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
-* ph2b driver, into about 0.2 pF of dummy gates (6 / 12 um gave 132 ps at slow_cold, 9 / 18 um 117 ps
-* with 1.5 times the dummies)
-XN24 w2 x2 vss vss sg13_lv_nmos w=2u l=0.13u
-XP24 w2 x2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XN25 ph2b w2 vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-XP25 ph2b w2 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
+* ph2 driver, into the gating inputs and dummy gates and 322 fF of drawn wiring
+* (24 / 48 um gave 156 ps at slow_cold on the drawn lines)
+XN21 y3 x2 vss vss sg13_lv_nmos w=2u l=0.13u
+XP21 y3 x2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XN22 y4 y3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XP22 y4 y3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XN23 ph2 y4 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+XP23 ph2 y4 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32
+* ph2b driver, into the dummy gates and 158 fF of drawn wiring (9 / 18 um gave 176 ps at slow_cold
+* on the drawn lines)
+XN24 w2 x2 vss vss sg13_lv_nmos w=3u l=0.13u
+XP24 w2 x2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+XN25 ph2b w2 vss vss sg13_lv_nmos w=14u l=0.13u ng=4
+XP25 ph2b w2 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
 .ends clockgen
