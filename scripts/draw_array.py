@@ -68,11 +68,11 @@ SPINE_PITCH = 1.2
 # The output-side dummies of each output hang below a channel under the array, at its own side
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (29.94 x 56.11 um)
-# a search over every order found none whose first moment of cells 1 to n about the centre stays
-# below one row pitch for every n. This one stays within it, puts codes 7 and 8, between which the
-# calibration alternates, at the least possible (half a pitch diagonally, and zero), keeps the
-# dummy at the centre, and has the least sum of moments of such orders.
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 49.61 um)
+# no order keeps the first moment of cells 1 to n about the centre below 51.52 um (one and a half
+# columns by half a row) for every n. This one reaches that bound, puts codes 7 and 8, between
+# which the calibration alternates, at the least possible (half a pitch diagonally, and zero),
+# keeps the dummy at the centre, and has the least sum of moments of such orders.
 PLACE = {1: (2, 1), 2: (1, 3), 3: (0, 0), 4: (3, 3), 5: (1, 0), 6: (2, 3), 7: (2, 0), 8: (1, 2),
          9: (3, 1), 10: (0, 3), 11: (3, 0), 12: (0, 2), 13: (3, 2), 14: (0, 1), 15: (2, 2), 0: (1, 1)}
 
@@ -240,8 +240,19 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4):
     pins = []
     for index, (left, right) in enumerate(metal1):
         centre = x + (left + right) / 2
+        if joined(device) and index % 2 == 0 and index < device.ng:
+            continue
         pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
         pins.append((centre, y + sign * 0.15, device.source if index % 2 == 0 else device.drain))
+
+    # Outer stripes of an even finger count meet on Metal2 at the far end and only the last one
+    # drops, so the channel sees one drop of that net.
+    if joined(device):
+        far = y + sign * (max(box.top for box in (s.dbox for s in child.shapes(drawing.layer(METAL1)).each())) - 0.15)
+        outer = [x + (left + right) / 2 for index, (left, right) in enumerate(metal1) if index % 2 == 0]
+        for centre in outer:
+            drawing.via(cell, "Metal1", "Metal2", centre, far)
+        drawing.box(cell, METAL2, outer[0] - 0.145, far - 0.145, outer[-1] + 0.145, far + 0.145)
 
     # gate bar and contact
     drawing.box(cell, POLY, x - 0.6, y - sign * 0.48, x + poly[-1][1], y - sign * 0.15)
@@ -249,8 +260,12 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4):
     # the contact's own Metal1 is below the minimum area (M1.d)
     drawing.box(cell, METAL1, x - 0.595, y - sign * 0.13, x - 0.305, y - sign * 0.53)
     pins.append((x - 0.45, y - sign * 0.33, device.gate))
-    width = child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
-    return pins, width
+    return pins, device_width(drawing, device)
+
+
+def device_width(drawing, device):
+    child = drawing.pcell(device.kind, device.params())
+    return child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
 
 
 def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
@@ -316,6 +331,28 @@ def role(device):
     return 5 if nets & {"rep_b", "na1"} else 6
 
 
+def joined(device):
+    return device.ng % 2 == 0 and device.drain != device.source
+
+
+def stripe_nets(device, turn):
+    """Nets dropped from a device's stripes, left to right; a joined outer stripe drops nothing."""
+    first, second = (device.drain, device.source) if turn else (device.source, device.drain)
+    nets = [first if index % 2 == 0 else second for index in range(device.ng + 1)]
+    if joined(device):
+        nets = ["tap" if index % 2 == 0 and index < device.ng else net for index, net in enumerate(nets)]
+    return nets
+
+
+def allowed(device, turn):
+    """A device of an even number of fingers keeps its plate on the inner stripes, which halves
+    the plate's diffusion and Metal1."""
+    if device.ng % 2 or device.drain == device.source:
+        return True
+    inner = device.source if turn else device.drain
+    return inner not in GROUPS
+
+
 def arrange(devices, length):
     """Order and source-drain sense of a row group that keep long drops from running side by
     side: the cost is the shorter drop of every neighbouring pair of different nets, and a third
@@ -324,9 +361,11 @@ def arrange(devices, length):
     best = None
     for order in itertools.permutations(devices):
         for turns in itertools.product((False, True), repeat=len(order)):
+            if any(not allowed(device, turn) for device, turn in zip(order, turns)):
+                continue
             nets = ["tap"]
             for device, turn in zip(order, turns):
-                nets += [device.gate] + ([device.drain, device.source] if turn else [device.source, device.drain])
+                nets += [device.gate] + stripe_nets(device, turn)
             if nets[-1] in GROUPS:
                 continue
             nets.append("tap")
@@ -421,7 +460,7 @@ def draw_unit(drawing, mos, unit):
     # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
     # in both rows.
     def span(entries):
-        return sum(0.6 + (0.98 if d.kind == "nmos" else 0.88) + GAP for d in entries)
+        return sum(0.6 + device_width(drawing, d) + GAP for d in entries)
 
     tap = 1.48 + GAP
     first = 0.4 + tap

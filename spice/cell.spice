@@ -7,12 +7,12 @@ XC top bot cap_cmim w=10u l=10u
 * sampling switches (phase 1)
 * 2.9 kohm at 0.6 V, slow_cold, with the dummies and plate parasitics: 2 x 2.9k x 152f,
 * plus a cell's share of the 200 ohm source, gives 2.39 ns (7 um PMOS gave 2.85 ns, 11 um 2.45 ns)
-* Every device is one finger, because Magic extracts every finger as a device. The plate is the
-* source, one stripe of diffusion.
+* Magic extracts every finger as a device, so most devices are one finger. The sampling PMOS
+* has two, with the plate on the middle stripe: half the plate diffusion and a cell 6.5 um lower.
 XNS1 inp ph1 top vss sg13_lv_nmos w=4u l=0.3u
-XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u
+XPS1 inp ph1b top vdd sg13_lv_pmos w=13u l=0.2u ng=2
 XNS2 inn ph1 bot vss sg13_lv_nmos w=4u l=0.3u
-XPS2 inn ph1b bot vdd sg13_lv_pmos w=13u l=0.2u
+XPS2 inn ph1b bot vdd sg13_lv_pmos w=13u l=0.2u ng=2
 * half-width dummies on the capacitor side
 XNDS1 top ph1b top vss sg13_lv_nmos w=2u l=0.3u
 XPDS1 top ph1 top vdd sg13_lv_pmos w=6.5u l=0.2u

@@ -19,7 +19,7 @@ def test_cell_is_read_with_its_sizes():
     mos, unit = draw_array.read_cell()
     by_name = {device.name: device for device in mos}
     assert len(mos) == 34
-    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 1))
+    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 2))
     assert (by_name["XNI"].drain, by_name["XNI"].gate, by_name["XNI"].source) == ("crossb", "cross", "vss")
     assert (unit["top"], unit["bottom"], unit["w"], unit["l"]) == ("top", "bot", 10, 10)
 
@@ -31,7 +31,7 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
-PITCH = (29.94, 56.11)
+PITCH = (30.10, 49.61)
 
 
 def least_largest_moment(pitch_x, pitch_y):
@@ -56,7 +56,8 @@ def test_thermometer_order_keeps_the_moment_small():
     assert sorted(positions) == [(column, row) for column in range(4) for row in range(4)]
     moments = {k: math.hypot(x, y) for k, x, y in draw_array.centroid_moments(*PITCH)}
     largest = max(moments.values())
-    assert largest == pytest.approx(PITCH[1]) == pytest.approx(least_largest_moment(*PITCH), abs=1e-5)
+    assert largest == pytest.approx(math.hypot(1.5 * PITCH[0], PITCH[1] / 2))
+    assert largest == pytest.approx(least_largest_moment(*PITCH), abs=1e-5)
     # the calibration codes at the least possible, the dummy at the centre
     assert moments[7] == pytest.approx(math.hypot(PITCH[0] / 2, PITCH[1] / 2))
     assert moments[8] == pytest.approx(0.0, abs=1e-9)
@@ -67,11 +68,25 @@ def test_thermometer_order_keeps_the_moment_small():
     assert last[1:] == pytest.approx((-(column - 1.5) * PITCH[0], -(row - 1.5) * PITCH[1]))
 
 
-def test_every_cell_device_is_one_finger():
+def test_only_the_sampling_pmos_has_two_fingers():
     mos, _ = draw_array.read_cell()
-    assert all(device.ng == 1 for device in mos)
+    assert sorted(device.name for device in mos if device.ng != 1) == ["XPS1", "XPS2"]
+    assert all(device.ng == 2 for device in mos if device.name in ("XPS1", "XPS2"))
     _, _, dummies = draw_array.read_array()
     assert sorted((device.kind, device.ng) for device in dummies) == [("nmos", 1), ("nmos", 1), ("pmos", 4), ("pmos", 4)]
+
+
+def test_two_fingers_keep_the_plate_inside():
+    mos, _ = draw_array.read_cell()
+    switch = next(device for device in mos if device.name == "XPS1")
+    switch.drain, switch.source = "A", "top"
+    # the plate must take the middle stripe, and the outer stripes drop once
+    assert draw_array.allowed(switch, True) and not draw_array.allowed(switch, False)
+    assert draw_array.stripe_nets(switch, True) == ["tap", "top", "A"]
+    assert draw_array.stripe_nets(switch, False) == ["tap", "A", "top"]
+    dummy = next(device for device in mos if device.name == "XPDS1")
+    dummy.ng = 2
+    assert draw_array.allowed(dummy, False) and draw_array.stripe_nets(dummy, False) == ["top"] * 3
 
 
 def test_plate_swap_is_a_choice_of_track():
