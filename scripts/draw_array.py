@@ -35,6 +35,9 @@ ROW_GAP = 1.2        # from a row's base to its nearest track
 GAP = 0.3            # between neighbouring devices of a row
 STRAP = 1.64         # TopMetal1 may never be narrower (TM1.a)
 M4_SPACE = 0.21
+M5_SPACE = 0.21
+CAP_METAL5 = 0.6     # Ci's Metal5 past its MIM
+STRAP_METAL5 = 0.3
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 
@@ -44,11 +47,11 @@ CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross
 # through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
 # track behind supply shields. ph2b drives NMOS gates only, so it sits next to the NMOS row, and
 # the other phases next to the PMOS row.
-UPPER = [("plate_n", 0.6), ("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
+UPPER = [("plate_n", 0.6), ("p0", 1.2), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
          ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
          ("ph2b", 0.9), ("vss_a", 1.2), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
          ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
-         ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 0.6)]
+         ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 1.2)]
 # Tracks of the lower channel, which serves the gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
 # Upper tracks that run through a whole row of cells, by net
@@ -68,8 +71,8 @@ SPINE_PITCH = 1.2
 # The output-side dummies of each output hang below a channel under the array, at its own side
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 49.61 um)
-# no order keeps the first moment of cells 1 to n about the centre below 51.52 um (one and a half
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 50.81 um)
+# no order keeps the first moment of cells 1 to n about the centre below 51.81 um (one and a half
 # columns by half a row) for every n. This one reaches that bound, puts codes 7 and 8, between
 # which the calibration alternates, at the least possible (half a pitch diagonally, and zero),
 # keeps the dummy at the centre, and has the least sum of moments of such orders.
@@ -523,20 +526,25 @@ def draw_unit(drawing, mos, unit):
     bottom_x = landing(bottom, first + pitch + pitch / 2)
     if not cap_x + STRAP / 2 <= top_x <= cap_x + unit["w"] - STRAP / 2:
         raise RuntimeError("the top plate's strap misses Ci")
+    # The top plate leaves Ci on TopMetal1 only as far as Ci's own Metal5 reaches, and then both
+    # straps are narrow Metal5. TopMetal1 can't be narrower than 1.64 um and carries far more.
     rise = cap_y + unit["l"] - 1.0
-    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, upper["plate_p"] + 0.82)
+    turn = cap_y + unit["l"] + CAP_METAL5 + M5_SPACE + 0.31
+    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, turn + 0.82)
+    drawing.via(cell, "Metal5", "TopMetal1", top_x, turn)
+    drawing.box(cell, METAL5, top_x - 0.31, turn - 0.31, top_x + 0.31, turn + 0.31)
     drawing.box(cell, METAL5, cap_x + unit["w"] - 1.0, rise, bottom_x + 0.5, rise + 1.0)
-    drawing.box(cell, METAL5, bottom_x - 0.5, rise, bottom_x + 0.5, upper["plate_p"] + 0.3)
+    for x, start in ((top_x, turn), (bottom_x, rise)):
+        drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, upper["plate_p"] + 0.31)
     for track in ("plate_n", "plate_p"):
         y = upper[track]
         for x in (top_x, bottom_x):
             drawing.via(cell, "Metal3", "Metal5", x, y)
+            drawing.box(cell, METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
             if track == "plate_n":
                 # a lone via pad on Metal4 is below the minimum area (M4.d)
                 drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
                 m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        drawing.via(cell, "Metal5", "TopMetal1", top_x, y)
-        drawing.box(cell, METAL5, top_x - 0.31, y - 0.31, top_x + 0.31, y + 0.31)
         reach(("upper", track, top), top_x)
         reach(("upper", track, bottom), bottom_x)
     # no spine under the bottom plate's strap

@@ -31,7 +31,7 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
-PITCH = (30.10, 49.61)
+PITCH = (30.10, 50.81)
 
 
 def least_largest_moment(pitch_x, pitch_y):
