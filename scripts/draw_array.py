@@ -38,20 +38,21 @@ M4_SPACE = 0.21
 M5_SPACE = 0.21
 CAP_METAL5 = 0.6     # Ci's Metal5 past its MIM
 STRAP_METAL5 = 0.3
+PLATE_DEPTH = 1.0    # plate stripes are joined this far inside their row
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 
 # Tracks of the upper channel, bottom to top, and their pitch. The NMOS row hangs below it and
-# the PMOS row stands above it, and each row has its own plate track next to it. Positions p0 to
-# p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
+# the PMOS row stands above it. The plates have no track here, because a bar inside each row
+# joins their stripes. Positions p0 to p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
 # through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
 # track behind supply shields. ph2b drives NMOS gates only, so it sits next to the NMOS row, and
 # the other phases next to the PMOS row.
-UPPER = [("plate_n", 0.6), ("p0", 1.2), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
+UPPER = [("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
          ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
          ("ph2b", 0.9), ("vss_a", 1.2), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
          ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
-         ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 1.2)]
+         ("ph1", 1.2), ("vdd_b", 1.2)]
 # Tracks of the lower channel, which serves the gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
 # Upper tracks that run through a whole row of cells, by net
@@ -71,8 +72,8 @@ SPINE_PITCH = 1.2
 # The output-side dummies of each output hang below a channel under the array, at its own side
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 50.81 um)
-# no order keeps the first moment of cells 1 to n about the centre below 51.81 um (one and a half
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 48.41 um)
+# no order keeps the first moment of cells 1 to n about the centre below 51.23 um (one and a half
 # columns by half a row) for every n. This one reaches that bound, puts codes 7 and 8, between
 # which the calibration alternates, at the least possible (half a pitch diagonally, and zero),
 # keeps the dummy at the centre, and has the least sum of moments of such orders.
@@ -225,7 +226,7 @@ def pin_via(drawing, cell, metal, x, y, bottom, m4):
         m4.add(x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def draw_device(drawing, cell, device, x, y, flip, metal, m4):
+def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
     """One transistor with its gate strap; returns its pins as (x, y, net) and its width.
 
     The channel lies below the device (flip puts it above). The gate fingers are joined by a poly
@@ -240,13 +241,24 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4):
     if len(metal1) != device.ng + 1 or len(poly) != device.ng:
         raise RuntimeError(f"{device.name}: unexpected PCell ({len(metal1)} stripes, {len(poly)} fingers)")
 
+    length = device.w / device.ng
     pins = []
     for index, (left, right) in enumerate(metal1):
         centre = x + (left + right) / 2
+        net = device.source if index % 2 == 0 else device.drain
         if joined(device) and index % 2 == 0 and index < device.ng:
             continue
+        if net in inner:
+            # a stripe shorter than the depth reaches the bar by a Metal2 jog
+            depth = y + sign * PLATE_DEPTH
+            contact = y + sign * min(PLATE_DEPTH, length - 0.15)
+            drawing.via(cell, "Metal1", "Metal2", centre, contact)
+            drawing.via(cell, "Metal2", "Metal3", centre, depth)
+            drawing.box(cell, METAL2, centre - 0.145, min(contact, depth) - 0.25, centre + 0.145, max(contact, depth) + 0.25)
+            pins.append((centre, depth, net, "Metal3"))
+            continue
         pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
-        pins.append((centre, y + sign * 0.15, device.source if index % 2 == 0 else device.drain))
+        pins.append((centre, y + sign * 0.15, net))
 
     # Outer stripes of an even finger count meet on Metal2 at the far end and only the last one
     # drops, so the channel sees one drop of that net.
@@ -282,14 +294,15 @@ def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
     return [(x + size / 2, centre_y, net)], size
 
 
-def place_row(drawing, cell, entries, x, y, flip, m4):
-    """Devices and taps left to right from x; returns pins and the next free x."""
+def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
+    """Devices and taps left to right from x; returns pins and the next free x. Stripes of the
+    inner nets are joined inside the row on Metal3 instead of dropping to the channel."""
     pins = []
     for entry in entries:
         if isinstance(entry, Mos):
             metal = "Metal4" if entry.kind == "pmos" else "Metal2"
             x += 0.6
-            found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4)
+            found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4, inner)
         elif entry[0] == "space":
             x += entry[1]
             continue
@@ -299,7 +312,7 @@ def place_row(drawing, cell, entries, x, y, flip, m4):
             metal = "Metal4" if entry[0] == "ntap1" else "Metal2"
             found, width = draw_tap(drawing, cell, entry[0], entry[1], x + well, y, flip, metal, m4)
             width += 2 * well
-        pins += [(px, py, net, metal) for px, py, net in found]
+        pins += [pin if len(pin) == 4 else (*pin, metal) for pin in found]
         x += width + GAP
     return pins, x
 
@@ -445,13 +458,13 @@ def draw_unit(drawing, mos, unit):
     def track(net, metal):
         if net in GROUPS:
             return GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
-        if net in (top, bottom):
-            return "plate_n" if metal == "Metal2" else "plate_p"
         return {"vss": "vss_a", "vdd": "vdd_b"}.get(net, net)
 
     # order and sense of the upper groups, the same for both plates
     for kind, metal, base in (("nmos", "Metal2", upper_n_base), ("pmos", "Metal4", upper_p_base)):
         def length(net):
+            if net in (top, bottom):
+                return 0.0
             return abs(upper[track(net, metal)] - base)
         roles, turns = arrange(rows[(kind, 0)], length)
         rows[(kind, 0)] = apply(rows[(kind, 0)], roles, turns)
@@ -474,7 +487,7 @@ def draw_unit(drawing, mos, unit):
         for index, x in ((0, first), (1, first + pitch), (2, first + 2 * pitch)):
             found, _ = place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)
             upper_pins += found
-            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4)
+            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4, (top, bottom))
             upper_pins += found
         found, end = place_row(drawing, cell, [(name, net)], end, base, flip, m4)
         upper_pins += found
@@ -499,11 +512,16 @@ def draw_unit(drawing, mos, unit):
         low[key] = min(low.get(key, x), x - 0.3)
         high[key] = max(high.get(key, x), x + 0.3)
 
-    # Drops into the upper channel, each plate to the track next to its own row. A drop of the
-    # cell's own inp, inn, outp or outn crosses its whole group and gets its via from the array.
+    # Drops into the upper channel. A drop of the cell's own inp, inn, outp or outn crosses its
+    # whole group and gets its via from the array. The plate stripes drop nothing, since a Metal3
+    # bar inside each row joins them.
     choices = []
+    bars = {}
     for pin in upper_pins:
-        x, _, net, metal = pin
+        x, y, net, metal = pin
+        if metal == "Metal3":
+            bars.setdefault(net, {}).setdefault(y, []).append(x)
+            continue
         if net in GROUPS:
             drop(drawing, cell, pin, upper[track(net, metal)], m4, via=False)
             choices.append((x, metal, net))
@@ -514,13 +532,14 @@ def draw_unit(drawing, mos, unit):
     for pin in lower_pins:
         drop(drawing, cell, pin, lower[pin[2]], m4)
         reach(("lower", pin[2], pin[2]), pin[0])
+    if sorted(bars) != sorted((top, bottom)) or any(len(rows) != 2 for rows in bars.values()):
+        raise RuntimeError("every plate needs one bar in each upper row")
 
-    # Plate straps rise from Ci across the whole channel and join both plate tracks of their
-    # plate. Each lands on the end of one of its plate's PMOS drops, whose Metal4 it shares,
-    # because the drops leave no room for a via pad of its own. The bottom plate's group lies
-    # right of Ci, so its Metal5 turns right above Ci.
+    # Plate straps rise from Ci through the NMOS row and the channel to the PMOS row, over one of
+    # the plate's PMOS stripes, and join both bars. The bottom plate's group lies right of Ci, so
+    # its Metal5 turns right above Ci.
     def landing(net, target):
-        return min((pin[0] for pin in upper_pins if pin[2] == net and pin[3] == "Metal4"), key=lambda x: abs(x - target))
+        return min(bars[net][max(bars[net])], key=lambda x: abs(x - target))
 
     top_x = landing(top, cap_x + unit["w"] / 2)
     bottom_x = landing(bottom, first + pitch + pitch / 2)
@@ -534,21 +553,17 @@ def draw_unit(drawing, mos, unit):
     drawing.via(cell, "Metal5", "TopMetal1", top_x, turn)
     drawing.box(cell, METAL5, top_x - 0.31, turn - 0.31, top_x + 0.31, turn + 0.31)
     drawing.box(cell, METAL5, cap_x + unit["w"] - 1.0, rise, bottom_x + 0.5, rise + 1.0)
-    for x, start in ((top_x, turn), (bottom_x, rise)):
-        drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, upper["plate_p"] + 0.31)
-    for track in ("plate_n", "plate_p"):
-        y = upper[track]
-        for x in (top_x, bottom_x):
+    for net, x, start in ((top, top_x, turn), (bottom, bottom_x, rise)):
+        drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, max(bars[net]) + 0.31)
+        for y, xs in bars[net].items():
+            drawing.box(cell, METAL3, min(xs + [x]) - 0.15, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.15, y + TRACK_WIDTH / 2)
             drawing.via(cell, "Metal3", "Metal5", x, y)
             drawing.box(cell, METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-            if track == "plate_n":
-                # a lone via pad on Metal4 is below the minimum area (M4.d)
-                drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-                m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        reach(("upper", track, top), top_x)
-        reach(("upper", track, bottom), bottom_x)
+            # a lone via pad on Metal4 is below the minimum area (M4.d)
+            drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     # no spine under the bottom plate's strap
-    m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, upper["plate_p"])
+    m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, max(bars[bottom]))
 
     # Spines join the lower channel to the upper one over the logic rows. The cross spine crosses
     # every position and the rep spine reaches past p4, so that a via on either is the array's choice.

@@ -31,7 +31,7 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
-PITCH = (30.10, 50.81)
+PITCH = (30.10, 48.41)
 
 
 def least_largest_moment(pitch_x, pitch_y):
@@ -44,7 +44,7 @@ def least_largest_moment(pitch_x, pitch_y):
         reached = bytearray(1 << 16)
         reached[0] = 1
         for mask in range(1, 1 << 16):
-            if moment[mask] <= bound + 1e-9 and bin(mask).count("1") <= 15:
+            if moment[mask] <= bound + 1e-6 and bin(mask).count("1") <= 15:
                 reached[mask] = any(reached[mask ^ (1 << i)] for i in range(16) if mask >> i & 1)
         if any(reached[mask] for mask in range(1 << 16) if bin(mask).count("1") == 15):
             return bound
@@ -144,3 +144,21 @@ def test_a_new_width_is_redrawn(tmp_path):
 def test_order_was_searched_at_the_drawn_pitch():
     _, _, width, height = draw_array.build(single=True)
     assert (width, height) == pytest.approx(PITCH, abs=0.01)
+
+
+def test_plate_stripes_join_inside_the_row():
+    mos, _ = draw_array.read_cell()
+    drawing = draw_array.Drawing()
+    cell = drawing.layout.create_cell("trial")
+    short = next(device for device in mos if device.name == "XNDP1")
+    pins, _ = draw_array.draw_device(drawing, cell, short, 0, 10, True, "Metal2", draw_array.Metal4(), ("top",))
+    # both plate stripes of the flipped NMOS land on the bar below the row, the gate drops as usual
+    assert [pin[1:] for pin in pins if pin[2] == "top"] == [(10 - draw_array.PLATE_DEPTH, "top", "Metal3")] * 2
+    assert [pin[2] for pin in pins if len(pin) == 3] == ["ph2b"]
+    # the two-finger switch as arranged: plate on the middle stripe, one drop of its outer stripes
+    switch = next(device for device in mos if device.name == "XPS1")
+    switch.drain, switch.source = "top", "inp"
+    pins, _ = draw_array.draw_device(drawing, cell, switch, 0, 0, False, "Metal4", draw_array.Metal4(), ("top",))
+    assert sorted(pin[2] for pin in pins) == ["inp", "ph1b", "top"]
+    assert next(pin for pin in pins if pin[2] == "top")[1] == draw_array.PLATE_DEPTH
+    assert "plate_n" not in dict(draw_array.UPPER) and "plate_p" not in dict(draw_array.UPPER)
