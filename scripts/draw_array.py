@@ -535,14 +535,15 @@ def draw_unit(drawing, mos, unit):
     if sorted(bars) != sorted((top, bottom)) or any(len(rows) != 2 for rows in bars.values()):
         raise RuntimeError("every plate needs one bar in each upper row")
 
-    # Plate straps rise from Ci through the NMOS row and the channel to the PMOS row, over one of
-    # the plate's PMOS stripes, and join both bars. The bottom plate's group lies right of Ci, so
-    # its Metal5 turns right above Ci.
+    # Plate straps rise from Ci through the NMOS row and the channel to the PMOS row and join both
+    # bars of their plate. The top plate's strap stands over one of its PMOS stripes.
     def landing(net, target):
         return min(bars[net][max(bars[net])], key=lambda x: abs(x - target))
 
     top_x = landing(top, cap_x + unit["w"] / 2)
-    bottom_x = landing(bottom, first + pitch + pitch / 2)
+    # The bottom plate's strap rises flush with the right edge of Ci's Metal5, clear of the logic,
+    # and turns to its bars. A gap there would be a notch in a wide line.
+    bottom_x = cap_x + unit["w"] + CAP_METAL5 - STRAP_METAL5 / 2
     if not cap_x + STRAP / 2 <= top_x <= cap_x + unit["w"] - STRAP / 2:
         raise RuntimeError("the top plate's strap misses Ci")
     # The top plate leaves Ci on TopMetal1 only as far as Ci's own Metal5 reaches, and then both
@@ -552,16 +553,18 @@ def draw_unit(drawing, mos, unit):
     drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, turn + 0.82)
     drawing.via(cell, "Metal5", "TopMetal1", top_x, turn)
     drawing.box(cell, METAL5, top_x - 0.31, turn - 0.31, top_x + 0.31, turn + 0.31)
-    drawing.box(cell, METAL5, cap_x + unit["w"] - 1.0, rise, bottom_x + 0.5, rise + 1.0)
     for net, x, start in ((top, top_x, turn), (bottom, bottom_x, rise)):
         drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, max(bars[net]) + 0.31)
         for y, xs in bars[net].items():
-            drawing.box(cell, METAL3, min(xs + [x]) - 0.15, y - TRACK_WIDTH / 2, max(xs + [x]) + 0.15, y + TRACK_WIDTH / 2)
-            drawing.via(cell, "Metal3", "Metal5", x, y)
-            drawing.box(cell, METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            land = min(xs, key=lambda place: abs(place - x))
+            drawing.box(cell, METAL3, min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            drawing.via(cell, "Metal3", "Metal5", land, y)
+            drawing.box(cell, METAL5, land - 0.31, y - 0.31, land + 0.31, y + 0.31)
+            drawing.box(cell, METAL5, min(x, land) - STRAP_METAL5 / 2, y - STRAP_METAL5 / 2,
+                        max(x, land) + STRAP_METAL5 / 2, y + STRAP_METAL5 / 2)
             # a lone via pad on Metal4 is below the minimum area (M4.d)
-            drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-            m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            drawing.box(cell, METAL4, land - 0.25, y - 0.25, land + 0.25, y + 0.25)
+            m4.add(land - 0.25, y - 0.25, land + 0.25, y + 0.25)
     # no spine under the bottom plate's strap
     m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, max(bars[bottom]))
 
