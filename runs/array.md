@@ -109,6 +109,144 @@ bench sources and the time-step tolerance: the bench holds no XSPICE device, so 
 trtol of 7, which moved the core bench's gain by up to 0.08 dB (Simulator options, section "The
 array bench from bench sources"). At slow_cold 0.46 dB of margin remains against the 1.5 dB row.
 
+## Plate bars inside the rows, 30.10 x 48.41 um cells
+
+This drawing keeps the row tracks, the common centroid, the plate swap by via choice and the
+mirrored spines of the section below, and changes how the plates are wired. The plate stripes
+no longer drop to tracks in the channel. Each row joins the stripes of a plate with a Metal3 bar
+1.0 um inside the row (stripes shorter than that reach it by a Metal2 jog), and one Metal5 strap
+of 0.3 um from Ci joins the NMOS bar and the PMOS bar of its plate. The top plate leaves Ci on
+TopMetal1 only as far as Ci's own Metal5 reaches, and the bottom plate's strap rises flush with
+the right edge of Ci's Metal5, so it no longer crosses the gating logic. The channel loses both
+plate tracks.
+
+The sampling PMOS (XPS1, XPS2) is now two fingers of 6.5 um with the plate on the middle stripe.
+Its two outer stripes meet on Metal2 at the far end of the device, and only one of them drops
+to the channel, so the channel sees one inp or inn drop as before. The two fingers lower the
+PMOS row from 13 um to 6.5 um and halve the plate's diffusion in that device. They add one
+extracted device each, 32 in the array (274 NMOS, 312 PMOS and 16 MIM extracted against 274,
+280 and 16). Every other device stays one finger: a two-finger XPDS dummy would leave the row at
+6.5 um and cost another 32 devices. Widths and lengths are as in spice/cell.spice.
+
+The figures below are from `signoff run signoff/array.toml --only lock,drc,lvs,pex` and
+`python3 scripts/array_loads.py build/signoff/array/netlists/array.spice` on each commit.
+
+| Figure | This drawing | Row-track drawing | Aim |
+|---|---|---|---|
+| Cell pitch, um | 30.10 x 48.41 | 29.94 x 56.11 | |
+| Array, um | 139.9 x 213.8 (29,911 um2) | 139.3 x 244.6 (34,063 um2) | |
+| ph1, ph1b, ph2, ph2b, fF | 227, 228, 293, 171 | 247, 243, 322, 158 | 120 |
+| inp, inn, fF | 189, 185 | 196, 191 | 120 |
+| outp, outn, fF | 259, 259 (11.2 between them) | 286, 286 (10.2 between them) | 120 |
+| Ci top plate, bottom plate, fF | 11.8 to 12.0, 13.3 to 13.5 | 20.1 to 20.2, 22.7 to 22.9 | 10 |
+| cross1 to cross15, fF | 14 to 45 | 16 to 45 | |
+| rep, fF | 21.3 | 22.3 | |
+| Largest phase coupling difference, outp less outn, fF | -0.079 (ph2) | -0.065 (ph1b) | 0.1 |
+| Extracted devices | 274 NMOS, 312 PMOS, 16 MIM | 274 NMOS, 280 PMOS, 16 MIM | |
+| Wiring capacitors | 2,601 | 2,446 | |
+
+Each phase couples to both outputs as follows:
+
+| Phase | To outp, fF | To outn, fF |
+|---|---|---|
+| ph1 | 2.87 | 2.83 |
+| ph1b | 13.33 | 13.39 |
+| ph2 | 15.58 | 15.66 |
+| ph2b | 2.12 | 2.11 |
+
+The plate diffusion in the extraction, summed over both device kinds of one cell, falls from
+24.5 to 21.5 um2 of area and from 216 to 191 um of perimeter on each plate. This adds to the
+wiring figures in every simulation of the extraction, and array_loads.py doesn't count it.
+
+DRC (KLayout, one thread), LVS and extraction pass (8, 4 and 3 s), our own LU.b and wide-line
+checks pass, and the planted fault is still caught by LVS (`--only faults`, 8 s). The fault patch
+was rewritten for the new line numbers. The thermometer order is unchanged: at this pitch no
+order keeps the first moment below 51.23 um (one and a half columns by half a row) for every n,
+and this order reaches it, with codes 7 and 8 at 28.50 um and zero. The test's search compared
+rounded moments against the exact ones and missed that bound at this pitch, so it now compares
+with a tolerance of 1e-6 um.
+
+### Steps
+
+Each step was committed once it passed DRC, LVS, extraction and the planted fault.
+
+| Step | Cell pitch, um | ph1, ph1b, ph2, ph2b, fF | inp, outp, fF | Top, bottom plate, fF | Phase coupling difference, fF |
+|---|---|---|---|---|---|
+| Row-track drawing | 29.94 x 56.11 | 247, 243, 322, 158 | 196, 286 | 20.1, 22.8 | -0.065 |
+| Two-finger sampling PMOS, outer stripes joined | 30.10 x 49.61 | 246, 241, 313, 155 | 199, 283 | 19.8, 22.6 | -0.065 |
+| Plate tracks a pitch from their neighbours, 0.3 um Metal5 straps | 30.10 x 50.81 | 251, 247, 326, 157 | 202, 291 | 17.0, 19.7 | -0.065 |
+| Plate bars inside the rows, no plate tracks | 30.10 x 48.41 | 227, 229, 293, 171 | 190, 259 | 12.0, 14.6 | -0.079 |
+| Bottom strap beside Ci | 30.10 x 48.41 | 227, 228, 293, 171 | 189, 259 | 11.9, 13.4 | -0.079 |
+
+The two fingers alone leave the plate wiring where it was (the middle stripe now faces an inp
+stripe on each side), but they shorten the cell by 6.5 um. Drawn with one finger and the plate
+bars, the same cell is 30.10 x 54.91 um (33,395 um2) with plates of 12.5 and 13.7 fF and ph2 at
+299 fF. Moving the plate tracks from 0.6 to 1.2 um off their neighbours took 1.65 fF off each
+plate, and 1.8 um only 0.1 fF more. The 0.3 um Metal5 straps took another 1.2 fF.
+
+### Trials not kept
+
+| Trial | Result |
+|---|---|
+| Bottom plate's strap on TopMetal1 instead of 1 um Metal5 | bottom plate 22.9 to 23.3 fF, worse |
+| Phase beside an input or output weighted three times in the row order | phase coupling difference 0.121 fF (ph1b), over the aim |
+| Strap placed where the neighbouring drops are shortest | no change |
+| Metal5 straps of 0.2 um | 0.12 fF less on each plate. Not kept, since current density in the strap has not been checked |
+| NMOS phase tracks inside the NMOS row at 0.6 um pitch (ph2b, ph2, ph1b, ph1) | ph1b 341 fF and ph2 378 fF from the coupling between the four tracks |
+| The same at 1.2 um pitch, the first 2.2 um deep | see below |
+
+The NMOS phase tracks inside the NMOS row let each NMOS gate drop 2 to 6 um down instead of
+about 22 um across the channel, and ph2b loses its channel track. On the drawing with plate bars
+(before the bottom strap moved) they gave a 30.10 x 49.31 um cell and:
+
+| Figure | Phase tracks in the NMOS row | Kept drawing at that step |
+|---|---|---|
+| ph1, ph1b, ph2, ph2b, fF | 222, 242, 277, 117 | 227, 229, 293, 171 |
+| inp, outp, fF | 171, 246 | 190, 259 |
+| Top, bottom plate, fF | 12.75, 15.49 | 12.04, 14.61 |
+| Phase coupling difference, fF | 0.008 (ph1) | -0.079 (ph2) |
+
+The downward gate drops of the dummies run beside their own plate stripes, and the plates gain
+0.7 to 0.9 fF (0.68 fF of it to ph2b). Since the plates weigh most at slow_cold, this drawing
+was not kept. Drawing the dummies' gate contacts at the far end of the device might keep the
+line gains without the plate cost, and has not been tried.
+
+### What is left on the plates
+
+A single cell (`--single`, on the drawing with plate bars) was extracted with Magic and the kit's
+magicrc with signoff's settings, and parts of the plate were cut from the flat GDS. The top plate
+carried 11.96 fF:
+
+| Part | fF |
+|---|---|
+| Ci with its TopMetal1 | 2.4 |
+| NMOS stripes, their bar, and the strap below the channel | 2.8 |
+| Strap across the channel (25 um of 0.3 um Metal5) | 2.0 |
+| PMOS stripes, their bar, and the strap's end | 4.8 |
+
+The PMOS stripes alone (the bar cut) couple 1.15 fF to inp, 0.83 fF to vdd and 1.14 fF to the
+outputs. These are the Metal1 stripes of the PCells facing the next stripe across each gate, so
+they follow the device sizes. The bottom plate carries about 1.5 fF more than the top one. Its
+Metal5 under Ci (125 um2 over the substrate) is the likely cause, which has not been cut apart. The 10 fF aim therefore needs the
+channel crossing of the strap to go, which means the plate's PMOS devices beside Ci rather than
+across the channel.
+
+### Array bench
+
+`signoff sim signoff/array.toml array --corner typ,slow_cold -j 2` on commit 0515a1e, two runs
+side by side, one core each, with the bench's settings (klu, reltol 1e-3, num_threads 1). CPU s
+is ngspice's total analysis time. fast_hot was not run.
+
+| Corner | gain_error_db | Conversion gain, dB | Cout, pF (output wiring, fF) | CPU s | Iterations | Time points (rejected) |
+|---|---|---|---|---|---|---|
+| typ | 0.047 | -5.737 | 2.147 (262) | 266 | 81,906 | 25,803 (15) |
+| slow_cold | 0.953 | -6.643 | 2.147 (262) | 260 | 80,422 | 24,290 (215) |
+
+The row-track drawing gave 0.128 and 1.052 dB in 299 and 274 s. The gain error at slow_cold fell
+by 0.10 dB, and the row now has 0.55 dB of margin there. The CPU times are not comparable
+to a tenth, since the machine carried other runs. The bench's phase sources still carry
+the timing of the compact drawing's clock generator.
+
 ## Row-track array of 29.94 x 56.11 um cells
 
 This drawing (scripts/draw_array.py as of this section's commit) places the sixteen cells at a
