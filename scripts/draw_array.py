@@ -35,20 +35,24 @@ ROW_GAP = 1.2        # from a row's base to its nearest track
 GAP = 0.3            # between neighbouring devices of a row
 STRAP = 1.64         # TopMetal1 may never be narrower (TM1.a)
 M4_SPACE = 0.21
+M5_SPACE = 0.21
+CAP_METAL5 = 0.6     # Ci's Metal5 past its MIM
+STRAP_METAL5 = 0.3
+PLATE_DEPTH = 1.0    # plate stripes are joined this far inside their row
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 
 # Tracks of the upper channel, bottom to top, and their pitch. The NMOS row hangs below it and
-# the PMOS row stands above it, and each row has its own plate track next to it. Positions p0 to
-# p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
+# the PMOS row stands above it. The plates have no track here, because a bar inside each row
+# joins their stripes. Positions p0 to p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
 # through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
 # track behind supply shields. ph2b drives NMOS gates only, so it sits next to the NMOS row, and
 # the other phases next to the PMOS row.
-UPPER = [("plate_n", 0.6), ("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
+UPPER = [("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
          ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
          ("ph2b", 0.9), ("vss_a", 1.2), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
          ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
-         ("ph1", 1.2), ("vdd_b", 1.2), ("plate_p", 0.6)]
+         ("ph1", 1.2), ("vdd_b", 1.2)]
 # Tracks of the lower channel, which serves the gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
 # Upper tracks that run through a whole row of cells, by net
@@ -68,11 +72,11 @@ SPINE_PITCH = 1.2
 # The output-side dummies of each output hang below a channel under the array, at its own side
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
 
-# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (29.94 x 56.11 um)
-# a search over every order found none whose first moment of cells 1 to n about the centre stays
-# below one row pitch for every n. This one stays within it, puts codes 7 and 8, between which the
-# calibration alternates, at the least possible (half a pitch diagonally, and zero), keeps the
-# dummy at the centre, and has the least sum of moments of such orders.
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 48.41 um)
+# no order keeps the first moment of cells 1 to n about the centre below 51.23 um (one and a half
+# columns by half a row) for every n. This one reaches that bound, puts codes 7 and 8, between
+# which the calibration alternates, at the least possible (half a pitch diagonally, and zero),
+# keeps the dummy at the centre, and has the least sum of moments of such orders.
 PLACE = {1: (2, 1), 2: (1, 3), 3: (0, 0), 4: (3, 3), 5: (1, 0), 6: (2, 3), 7: (2, 0), 8: (1, 2),
          9: (3, 1), 10: (0, 3), 11: (3, 0), 12: (0, 2), 13: (3, 2), 14: (0, 1), 15: (2, 2), 0: (1, 1)}
 
@@ -222,7 +226,7 @@ def pin_via(drawing, cell, metal, x, y, bottom, m4):
         m4.add(x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def draw_device(drawing, cell, device, x, y, flip, metal, m4):
+def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
     """One transistor with its gate strap; returns its pins as (x, y, net) and its width.
 
     The channel lies below the device (flip puts it above). The gate fingers are joined by a poly
@@ -237,11 +241,33 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4):
     if len(metal1) != device.ng + 1 or len(poly) != device.ng:
         raise RuntimeError(f"{device.name}: unexpected PCell ({len(metal1)} stripes, {len(poly)} fingers)")
 
+    length = device.w / device.ng
     pins = []
     for index, (left, right) in enumerate(metal1):
         centre = x + (left + right) / 2
+        net = device.source if index % 2 == 0 else device.drain
+        if joined(device) and index % 2 == 0 and index < device.ng:
+            continue
+        if net in inner:
+            # a stripe shorter than the depth reaches the bar by a Metal2 jog
+            depth = y + sign * PLATE_DEPTH
+            contact = y + sign * min(PLATE_DEPTH, length - 0.15)
+            drawing.via(cell, "Metal1", "Metal2", centre, contact)
+            drawing.via(cell, "Metal2", "Metal3", centre, depth)
+            drawing.box(cell, METAL2, centre - 0.145, min(contact, depth) - 0.25, centre + 0.145, max(contact, depth) + 0.25)
+            pins.append((centre, depth, net, "Metal3"))
+            continue
         pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
-        pins.append((centre, y + sign * 0.15, device.source if index % 2 == 0 else device.drain))
+        pins.append((centre, y + sign * 0.15, net))
+
+    # Outer stripes of an even finger count meet on Metal2 at the far end and only the last one
+    # drops, so the channel sees one drop of that net.
+    if joined(device):
+        far = y + sign * (max(box.top for box in (s.dbox for s in child.shapes(drawing.layer(METAL1)).each())) - 0.15)
+        outer = [x + (left + right) / 2 for index, (left, right) in enumerate(metal1) if index % 2 == 0]
+        for centre in outer:
+            drawing.via(cell, "Metal1", "Metal2", centre, far)
+        drawing.box(cell, METAL2, outer[0] - 0.145, far - 0.145, outer[-1] + 0.145, far + 0.145)
 
     # gate bar and contact
     drawing.box(cell, POLY, x - 0.6, y - sign * 0.48, x + poly[-1][1], y - sign * 0.15)
@@ -249,8 +275,12 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4):
     # the contact's own Metal1 is below the minimum area (M1.d)
     drawing.box(cell, METAL1, x - 0.595, y - sign * 0.13, x - 0.305, y - sign * 0.53)
     pins.append((x - 0.45, y - sign * 0.33, device.gate))
-    width = child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
-    return pins, width
+    return pins, device_width(drawing, device)
+
+
+def device_width(drawing, device):
+    child = drawing.pcell(device.kind, device.params())
+    return child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
 
 
 def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
@@ -264,14 +294,15 @@ def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
     return [(x + size / 2, centre_y, net)], size
 
 
-def place_row(drawing, cell, entries, x, y, flip, m4):
-    """Devices and taps left to right from x; returns pins and the next free x."""
+def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
+    """Devices and taps left to right from x; returns pins and the next free x. Stripes of the
+    inner nets are joined inside the row on Metal3 instead of dropping to the channel."""
     pins = []
     for entry in entries:
         if isinstance(entry, Mos):
             metal = "Metal4" if entry.kind == "pmos" else "Metal2"
             x += 0.6
-            found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4)
+            found, width = draw_device(drawing, cell, entry, x, y, flip, metal, m4, inner)
         elif entry[0] == "space":
             x += entry[1]
             continue
@@ -281,7 +312,7 @@ def place_row(drawing, cell, entries, x, y, flip, m4):
             metal = "Metal4" if entry[0] == "ntap1" else "Metal2"
             found, width = draw_tap(drawing, cell, entry[0], entry[1], x + well, y, flip, metal, m4)
             width += 2 * well
-        pins += [(px, py, net, metal) for px, py, net in found]
+        pins += [pin if len(pin) == 4 else (*pin, metal) for pin in found]
         x += width + GAP
     return pins, x
 
@@ -316,6 +347,28 @@ def role(device):
     return 5 if nets & {"rep_b", "na1"} else 6
 
 
+def joined(device):
+    return device.ng % 2 == 0 and device.drain != device.source
+
+
+def stripe_nets(device, turn):
+    """Nets dropped from a device's stripes, left to right; a joined outer stripe drops nothing."""
+    first, second = (device.drain, device.source) if turn else (device.source, device.drain)
+    nets = [first if index % 2 == 0 else second for index in range(device.ng + 1)]
+    if joined(device):
+        nets = ["tap" if index % 2 == 0 and index < device.ng else net for index, net in enumerate(nets)]
+    return nets
+
+
+def allowed(device, turn):
+    """A device of an even number of fingers keeps its plate on the inner stripes, which halves
+    the plate's diffusion and Metal1."""
+    if device.ng % 2 or device.drain == device.source:
+        return True
+    inner = device.source if turn else device.drain
+    return inner not in GROUPS
+
+
 def arrange(devices, length):
     """Order and source-drain sense of a row group that keep long drops from running side by
     side: the cost is the shorter drop of every neighbouring pair of different nets, and a third
@@ -324,9 +377,11 @@ def arrange(devices, length):
     best = None
     for order in itertools.permutations(devices):
         for turns in itertools.product((False, True), repeat=len(order)):
+            if any(not allowed(device, turn) for device, turn in zip(order, turns)):
+                continue
             nets = ["tap"]
             for device, turn in zip(order, turns):
-                nets += [device.gate] + ([device.drain, device.source] if turn else [device.source, device.drain])
+                nets += [device.gate] + stripe_nets(device, turn)
             if nets[-1] in GROUPS:
                 continue
             nets.append("tap")
@@ -403,13 +458,13 @@ def draw_unit(drawing, mos, unit):
     def track(net, metal):
         if net in GROUPS:
             return GROUPS[net][-1] if metal == "Metal2" else GROUPS[net][0]
-        if net in (top, bottom):
-            return "plate_n" if metal == "Metal2" else "plate_p"
         return {"vss": "vss_a", "vdd": "vdd_b"}.get(net, net)
 
     # order and sense of the upper groups, the same for both plates
     for kind, metal, base in (("nmos", "Metal2", upper_n_base), ("pmos", "Metal4", upper_p_base)):
         def length(net):
+            if net in (top, bottom):
+                return 0.0
             return abs(upper[track(net, metal)] - base)
         roles, turns = arrange(rows[(kind, 0)], length)
         rows[(kind, 0)] = apply(rows[(kind, 0)], roles, turns)
@@ -421,7 +476,7 @@ def draw_unit(drawing, mos, unit):
     # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
     # in both rows.
     def span(entries):
-        return sum(0.6 + (0.98 if d.kind == "nmos" else 0.88) + GAP for d in entries)
+        return sum(0.6 + device_width(drawing, d) + GAP for d in entries)
 
     tap = 1.48 + GAP
     first = 0.4 + tap
@@ -432,7 +487,7 @@ def draw_unit(drawing, mos, unit):
         for index, x in ((0, first), (1, first + pitch), (2, first + 2 * pitch)):
             found, _ = place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)
             upper_pins += found
-            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4)
+            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4, (top, bottom))
             upper_pins += found
         found, end = place_row(drawing, cell, [(name, net)], end, base, flip, m4)
         upper_pins += found
@@ -457,11 +512,16 @@ def draw_unit(drawing, mos, unit):
         low[key] = min(low.get(key, x), x - 0.3)
         high[key] = max(high.get(key, x), x + 0.3)
 
-    # Drops into the upper channel, each plate to the track next to its own row. A drop of the
-    # cell's own inp, inn, outp or outn crosses its whole group and gets its via from the array.
+    # Drops into the upper channel. A drop of the cell's own inp, inn, outp or outn crosses its
+    # whole group and gets its via from the array. The plate stripes drop nothing, since a Metal3
+    # bar inside each row joins them.
     choices = []
+    bars = {}
     for pin in upper_pins:
-        x, _, net, metal = pin
+        x, y, net, metal = pin
+        if metal == "Metal3":
+            bars.setdefault(net, {}).setdefault(y, []).append(x)
+            continue
         if net in GROUPS:
             drop(drawing, cell, pin, upper[track(net, metal)], m4, via=False)
             choices.append((x, metal, net))
@@ -472,36 +532,41 @@ def draw_unit(drawing, mos, unit):
     for pin in lower_pins:
         drop(drawing, cell, pin, lower[pin[2]], m4)
         reach(("lower", pin[2], pin[2]), pin[0])
+    if sorted(bars) != sorted((top, bottom)) or any(len(rows) != 2 for rows in bars.values()):
+        raise RuntimeError("every plate needs one bar in each upper row")
 
-    # Plate straps rise from Ci across the whole channel and join both plate tracks of their
-    # plate. Each lands on the end of one of its plate's PMOS drops, whose Metal4 it shares,
-    # because the drops leave no room for a via pad of its own. The bottom plate's group lies
-    # right of Ci, so its Metal5 turns right above Ci.
+    # Plate straps rise from Ci through the NMOS row and the channel to the PMOS row and join both
+    # bars of their plate. The top plate's strap stands over one of its PMOS stripes.
     def landing(net, target):
-        return min((pin[0] for pin in upper_pins if pin[2] == net and pin[3] == "Metal4"), key=lambda x: abs(x - target))
+        return min(bars[net][max(bars[net])], key=lambda x: abs(x - target))
 
     top_x = landing(top, cap_x + unit["w"] / 2)
-    bottom_x = landing(bottom, first + pitch + pitch / 2)
+    # The bottom plate's strap rises flush with the right edge of Ci's Metal5, clear of the logic,
+    # and turns to its bars. A gap there would be a notch in a wide line.
+    bottom_x = cap_x + unit["w"] + CAP_METAL5 - STRAP_METAL5 / 2
     if not cap_x + STRAP / 2 <= top_x <= cap_x + unit["w"] - STRAP / 2:
         raise RuntimeError("the top plate's strap misses Ci")
+    # The top plate leaves Ci on TopMetal1 only as far as Ci's own Metal5 reaches, and then both
+    # straps are narrow Metal5. TopMetal1 can't be narrower than 1.64 um and carries far more.
     rise = cap_y + unit["l"] - 1.0
-    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, upper["plate_p"] + 0.82)
-    drawing.box(cell, METAL5, cap_x + unit["w"] - 1.0, rise, bottom_x + 0.5, rise + 1.0)
-    drawing.box(cell, METAL5, bottom_x - 0.5, rise, bottom_x + 0.5, upper["plate_p"] + 0.3)
-    for track in ("plate_n", "plate_p"):
-        y = upper[track]
-        for x in (top_x, bottom_x):
-            drawing.via(cell, "Metal3", "Metal5", x, y)
-            if track == "plate_n":
-                # a lone via pad on Metal4 is below the minimum area (M4.d)
-                drawing.box(cell, METAL4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-                m4.add(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        drawing.via(cell, "Metal5", "TopMetal1", top_x, y)
-        drawing.box(cell, METAL5, top_x - 0.31, y - 0.31, top_x + 0.31, y + 0.31)
-        reach(("upper", track, top), top_x)
-        reach(("upper", track, bottom), bottom_x)
+    turn = cap_y + unit["l"] + CAP_METAL5 + M5_SPACE + 0.31
+    drawing.box(cell, TOPMETAL1, top_x - STRAP / 2, rise, top_x + STRAP / 2, turn + 0.82)
+    drawing.via(cell, "Metal5", "TopMetal1", top_x, turn)
+    drawing.box(cell, METAL5, top_x - 0.31, turn - 0.31, top_x + 0.31, turn + 0.31)
+    for net, x, start in ((top, top_x, turn), (bottom, bottom_x, rise)):
+        drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, max(bars[net]) + 0.31)
+        for y, xs in bars[net].items():
+            land = min(xs, key=lambda place: abs(place - x))
+            drawing.box(cell, METAL3, min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            drawing.via(cell, "Metal3", "Metal5", land, y)
+            drawing.box(cell, METAL5, land - 0.31, y - 0.31, land + 0.31, y + 0.31)
+            drawing.box(cell, METAL5, min(x, land) - STRAP_METAL5 / 2, y - STRAP_METAL5 / 2,
+                        max(x, land) + STRAP_METAL5 / 2, y + STRAP_METAL5 / 2)
+            # a lone via pad on Metal4 is below the minimum area (M4.d)
+            drawing.box(cell, METAL4, land - 0.25, y - 0.25, land + 0.25, y + 0.25)
+            m4.add(land - 0.25, y - 0.25, land + 0.25, y + 0.25)
     # no spine under the bottom plate's strap
-    m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, upper["plate_p"])
+    m4.add(bottom_x - 0.6, 0, bottom_x + 0.6, max(bars[bottom]))
 
     # Spines join the lower channel to the upper one over the logic rows. The cross spine crosses
     # every position and the rep spine reaches past p4, so that a via on either is the array's choice.

@@ -19,7 +19,7 @@ def test_cell_is_read_with_its_sizes():
     mos, unit = draw_array.read_cell()
     by_name = {device.name: device for device in mos}
     assert len(mos) == 34
-    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 1))
+    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 2))
     assert (by_name["XNI"].drain, by_name["XNI"].gate, by_name["XNI"].source) == ("crossb", "cross", "vss")
     assert (unit["top"], unit["bottom"], unit["w"], unit["l"]) == ("top", "bot", 10, 10)
 
@@ -31,7 +31,7 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
-PITCH = (29.94, 56.11)
+PITCH = (30.10, 48.41)
 
 
 def least_largest_moment(pitch_x, pitch_y):
@@ -44,7 +44,7 @@ def least_largest_moment(pitch_x, pitch_y):
         reached = bytearray(1 << 16)
         reached[0] = 1
         for mask in range(1, 1 << 16):
-            if moment[mask] <= bound + 1e-9 and bin(mask).count("1") <= 15:
+            if moment[mask] <= bound + 1e-6 and bin(mask).count("1") <= 15:
                 reached[mask] = any(reached[mask ^ (1 << i)] for i in range(16) if mask >> i & 1)
         if any(reached[mask] for mask in range(1 << 16) if bin(mask).count("1") == 15):
             return bound
@@ -56,7 +56,8 @@ def test_thermometer_order_keeps_the_moment_small():
     assert sorted(positions) == [(column, row) for column in range(4) for row in range(4)]
     moments = {k: math.hypot(x, y) for k, x, y in draw_array.centroid_moments(*PITCH)}
     largest = max(moments.values())
-    assert largest == pytest.approx(PITCH[1]) == pytest.approx(least_largest_moment(*PITCH), abs=1e-5)
+    assert largest == pytest.approx(math.hypot(1.5 * PITCH[0], PITCH[1] / 2))
+    assert largest == pytest.approx(least_largest_moment(*PITCH), abs=1e-5)
     # the calibration codes at the least possible, the dummy at the centre
     assert moments[7] == pytest.approx(math.hypot(PITCH[0] / 2, PITCH[1] / 2))
     assert moments[8] == pytest.approx(0.0, abs=1e-9)
@@ -67,11 +68,25 @@ def test_thermometer_order_keeps_the_moment_small():
     assert last[1:] == pytest.approx((-(column - 1.5) * PITCH[0], -(row - 1.5) * PITCH[1]))
 
 
-def test_every_cell_device_is_one_finger():
+def test_only_the_sampling_pmos_has_two_fingers():
     mos, _ = draw_array.read_cell()
-    assert all(device.ng == 1 for device in mos)
+    assert sorted(device.name for device in mos if device.ng != 1) == ["XPS1", "XPS2"]
+    assert all(device.ng == 2 for device in mos if device.name in ("XPS1", "XPS2"))
     _, _, dummies = draw_array.read_array()
     assert sorted((device.kind, device.ng) for device in dummies) == [("nmos", 1), ("nmos", 1), ("pmos", 4), ("pmos", 4)]
+
+
+def test_two_fingers_keep_the_plate_inside():
+    mos, _ = draw_array.read_cell()
+    switch = next(device for device in mos if device.name == "XPS1")
+    switch.drain, switch.source = "A", "top"
+    # the plate must take the middle stripe, and the outer stripes drop once
+    assert draw_array.allowed(switch, True) and not draw_array.allowed(switch, False)
+    assert draw_array.stripe_nets(switch, True) == ["tap", "top", "A"]
+    assert draw_array.stripe_nets(switch, False) == ["tap", "A", "top"]
+    dummy = next(device for device in mos if device.name == "XPDS1")
+    dummy.ng = 2
+    assert draw_array.allowed(dummy, False) and draw_array.stripe_nets(dummy, False) == ["top"] * 3
 
 
 def test_plate_swap_is_a_choice_of_track():
@@ -129,3 +144,21 @@ def test_a_new_width_is_redrawn(tmp_path):
 def test_order_was_searched_at_the_drawn_pitch():
     _, _, width, height = draw_array.build(single=True)
     assert (width, height) == pytest.approx(PITCH, abs=0.01)
+
+
+def test_plate_stripes_join_inside_the_row():
+    mos, _ = draw_array.read_cell()
+    drawing = draw_array.Drawing()
+    cell = drawing.layout.create_cell("trial")
+    short = next(device for device in mos if device.name == "XNDP1")
+    pins, _ = draw_array.draw_device(drawing, cell, short, 0, 10, True, "Metal2", draw_array.Metal4(), ("top",))
+    # both plate stripes of the flipped NMOS land on the bar below the row, the gate drops as usual
+    assert [pin[1:] for pin in pins if pin[2] == "top"] == [(10 - draw_array.PLATE_DEPTH, "top", "Metal3")] * 2
+    assert [pin[2] for pin in pins if len(pin) == 3] == ["ph2b"]
+    # the two-finger switch as arranged: plate on the middle stripe, one drop of its outer stripes
+    switch = next(device for device in mos if device.name == "XPS1")
+    switch.drain, switch.source = "top", "inp"
+    pins, _ = draw_array.draw_device(drawing, cell, switch, 0, 0, False, "Metal4", draw_array.Metal4(), ("top",))
+    assert sorted(pin[2] for pin in pins) == ["inp", "ph1b", "top"]
+    assert next(pin for pin in pins if pin[2] == "top")[1] == draw_array.PLATE_DEPTH
+    assert "plate_n" not in dict(draw_array.UPPER) and "plate_p" not in dict(draw_array.UPPER)
