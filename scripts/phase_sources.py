@@ -31,12 +31,14 @@ LINES = {"ph1": "rise", "ph1b": "fall", "ph2": "fall", "ph2b": "rise"}
 CROSS_LINES = tuple(f"cross{cell}" for cell in range(1, 16))
 
 # Driver resistances, ohm: the mean of pull-down and pull-up of each last stage (and of a decoder
-# NAND2) from DC sweeps of the product clock generator. Sweep them again if those stages change.
+# NAND2) from DC sweeps of the clock generator's stages. Sweep them again if those stages change.
+# ph2 is now 32 / 64 um like ph1, and ph2b 14 / 28 um takes the 9 / 18 um sweep scaled by width,
+# which the 32 / 64 um sweep gives within 1.2%.
 RESISTANCES = {
     "ph1": {"typ": 44.1, "slow_cold": 63.0, "fast_hot": 33.9},
     "ph1b": {"typ": 29.4, "slow_cold": 42.0, "fast_hot": 22.6},
-    "ph2": {"typ": 58.8, "slow_cold": 84.0, "fast_hot": 45.2},
-    "ph2b": {"typ": 155.0, "slow_cold": 220.0, "fast_hot": 120.0},
+    "ph2": {"typ": 44.1, "slow_cold": 63.0, "fast_hot": 33.9},
+    "ph2b": {"typ": 99.6, "slow_cold": 141.4, "fast_hot": 77.1},
     "cross": {"typ": 3.1e3, "slow_cold": 4.6e3, "fast_hot": 2.4e3},
 }
 CROSS_LOAD = 100e-15
@@ -233,11 +235,11 @@ def read_corners(runs=RUNS):
 
 # sources
 
-def sources(timing, corner):
+def sources(timing, corner, resistances=RESISTANCES):
     """Bench source parameters of one corner, in seconds and ohms."""
     values = {}
     for line, first in LINES.items():
-        resistance = RESISTANCES[line][corner]
+        resistance = resistances[line][corner]
         values[f"r{line}"] = resistance
         tau = resistance * timing.load[line]
         first_edge, second_edge = (timing.rise, timing.fall) if first == "rise" else (timing.fall, timing.rise)
@@ -253,7 +255,7 @@ def sources(timing, corner):
         values[f"{line}_first"] = first_ramp
         values[f"{line}_second"] = second_ramp
         values[f"{line}_width"] = width
-    resistance = RESISTANCES["cross"][corner]
+    resistance = resistances["cross"][corner]
     values["rcross"] = resistance
     values["cross_at"] = timing.cross - crossing(0.5, CROSS_RAMP, resistance * CROSS_LOAD)
     return values

@@ -252,7 +252,9 @@ def test_hand_set_sources_from_the_run_record_figures():
         fall={"ph1": 87e-12, "ph1b": 77e-12, "ph2": 121e-12, "ph2b": 188e-12},
         load={"ph1": 956e-15, "ph1b": 951e-15, "ph2": 799e-15, "ph2b": 541e-15},
         cross=1.835e-9, cross_first=0, cross_last=0)
-    values = phase_sources.sources(timing, "typ")
+    # the clock generator's last stages of that time: ph2 24 / 48 um, ph2b 9 / 18 um
+    earlier = {**phase_sources.RESISTANCES, "ph2": {"typ": 58.8}, "ph2b": {"typ": 155.0}}
+    values = phase_sources.sources(timing, "typ", earlier)
     hand = {"ph1": (1186, 47, 20, 4174), "ph1b": (1118, 56, 80, 4130),
             "ph2": (286, 74, 112, 5255), "ph2b": (194, 153, 46, 5269)}
     for line, expected in hand.items():
