@@ -176,33 +176,40 @@ Phase and input line capacitance
    and stays in the extracted netlist that every bench simulates.
 
 Sampling time constant with the drawn plates
-   Open. The cell bench simulates the schematic cell, which lost its plate estimates (3 and 6 fF)
-   to LVS, and gives 2.36 ns at slow_cold. The extracted plates carry 65 fF (top) and 42 fF
-   (bottom) in every cell. With those lumped to vss in a copy of the cell, the same bench gave
-   2.70 ns at slow_cold against the 2.4 ns row. Cause: the plate tracks run the whole cell width in
-   both channels, from the share switches beside the column lines to Ci at the far end, and cross
-   every drop and spine on the way. The array bench on the extraction also lost 1.40 dB at
-   slow_cold against 0.76 dB for the schematic in the core bench. Next step: Ci beside the plate
-   devices, so that the plate tracks stay short, then the sampling switch sized again. The
-   compact drawing cut the plates to 24.4 and 23.7 fF. With those lumped to vss in a copy of the
-   product's cell (one-finger sampling NMOS), the cell bench gave 2.425, 1.535 and 1.322 ns at
-   slow_cold, typ and fast_hot, against 2.277 ns at slow_cold for the cell as committed, so the
-   row is still missed at slow_cold by 1% once the drawn plates are counted, at a 0.6 V input.
+   The cell bench simulated the schematic cell, which lost its plate estimates (3 and 6 fF) to
+   LVS, and gave 2.36 ns at slow_cold while the extracted plates carried 65 and 42 fF in every
+   cell of the first drawing, 24 fF on the compact drawing and 20 and 23 fF on the row-track
+   drawing. The cell bench now samples through the extracted array itself (fifteen cells on the
+   200 ohm source), and on the row-track drawing it gave 2.453 ns at slow_cold against the 2.4 ns
+   row. Cause: the plate parasitics add to 2 Ci on each side, and the plates' Metal1 stripes and
+   tracks ran beside inputs, outputs and supplies. Fix: the sampling switches and their dummies
+   10% wider (2.390 ns), then the plate stripes joined by a bar inside each row instead of plate
+   tracks in the channel and the sampling PMOS in two fingers with the plate on the middle stripe,
+   which brought the plates to 12 and 13.5 fF and the time constant to 2.288 ns at slow_cold
+   (Drawn array runs, section "Plate bars inside the rows").
 
 Phase edges on the extracted array
-   Open. The timing bench on the extracted array gave phase edges of 189 ps (ph1b) and 227 ps
-   (ph2) at typ, and 249 and 315 ps at slow_cold, against the plan's 150 ps, and a least gap of
-   1.13 ns at slow_cold against 0.61 ns on the schematic. The rows (gap at least 0.15 ns, cross-bit
-   margin) still pass. Cause: 410 to 555 fF of extracted wiring on each phase line, where the
-   drivers were sized for 25 fF. Next step: shorter phase tracks with the plate fix above, then the
-   drivers sized again.
+   The timing bench on the extracted array gave phase edges of 189 ps (ph1b) and 227 ps (ph2) at
+   typ, and 249 and 315 ps at slow_cold, against the plan's 150 ps, and a least gap of 1.13 ns at
+   slow_cold against 0.61 ns on the schematic. Cause: 410 to 555 fF of extracted wiring on each
+   phase line, where the drivers were sized for 25 fF. Fix: the row-track drawing (171 to 293 fF a
+   phase line), then the ph2 and ph2b drivers sized again (next entry).
 
 Offset of the drawn array
-   Open. The trimdac bench on the extracted array at slow_cold gave -3.25 mV at code 0, where the
-   schematic's untrimmed offsets stayed within 0.23 mV. It is inside the trim range (+24.9 and
-   -22.6 mV on the same run). The cause is not separated yet. The extraction shows two
-   asymmetries, the top plate at 65 fF against 42 fF on the bottom plate, and the phase lines
-   coupling more to outp than to outn (ph1b 11.2 against 10.7 fF, ph2 8.7 against 8.5 fF).
+   The trimdac bench on the first drawing's extraction gave -3.25 mV at code 0 at slow_cold, where
+   the schematic stays at zero. That bench ran the array with every cell straight and read the
+   level before it had settled, and it was not rerun in that state. Cause: wiring that couples
+   unequally to the two plates of a cell or to the two outputs. The plate swap of the even cells
+   cancels a cell's own imbalance except for the one unmatched odd cell. On the first drawing ph1
+   coupled 14 fF to the top plate and 0.9 fF to the bottom one, so the held plates differed by
+   23 mV and one cell's worth (about -1.65 mV by estimate) reached the output. On the compact
+   drawing, in the state of the search, the offset was -0.22 mV at slow_cold: the phase lines
+   coupled more to outp than to outn (ph1b by 0.54 fF, ph2 by 0.35 fF), which gives -0.13 mV, and
+   the crossed path's crs line coupled 0.47 fF more to the top plate, which gives -0.04 mV. An
+   equation of those couplings over the output's 4.8 pF predicts -0.216 mV against -0.219 mV
+   simulated. Fix: the row-track drawing holds each phase's coupling to the two outputs equal
+   within 0.08 fF and balances the gate lines against the plates, which gave +0.075 mV at
+   slow_cold and +0.103 mV at typ, under a tenth of an LSB (runs/offset_extraction.md).
 
 Trim range read before settling
    The trimdac post read the -15 level 5 and 6 cycles after a jump from +15 to -15 codes and
@@ -410,3 +417,41 @@ Trim range read without the IP's phase-line loads
    more of their charge behind. Fix: the trimdac bench now holds the whole IP, so its rows are
    judged on the IP's own timing, and the range rows stand in the pending list; the trim DAC
    itself is not mended yet (runs/trim.md, section "The trim DAC inside the whole IP").
+
+Phase-2 edges and largest gap on the row-track drawing
+   With the whole IP on the row-track drawing and the clock generator sized for 25 fF lines, the
+   timing bench at slow_cold gave ph2 and ph2b edges of 0.156 and 0.176 ns (at most 0.15 ns) and a
+   largest gap of 0.572 ns (at most 0.6 ns). Cause: 322 and 158 fF of wiring on ph2 and ph2b.
+   Fix: ph2 32 / 64 um and ph2b 14 / 28 um with their tapers, NAND B stacks of 3 um, which gave
+   edges of 0.124 ns and a largest gap of 0.566 ns, then gap inverters of 1 / 1.5 um, which took
+   the largest gap to 0.531 ns. On the drawing with plate bars the edges are at most 0.128 ns and
+   the gaps 0.220 to 0.529 ns over the three corners.
+
+Plate strap placed before the drops
+   The first row-track drawing failed LVS with the top plate shorted to rep_b, and DRC on M4.b and
+   V3.b. Cause: the strap's via pad was placed before the PMOS drops existed and landed on one of
+   them. Fix: the drops are drawn first and each strap lands on a drop of its own plate.
+
+Wells stopped short of the cell edge
+   The same drawing failed NW.b between neighbouring cells. Cause: each cell's NWell ended short of
+   its edge, leaving a gap narrower than the rule. Fix: the wells reach the cell edges and merge
+   with the neighbours'.
+
+Plates of the left column
+   The plates of the left column carried about 1 fF more than the others. Cause: the lowest
+   cross-line track beside the plate track existed only in some columns. Fix: every cross-line
+   position continues on vss to the end of its row, so every cell sees the same tracks.
+
+Phase coupling to the outputs on the row-track drawing
+   The first row-track drawing coupled the phases to outp and outn unequally by up to 0.47 fF.
+   Causes: shield tracks shorter than the signal tracks, output dummy channel tracks of unequal
+   span, and the two plate groups ending next to different gates. Fix: shields as long as the
+   longest row track, dummy channel tracks over the whole dummy block on both sides, and no group
+   ending on an inp, inn, outp or outn drop, which left 0.065 fF (0.079 fF on the drawing with
+   plate bars).
+
+Bottom plate strap beside Ci
+   Moving the bottom plate's strap next to Ci first broke M3.b and M4.b against the n-tap's via
+   pads at 0.75 um from Ci, and at 0.21 um from Ci's Metal5 left a notch in a wide line, which our
+   own wide-line check caught. Fix: the strap runs flush with the edge of Ci's Metal5 and turns to
+   the bars on Metal5 jogs.
