@@ -35,7 +35,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | Block | File | What it is |
 |---|---|---|
 | cell | spice/cell.spice | Ci = cap_cmim 10 x 10 um, sampling and share transmission gates with half-width dummies, NAND gating of phase 2 |
-| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines; drawn by scripts/draw_array.py, simulated as extracted in its own configuration |
+| array | spice/array.spice | 15 cells and the replica dummy cell, even cells with plates swapped, output-side dummy lines; drawn by scripts/draw_array.py, simulated as extracted in every bench |
 | clockgen | spice/clockgen.spice | non-overlapping two-phase clocks, phase-1 feedback from the dummy cell's gated ph2 |
 | lo_register | spice/lo_register.spice | kit flip-flops on clk, then latches open in ph1 |
 | decoder | spice/decoder.spice | NAND thermometer decode of the code |
@@ -79,66 +79,78 @@ The array is drawn by `scripts/draw_array.py` (`make layout` writes build/layout
 and spice/array.spice, so a resized switch is redrawn by running it again. The devices are the
 kit's PCells; gate straps, contacts and all wiring are drawn by the script.
 
-Each unit cell (55.35 x 51.50 um) has its NMOS row over a routing channel at the bottom, its
-PMOS row in one NWell under a second channel at the top, and Ci to the right. The gating logic
-sits at the left of each row, then the switches and the plate-side dummies towards Ci. Every
-net has a Metal3 track in each channel that needs it, every source, drain and gate reaches its
-track by a Metal2 drop, and Metal4 spines join the two channels for the cell's own nets. A
-local track runs only between its vias. The plates are the innermost tracks (the bottom plate
-nearest the NMOS row, the top plate nearest the PMOS row, each next to the other), so both
-plates see the same neighbours and their straps to Ci cross no other track. The phases follow
-behind an empty track, then the inputs and outputs behind supply shields, with an empty track
-between the phase lines and between the two nets of each pair. Substrate and well ties sit at
-both ends and in the middle of each row. Our own script (`scripts/layout_rules.py`) measures
-LU.b and the space beside wide lines after every drawing.
+The sixteen cells sit at a pitch of 30.10 x 49.51 um in a 4 x 4 common centroid, and the array
+is 139.9 x 218.2 um. Each cell has its NMOS row below one routing channel and its PMOS row above
+it, Ci beside the rows, and the rest of the gating logic in a tier beside Ci. Every line that
+serves all cells (the four phases, inp, inn, outp, outn, vcm and the supplies) runs as one Metal3
+track through a row of four cells, and one Metal4 spine a net beside the array joins the four
+rows. NMOS pins drop to the channel on Metal2 and PMOS pins on Metal4. Every device is one
+finger except the sampling PMOS, whose two fingers put the plate on the middle stripe, and the
+output-side PMOS dummies (four fingers of 11.25 um). Magic extracts every finger as a device, so
+the extraction holds 274 NMOS, 312 PMOS and 16 MIM devices against 548 MOS in the schematic.
 
-Vertical Metal4 column lines run over the gating logic at the left of every cell and end on
-Metal3 buses below the array. Every track that can leave a cell crosses the whole strip, and a
-cell's inp, inn, outp and outn tracks land on the lines by one via each, so the plate swap of
-the even cells is only a choice of via and every cell crosses the same lines. The lines are
-mirror images about vcm (inp, vss, outp, vcm, outn, vss, inn), and the phase lines sit apart
-from the outputs behind the cross lines and vdd. The spines sit right of the strip, because a
-spine in a gap between two lines would load only its neighbours. The dummy cell ties all four
-tracks to vcm, its cross to vss, and brings rep out. The last column faces a strip of vss lines,
-so each Ci sees the same lines on its right. The output-side dummy lines are drawn below the
-buses.
+The plates never enter the channel. In each row a Metal3 bar 1 um inside the row joins the
+stripes of a plate, and a 0.3 um Metal5 strap from Ci joins the NMOS bar and the PMOS bar of
+that plate. The bottom plate's strap rises flush with the edge of Ci's Metal5. The plate swap of
+the even cells is a choice of via: each drop of a cell's own inp, inn, outp or outn crosses the
+three tracks of its group (inp, vcm, inn or outp, vcm, outn) and takes its via on one of them, so
+every cell has the same metal. The spines stand as mirror images (outp and inp at the left, outn
+and inn at the right), every row track reaches as far past the far column as its spine stands
+off the near one, and the cross positions continue on vss to the end of every row, so every
+cell sees the same tracks. The order and source-drain sense of the devices in each row are
+chosen so that no two long drops of different nets run side by side. Substrate and well ties
+sit in every row. Our own script (`scripts/layout_rules.py`) measures LU.b and the space beside
+wide lines after every drawing.
 
-The thermometer order keeps the first moment of cells 1 to n about the centre within 75.6 um
-(one pitch diagonally) for every n, and within 37.8 um (half a pitch diagonally, the least
-possible) for every odd n. An exhaustive search at the drawn pitch found no order below 61 um.
-The script prints the moment for every n.
+The thermometer order keeps the first moment of cells 1 to n about the centre within 51.5 um (one
+and a half columns by half a row) for every n, the least that any order reaches at this pitch,
+with codes 7 and 8, between which the calibration alternates, at 29.0 um and zero. The script
+prints the moment for every n.
 
 | Row | Column 0 | Column 1 | Column 2 | Column 3 |
 |---|---|---|---|---|
-| 3 (top) | 14 | 4 | 7 | 11 |
-| 2 | 12 | 1 | 3 | 9 |
-| 1 | 10 | dummy | 6 | 15 |
-| 0 | 8 | 2 | 5 | 13 |
+| 3 (top) | 10 | 2 | 6 | 4 |
+| 2 | 12 | 8 | 15 | 13 |
+| 1 | 14 | dummy | 1 | 9 |
+| 0 | 3 | 5 | 7 | 11 |
 
 | Port | Layer | Where |
 |---|---|---|
-| inp, inn, outp, outn, vcm, vdd, vss, ph1, ph1b, ph2, ph2b | Metal3 | buses below the array, labelled at their left end |
-| cross1 to cross15, rep | Metal4 | lower end of the column lines |
+| inp, inn, outp, outn, vcm, vdd, vss, ph1, ph1b, ph2, ph2b | Metal3 | row tracks, labelled beside their spines |
+| cross1 to cross15, rep | Metal4 | lower end of their lines |
 
-The array's own configuration, `signoff/array.toml`, checks DRC, LVS and extraction and holds
-the conversion gain of the extracted array alone (bench `array`, 214 cycles, against the equation
-for the drawn Ci and Cout, which its post reads from the simulated netlist). The bench drives the
-extracted array from sources: the four phases with the IP's edges and non-overlap at each corner
-through the resistance of the clock generator's last stages, the cross lines from the LO table
-through the resistance of a NAND output, and the outputs loaded by the trim DAC's and the
-comparator's switches that touch them. The whole IP's chip bench covers the clock generator and
-the LO path. The extraction and that bench's figures are in runs/array.md.
+`scripts/array_loads.py` prints the extracted wiring of every line and plate, each line's
+coupling to outp and outn, and the device count, from build/extracted/array.spice
+(`signoff extract signoff/array.toml array`). Against the plan's aims and the earlier drawing:
 
-`scripts/array_loads.py` prints the extracted loads (each line's capacitance to all other nets,
-both plates of every cell, each line's coupling to outp and outn, and the device count) from
-build/extracted/array.spice. The compact drawing has 24 fF on each plate of every Ci (against 65
-and 42 fF before), 353 to 480 fF on the lines and 98 fF on each cross line, against 25 fF
-estimated for a phase line and 20 fF for an input or output. The schematic cell carries no plate
-wiring, because the array's netlist must match its layout. `signoff/mixer.toml` still simulates
-the schematic array with the estimated lines, placed in spice/mixer.spice at the array's ports,
-and the switch to the extraction stays open in signoff/pending: on the extraction the clock
-generator needs larger drivers and a faster replica line, and every whole-IP run costs about a
-quarter more CPU (runs/clock.md, runs/array.md).
+| Net | This drawing, fF | Earlier drawing (241 x 227 um), fF | Aim, fF |
+|---|---|---|---|
+| ph1, ph1b, ph2, ph2b | 228, 231, 293, 172 | 376, 400, 463, 352 | 120 |
+| inp, inn | 193, 189 | 353, 356 | 120 |
+| outp, outn | 259, 259 (11 between them) | 481, 478 (70 between them) | 120 |
+| Ci top plate, bottom plate | 12.1 to 12.2, 13.6 to 13.8 | 24.0, 23.5 | 10 |
+| cross1 to cross15 | 14 to 45 | 75 to 98 | |
+| rep | 21 | 102 | |
+| largest phase coupling difference, outp less outn | 0.079 (ph2) | 0.54 (ph1b) | 0.1 |
+
+The coupling aim is met, and the line and plate aims are not. About 70 to 90 fF of each line is
+its row tracks and spine, and the rest its drops: the NMOS gates of ph1, ph1b and ph2 reach their
+tracks across the channel, about 3.5 fF a drop. Of a top plate's 12 fF, 2.4 fF is Ci and its
+TopMetal1, 2.8 fF the NMOS side, 2.0 fF the strap across the channel and 4.8 fF the PMOS stripes
+and bar. The lines would need cells of about half this area with short gate drops on both rows,
+and the plates the plate's PMOS devices beside Ci (Drawn array runs, sections "Row-track array"
+and "Plate bars inside the rows").
+
+The array's own configuration, `signoff/array.toml`, checks DRC, LVS and extraction, the planted
+layout fault (a deliberate test bug that takes every cell's output vias as in an odd cell, which
+LVS must catch) and the conversion gain of the extracted array alone (bench `array`, 214 cycles,
+against the equation for the drawn Ci and Cout, which its post reads from the simulated netlist).
+That bench drives the extracted array from sources: the four phases with the whole IP's edges
+and instants at each corner through the resistance of the clock generator's last stages, and
+the cross lines from the LO table through the resistance of a NAND output.
+`make phase-sources` measures those edges and instants on the whole IP at the three corners and
+writes benches/data/phase_sources.spice. The whole IP's benches simulate the same extraction:
+`signoff/mixer.toml` lists the array as a leaf with its layout.
 
 ## Results
 
