@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,38 +43,38 @@ PLATE_DEPTH = 1.0    # plate stripes are joined this far inside their row
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 
-# Tracks of the upper channel, bottom to top, and their pitch. The NMOS row hangs below it and
-# the PMOS row stands above it. The plates have no track here, because a bar inside each row
-# joins their stripes. Positions p0 to p3 carry the cross line of the cell in that column, p4 the dummy's rep. The lines that run
-# through a row of cells sit at twice the pitch, each signal pair as a mirror image about a vcm
-# track behind supply shields. ph2b drives NMOS gates only, so it sits next to the NMOS row, and
-# the other phases next to the PMOS row.
-UPPER = [("p0", 0.6), ("p1", 0.6), ("p2", 0.6), ("p3", 0.6), ("p4", 0.6),
-         ("rep", 0.6), ("crs", 0.6), ("na1", 0.6), ("nc1", 0.6), ("rep_b", 0.6), ("crs_b", 0.6),
-         ("ph2b", 0.9), ("vss_a", 1.2), ("outp", 1.2), ("vcm_o", 1.2), ("outn", 1.2), ("vdd_a", 1.2), ("inp", 1.2),
-         ("vcm_i", 1.2), ("inn", 1.2), ("vss_b", 1.2), ("ph2", 1.2), ("ph1b", 1.2),
-         ("ph1", 1.2), ("vdd_b", 1.2)]
-# Tracks of the lower channel, which serves the gating logic only
+# Upper channel tracks, bottom to top, each with its pitch from the one below. The NMOS row hangs
+# below the channel and the PMOS row stands above it. The plates have no track, because a bar
+# inside each row joins their stripes. Positions p0 to p3 carry the cross line of the cell in that
+# column and p4 the dummy's rep. Lines through a whole row of cells sit at twice the pitch, each
+# pair mirrored about a vcm track behind supply shields. ph2b drives NMOS gates only, so it sits
+# next to the NMOS row.
+UPPER = ([(net, 0.6) for net in ("p0", "p1", "p2", "p3", "p4", "rep", "crs", "na1", "nc1", "rep_b", "crs_b")]
+         + [("ph2b", 0.9)]
+         + [(net, 1.2) for net in ("vss_a", "outp", "vcm_o", "outn", "vdd_a", "inp", "vcm_i", "inn", "vss_b",
+                                   "ph2", "ph1b", "ph1", "vdd_b")])
+# lower channel, gating logic only
 LOWER = ["vdd", "cross", "crossb", "rep_b", "crs_b", "rep", "crs", "na1", "nc1", "vss"]
-# Upper tracks that run through a whole row of cells, by net
+# upper tracks through a whole row of cells
 ROW_TRACKS = {"outp": ["outp"], "outn": ["outn"], "inp": ["inp"], "inn": ["inn"], "vcm": ["vcm_o", "vcm_i"],
               "vss": ["vss_a", "vss_b"], "vdd": ["vdd_a", "vdd_b"],
               "ph1": ["ph1"], "ph1b": ["ph1b"], "ph2": ["ph2"], "ph2b": ["ph2b"]}
-# The plate swap is a choice of via: every drop of the cell's own inp, inn, outp or outn crosses
+# The plate swap is a choice of via. Every drop of the cell's own inp, inn, outp or outn crosses
 # all three tracks of its group, and the array puts the via on one of them.
-GROUPS = {"A": ("inp", "vcm_i", "inn"), "B": ("inp", "vcm_i", "inn"),
-          "C": ("outp", "vcm_o", "outn"), "D": ("outp", "vcm_o", "outn")}
+GROUPS = dict.fromkeys("AB", ("inp", "vcm_i", "inn")) | dict.fromkeys("CD", ("outp", "vcm_o", "outn"))
 # Row spines beside the array, from its edge outwards, as mirror images. Every row track reaches
 # past the far edge as far as its spine stands off the near one. The two empty places on the right
 # hold the short ph2b and ph2 spines of the right output dummies.
 SPINES = {"left": ["vss", "outp", "vdd", "inp", "ph2b", "ph2", "vcm"],
           "right": ["vss", "outn", "vdd", "inn", "", "", "ph1b", "ph1"]}
 SPINE_PITCH = 1.2
-# The output-side dummies of each output hang below a channel under the array, at its own side
+# channel of the output dummies below the array
 DUMMY_TRACKS = ["out", "vss", "vdd", "ph2b", "ph2"]
+# via from a drop's metal up to its track
+DROP_VIA = {"Metal2": ("Metal2", "Metal3"), "Metal4": ("Metal3", "Metal4")}
 
-# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 48.41 um)
-# no order keeps the first moment of cells 1 to n about the centre below 51.23 um (one and a half
+# Thermometer order: (column, row) of cell k, and of the dummy. At the drawn pitch (30.10 x 49.51 um)
+# no order keeps the first moment of cells 1 to n about the centre below 51.49 um (one and a half
 # columns by half a row) for every n. This one reaches that bound, puts codes 7 and 8, between
 # which the calibration alternates, at the least possible (half a pitch diagonally, and zero),
 # keeps the dummy at the centre, and has the least sum of moments of such orders.
@@ -95,15 +96,12 @@ def read_subckt(path, name):
     lines = []
     for raw in Path(path).read_text().splitlines():
         line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        else:
+        elif line and not line.startswith("*"):
             lines.append(line)
     ports, devices, inside = None, [], False
-    for line in lines:
-        fields = line.split()
+    for fields in map(str.split, lines):
         if fields[0].lower() == ".subckt" and fields[1] == name:
             ports, inside = fields[2:], True
         elif fields[0].lower() == ".ends" and inside:
@@ -138,18 +136,14 @@ def read_cell(path=ROOT / "spice" / "cell.spice"):
     capacitors = [device for device in devices if device[2] == "cap_cmim"]
     if len(capacitors) != 1:
         raise ValueError("the cell must hold exactly one cap_cmim")
-    name, nodes, _, parameters = capacitors[0]
-    unit = {"top": nodes[0], "bottom": nodes[1],
-            "w": number(parameters["w"]) * 1e6, "l": number(parameters["l"]) * 1e6}
-    return mos, unit
+    _, nodes, _, parameters = capacitors[0]
+    size = {key: number(parameters[key]) * 1e6 for key in ("w", "l")}
+    return mos, {"top": nodes[0], "bottom": nodes[1], **size}
 
 
 def read_array(path=ROOT / "spice" / "array.spice"):
     ports, devices = read_subckt(path, "array")
-    cells = {}
-    for name, nodes, model, _ in devices:
-        if model == "cell":
-            cells[int(name[1:])] = dict(zip(CELL_PORTS, nodes))
+    cells = {int(name[1:]): dict(zip(CELL_PORTS, nodes)) for name, nodes, model, _ in devices if model == "cell"}
     dummies = [Mos(*device) for device in devices if device[2].startswith("sg13_lv_")]
     if sorted(cells) != list(range(16)):
         raise ValueError("the array must hold cells X0 to X15")
@@ -168,6 +162,9 @@ class Drawing:
     def box(self, cell, spec, x1, y1, x2, y2):
         cell.shapes(self.layer(spec)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
+    def line(self, cell, x1, x2, y):
+        self.box(cell, METAL3, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cache:
@@ -175,19 +172,19 @@ class Drawing:
         return self.cache[key]
 
     def without_buried_layer(self, pcell):
-        """A static copy of the PCell without its nBuLay box, which leaves slivers narrower than
-        NBL.a beside the buried layer that the deck derives from the wide NWell."""
-        name = "ntap1_plain"
-        if name not in self.cache:
-            plain = self.layout.create_cell(name)
+        # The PCell's own nBuLay box leaves slivers narrower than NBL.a beside the buried layer
+        # that the deck derives from the wide NWell, so a static copy without it is placed.
+        if "ntap1_plain" not in self.cache:
+            plain = self.layout.create_cell("ntap1_plain")
             for index in self.layout.layer_indexes():
                 if self.layout.get_info(index).layer != 32:
                     plain.shapes(index).insert(pcell.shapes(index))
-            self.cache[name] = plain
-        return self.cache[name]
+            self.cache["ntap1_plain"] = plain
+        return self.cache["ntap1_plain"]
 
     def place(self, cell, child, x, y, mirror=False):
-        cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))))
+        transform = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        cell.insert(pya.DCellInstArray(child.cell_index(), transform))
 
     def via(self, cell, bottom, top, x, y):
         one = {"vn_columns": 1, "vn_rows": 1, "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}
@@ -196,11 +193,6 @@ class Drawing:
     def label(self, cell, spec, text, x1, y1, x2, y2):
         self.box(cell, PIN[spec], x1, y1, x2, y2)
         cell.shapes(self.layer(TEXT[spec])).insert(pya.DText(text, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def stripes(drawing, device_cell, spec):
-    shapes = device_cell.shapes(drawing.layer(spec))
-    return sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in shapes.each()})
 
 
 class Metal4:
@@ -236,14 +228,15 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
     child = drawing.pcell(device.kind, device.params())
     sign = -1 if flip else 1
     drawing.place(cell, child, x, y, mirror=flip)
-    metal1 = stripes(drawing, child, METAL1)
-    poly = stripes(drawing, child, POLY)
-    if len(metal1) != device.ng + 1 or len(poly) != device.ng:
-        raise RuntimeError(f"{device.name}: unexpected PCell ({len(metal1)} stripes, {len(poly)} fingers)")
+    metal1, poly = ([s.dbox for s in child.shapes(drawing.layer(spec)).each()] for spec in (METAL1, POLY))
+    stripes = sorted({(round(box.left, 3), round(box.right, 3)) for box in metal1})
+    fingers = sorted({(round(box.left, 3), round(box.right, 3)) for box in poly})
+    if len(stripes) != device.ng + 1 or len(fingers) != device.ng:
+        raise RuntimeError(f"{device.name}: unexpected PCell ({len(stripes)} stripes, {len(fingers)} fingers)")
 
     length = device.w / device.ng
     pins = []
-    for index, (left, right) in enumerate(metal1):
+    for index, (left, right) in enumerate(stripes):
         centre = x + (left + right) / 2
         net = device.source if index % 2 == 0 else device.drain
         if joined(device) and index % 2 == 0 and index < device.ng:
@@ -256,21 +249,21 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
             drawing.via(cell, "Metal2", "Metal3", centre, depth)
             drawing.box(cell, METAL2, centre - 0.145, min(contact, depth) - 0.25, centre + 0.145, max(contact, depth) + 0.25)
             pins.append((centre, depth, net, "Metal3"))
-            continue
-        pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
-        pins.append((centre, y + sign * 0.15, net))
+        else:
+            pin_via(drawing, cell, metal, centre, y + sign * 0.15, "Metal1", m4)
+            pins.append((centre, y + sign * 0.15, net))
 
     # Outer stripes of an even finger count meet on Metal2 at the far end and only the last one
     # drops, so the channel sees one drop of that net.
     if joined(device):
-        far = y + sign * (max(box.top for box in (s.dbox for s in child.shapes(drawing.layer(METAL1)).each())) - 0.15)
-        outer = [x + (left + right) / 2 for index, (left, right) in enumerate(metal1) if index % 2 == 0]
+        far = y + sign * (max(box.top for box in metal1) - 0.15)
+        outer = [x + (left + right) / 2 for left, right in stripes[::2]]
         for centre in outer:
             drawing.via(cell, "Metal1", "Metal2", centre, far)
         drawing.box(cell, METAL2, outer[0] - 0.145, far - 0.145, outer[-1] + 0.145, far + 0.145)
 
     # gate bar and contact
-    drawing.box(cell, POLY, x - 0.6, y - sign * 0.48, x + poly[-1][1], y - sign * 0.15)
+    drawing.box(cell, POLY, x - 0.6, y - sign * 0.48, x + fingers[-1][1], y - sign * 0.15)
     pin_via(drawing, cell, metal, x - 0.45, y - sign * 0.33, "GatPoly", m4)
     # the contact's own Metal1 is below the minimum area (M1.d)
     drawing.box(cell, METAL1, x - 0.595, y - sign * 0.13, x - 0.305, y - sign * 0.53)
@@ -281,17 +274,6 @@ def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
 def device_width(drawing, device):
     child = drawing.pcell(device.kind, device.params())
     return child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
-
-
-def draw_tap(drawing, cell, kind, net, x, y, flip, metal, m4):
-    size = 0.78 if kind == "ptap1" else 1.0
-    child = drawing.pcell(kind, {"w": f"{size}u", "l": f"{size}u"})
-    if kind == "ntap1":
-        child = drawing.without_buried_layer(child)
-    drawing.place(cell, child, x, y, mirror=flip)
-    centre_y = y + (-1 if flip else 1) * size / 2
-    pin_via(drawing, cell, metal, x + size / 2, centre_y, "Metal1", m4)
-    return [(x + size / 2, centre_y, net)], size
 
 
 def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
@@ -307,11 +289,16 @@ def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
             x += entry[1]
             continue
         else:
+            kind, net = entry
             # the n-tap's own well reaches 0.24 um past its diffusion
-            well = 0.24 if entry[0] == "ntap1" else 0.0
-            metal = "Metal4" if entry[0] == "ntap1" else "Metal2"
-            found, width = draw_tap(drawing, cell, entry[0], entry[1], x + well, y, flip, metal, m4)
-            width += 2 * well
+            well, metal, size = (0.24, "Metal4", 1.0) if kind == "ntap1" else (0.0, "Metal2", 0.78)
+            child = drawing.pcell(kind, {"w": f"{size}u", "l": f"{size}u"})
+            if kind == "ntap1":
+                child = drawing.without_buried_layer(child)
+            drawing.place(cell, child, x + well, y, mirror=flip)
+            centre = (x + well + size / 2, y + (-1 if flip else 1) * size / 2)
+            pin_via(drawing, cell, metal, *centre, "Metal1", m4)
+            found, width = [(*centre, net)], size + 2 * well
         pins += [pin if len(pin) == 4 else (*pin, metal) for pin in found]
         x += width + GAP
     return pins, x
@@ -320,13 +307,11 @@ def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
 def drop(drawing, cell, pin, track_y, m4, via=True):
     """A pin's drop to a track: Metal2 for NMOS pins, Metal4 for PMOS pins."""
     x, y, _, metal = pin
-    spec = METAL2 if metal == "Metal2" else METAL4
-    drawing.box(cell, spec, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, track_y)
+    drawing.box(cell, METAL2 if metal == "Metal2" else METAL4, x - DROP_WIDTH / 2, y, x + DROP_WIDTH / 2, track_y)
     if metal == "Metal4":
         m4.add(x - DROP_WIDTH / 2, min(y, track_y) - 0.1, x + DROP_WIDTH / 2, max(y, track_y) + 0.1)
     if via:
-        drawing.via(cell, "Metal2" if metal == "Metal2" else "Metal3", "Metal3" if metal == "Metal2" else "Metal4",
-                    x, track_y)
+        drawing.via(cell, *DROP_VIA[metal], x, track_y)
 
 
 def row_height(devices):
@@ -365,8 +350,7 @@ def allowed(device, turn):
     the plate's diffusion and Metal1."""
     if device.ng % 2 or device.drain == device.source:
         return True
-    inner = device.source if turn else device.drain
-    return inner not in GROUPS
+    return (device.source if turn else device.drain) not in GROUPS
 
 
 def arrange(devices, length):
@@ -397,23 +381,16 @@ def apply(devices, roles, turns):
     by_role = {role(device): device for device in devices}
     if sorted(by_role) != sorted(roles) or len(by_role) != len(devices):
         raise RuntimeError("the plate groups must hold one device of every role")
-    ordered = []
     for index, turn in zip(roles, turns):
         device = by_role[index]
         if turn:
             device.drain, device.source = device.source, device.drain
-        ordered.append(device)
-    return ordered
+    return [by_role[index] for index in roles]
 
 
-class Unit:
-    """The drawn unit cell and what the array needs of it."""
-
-    def __init__(self, cell, width, height, upper, choices, spines):
-        self.cell, self.width, self.height = cell, width, height
-        self.upper = upper          # y of every upper track
-        self.choices = choices      # (x, metal, letter) of every drop that ends in a via choice
-        self.spines = spines        # x of the cross and rep spines
+# The drawn unit cell: y of every upper track, (x, metal, letter) of every drop that ends in a via
+# choice, and x of the cross and rep spines.
+Unit = namedtuple("Unit", "cell width height upper choices spines")
 
 
 def draw_unit(drawing, mos, unit):
@@ -433,11 +410,9 @@ def draw_unit(drawing, mos, unit):
         nets = {device.drain, device.source}
         return 0 if top in nets else 1 if bottom in nets else 2 if device.gate == "ph2" else 3
 
-    rows = {}
-    for kind in ("nmos", "pmos"):
-        for index in range(4):
-            rows[(kind, index)] = sorted((d for d in mos if d.kind == kind and group(d) == index),
-                                         key=lambda d: (role(d), d.name))
+    rows = {(kind, index): sorted((d for d in mos if d.kind == kind and group(d) == index),
+                                  key=lambda d: (role(d), d.name))
+            for kind in ("nmos", "pmos") for index in range(4)}
     lower_n, lower_p = rows[("nmos", 3)], rows[("pmos", 3)]
 
     # heights, bottom to top: lower PMOS row, lower channel, lower NMOS row beside Ci, upper NMOS
@@ -463,14 +438,11 @@ def draw_unit(drawing, mos, unit):
     # order and sense of the upper groups, the same for both plates
     for kind, metal, base in (("nmos", "Metal2", upper_n_base), ("pmos", "Metal4", upper_p_base)):
         def length(net):
-            if net in (top, bottom):
-                return 0.0
-            return abs(upper[track(net, metal)] - base)
-        roles, turns = arrange(rows[(kind, 0)], length)
-        rows[(kind, 0)] = apply(rows[(kind, 0)], roles, turns)
-        rows[(kind, 1)] = apply(rows[(kind, 1)], roles, turns)
-        roles, turns = arrange(rows[(kind, 2)], length)
-        rows[(kind, 2)] = apply(rows[(kind, 2)], roles, turns)
+            return 0.0 if net in (top, bottom) else abs(upper[track(net, metal)] - base)
+        for groups in ((0, 1), (2,)):
+            roles, turns = arrange(rows[(kind, groups[0])], length)
+            for index in groups:
+                rows[(kind, index)] = apply(rows[(kind, index)], roles, turns)
 
     # Upper rows: a tap before and after each plate group, so that every drop of the cell's inp,
     # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
@@ -484,9 +456,9 @@ def draw_unit(drawing, mos, unit):
     upper_pins, ends = [], []
     for kind, name, base, flip in (("nmos", "ptap1", upper_n_base, True), ("pmos", "ntap1", upper_p_base, False)):
         net = "vss" if kind == "nmos" else "vdd"
-        for index, x in ((0, first), (1, first + pitch), (2, first + 2 * pitch)):
-            found, _ = place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)
-            upper_pins += found
+        for index in range(3):
+            x = first + index * pitch
+            upper_pins += place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)[0]
             found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4, (top, bottom))
             upper_pins += found
         found, end = place_row(drawing, cell, [(name, net)], end, base, flip, m4)
@@ -506,41 +478,28 @@ def draw_unit(drawing, mos, unit):
     drawing.box(cell, NWELL, 0, upper_p_base - 0.31, width, height)
     drawing.box(cell, NWELL, logic_x, 0, width, lower_p_base + 0.31)
 
-    low, high = {}, {}
-
-    def reach(key, x):
-        low[key] = min(low.get(key, x), x - 0.3)
-        high[key] = max(high.get(key, x), x + 0.3)
-
     # Drops into the upper channel. A drop of the cell's own inp, inn, outp or outn crosses its
     # whole group and gets its via from the array. The plate stripes drop nothing, since a Metal3
     # bar inside each row joins them.
-    choices = []
-    bars = {}
-    for pin in upper_pins:
-        x, y, net, metal = pin
+    spans, choices, bars = {}, [], {}
+    for x, y, net, metal in upper_pins:
         if metal == "Metal3":
             bars.setdefault(net, {}).setdefault(y, []).append(x)
             continue
+        drop(drawing, cell, (x, y, net, metal), upper[track(net, metal)], m4, via=net not in GROUPS)
         if net in GROUPS:
-            drop(drawing, cell, pin, upper[track(net, metal)], m4, via=False)
             choices.append((x, metal, net))
-            continue
-        drop(drawing, cell, pin, upper[track(net, metal)], m4)
-        if net not in ("vss", "vdd") and net not in ROW_TRACKS:
-            reach(("upper", track(net, metal), net), x)
+        elif net not in ROW_TRACKS:
+            spans.setdefault(("upper", net), []).append(x)
     for pin in lower_pins:
         drop(drawing, cell, pin, lower[pin[2]], m4)
-        reach(("lower", pin[2], pin[2]), pin[0])
+        spans.setdefault(("lower", pin[2]), []).append(pin[0])
     if sorted(bars) != sorted((top, bottom)) or any(len(rows) != 2 for rows in bars.values()):
         raise RuntimeError("every plate needs one bar in each upper row")
 
     # Plate straps rise from Ci through the NMOS row and the channel to the PMOS row and join both
     # bars of their plate. The top plate's strap stands over one of its PMOS stripes.
-    def landing(net, target):
-        return min(bars[net][max(bars[net])], key=lambda x: abs(x - target))
-
-    top_x = landing(top, cap_x + unit["w"] / 2)
+    top_x = min(bars[top][max(bars[top])], key=lambda x: abs(x - (cap_x + unit["w"] / 2)))
     # The bottom plate's strap rises flush with the right edge of Ci's Metal5, clear of the logic,
     # and turns to its bars. A gap there would be a notch in a wide line.
     bottom_x = cap_x + unit["w"] + CAP_METAL5 - STRAP_METAL5 / 2
@@ -557,7 +516,7 @@ def draw_unit(drawing, mos, unit):
         drawing.box(cell, METAL5, x - STRAP_METAL5 / 2, start, x + STRAP_METAL5 / 2, max(bars[net]) + 0.31)
         for y, xs in bars[net].items():
             land = min(xs, key=lambda place: abs(place - x))
-            drawing.box(cell, METAL3, min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
+            drawing.line(cell, min(xs) - 0.15, max(xs) + 0.15, y)
             drawing.via(cell, "Metal3", "Metal5", land, y)
             drawing.box(cell, METAL5, land - 0.31, y - 0.31, land + 0.31, y + 0.31)
             drawing.box(cell, METAL5, min(x, land) - STRAP_METAL5 / 2, y - STRAP_METAL5 / 2,
@@ -571,33 +530,29 @@ def draw_unit(drawing, mos, unit):
     # Spines join the lower channel to the upper one over the logic rows. The cross spine crosses
     # every position and the rep spine reaches past p4, so that a via on either is the array's choice.
     spines = {}
-    targets = {"cross": upper["p4"], "vss": upper["vss_a"], "vdd": upper["vdd_a"]}
+    targets = upper | {"cross": upper["p4"], "vss": upper["vss_a"], "vdd": upper["vdd_a"]}
     for net in ["cross", "rep", "crs", "na1", "nc1", "rep_b", "crs_b", "vss", "vdd"]:
-        bottom_y, top_y = lower[net] - 0.15, targets.get(net, upper.get(net, 0)) + 0.15
-        candidates = [logic_x + 0.3 + index * 0.05 for index in range(int((width - logic_x) / 0.05))]
-        centre = (low.get(("lower", net, net), logic_x) + high.get(("lower", net, net), width)) / 2
-        candidates.sort(key=lambda x: abs(x - centre))
-        for x in candidates:
-            if m4.free(x - 0.15, bottom_y, x + 0.15, top_y):
-                break
-        else:
+        bottom_y, top_y = lower[net] - 0.15, targets[net] + 0.15
+        xs = spans.get(("lower", net))
+        centre = (min(xs) - 0.3 + max(xs) + 0.3) / 2 if xs else (logic_x + width) / 2
+        candidates = sorted((logic_x + 0.3 + index * 0.05 for index in range(int((width - logic_x) / 0.05))),
+                            key=lambda x: abs(x - centre))
+        x = next((x for x in candidates if m4.free(x - 0.15, bottom_y, x + 0.15, top_y)), None)
+        if x is None:
             raise RuntimeError(f"no free place for the {net} spine")
         drawing.box(cell, METAL4, x - 0.15, bottom_y, x + 0.15, top_y)
         m4.add(x - 0.15, bottom_y, x + 0.15, top_y)
         drawing.via(cell, "Metal3", "Metal4", x, lower[net])
-        reach(("lower", net, net), x)
-        if net == "cross":
+        spans.setdefault(("lower", net), []).append(x)
+        if net in ("cross", "rep"):
             spines[net] = x
-            continue
-        drawing.via(cell, "Metal3", "Metal4", x, top_y - 0.15)
-        if net == "rep":
-            spines[net] = x
-        if net not in ("vss", "vdd"):
-            reach(("upper", net, net), x)
+        if net != "cross":
+            drawing.via(cell, "Metal3", "Metal4", x, top_y - 0.15)
+        if net not in ("cross", "vss", "vdd"):
+            spans.setdefault(("upper", net), []).append(x)
 
-    for (channel, track, net), left in low.items():
-        y = (upper if channel == "upper" else lower)[track]
-        drawing.box(cell, METAL3, left, y - TRACK_WIDTH / 2, high[(channel, track, net)], y + TRACK_WIDTH / 2)
+    for (channel, net), xs in spans.items():
+        drawing.line(cell, min(xs) - 0.3, max(xs) + 0.3, (upper if channel == "upper" else lower)[net])
     return Unit(cell, width, height, upper, choices, spines)
 
 
@@ -640,7 +595,7 @@ def draw_output_dummies(drawing, top, dummies, right_edge, m4):
         by_output.setdefault(device.drain, {})[device.kind] = device
     found = {}
     for output, side in (("outp", "left"), ("outn", "right")):
-        if output not in by_output or set(by_output[output]) != {"nmos", "pmos"}:
+        if set(by_output.get(output, ())) != {"nmos", "pmos"}:
             raise RuntimeError(f"{output}: one NMOS and one PMOS dummy expected")
         nmos, pmos = by_output[output]["nmos"], by_output[output]["pmos"]
         entries = [("ptap1", "vss"), nmos, ("ptap1", "vss"), ("space", 0.8), ("ntap1", "vdd"), pmos, ("ntap1", "vdd")]
@@ -648,14 +603,11 @@ def draw_output_dummies(drawing, top, dummies, right_edge, m4):
         _, width = place_row(drawing, scratch, entries, 0, base, True, Metal4())
         drawing.layout.delete_cell(scratch.cell_index())
         x = 0.4 if side == "left" else right_edge - 0.4 - width
-        if side == "right":
-            entries.reverse()
-        pins, end = place_row(drawing, top, entries, x, base, True, m4)
+        pins, _ = place_row(drawing, top, entries if side == "left" else entries[::-1], x, base, True, m4)
         wells = [pin[0] for pin in pins if pin[2] == "vdd"]
         drawing.box(top, NWELL, min(wells) - 0.9, base - row_height([pmos]) - 0.31, max(wells) + 0.9, base + 0.31)
         for pin in pins:
-            net = "out" if pin[2] == output else pin[2]
-            drop(drawing, top, pin, tracks[net], m4)
+            drop(drawing, top, pin, tracks["out" if pin[2] == output else pin[2]], m4)
         # every track spans the whole block, so the output drops cross the same tracks at both sides
         xs = [pin[0] for pin in pins]
         for net, y in tracks.items():
@@ -667,33 +619,26 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
     drawing = Drawing()
     mos, unit = read_cell(cell_netlist)
     ports, cells, dummies = read_array(array_netlist)
+    place = PLACE
     if single:
-        ports = CELL_PORTS
-        cells = {1: {port: port for port in CELL_PORTS}}
-        place = {1: (0, 0)}
-    else:
-        place = PLACE
+        ports, cells, place = CELL_PORTS, {1: {port: port for port in CELL_PORTS}}, {1: (0, 0)}
     drawn = draw_unit(drawing, mos, unit)
     width, height = drawn.width, drawn.height
     top = drawing.layout.create_cell("cell" if single else "array")
-    columns = 1 + max(column for column, _ in place.values())
     rows = 1 + max(row for _, row in place.values())
-    right_edge = columns * width
+    right_edge = (1 + max(column for column, _ in place.values())) * width
     m4 = Metal4()
 
     # cells, and the vias of their choices
-    labels = set()
-    positions = {}
+    labels, positions = set(), {}
     for k, (column, row) in place.items():
         x0, y0 = column * width, row * height
         drawing.place(top, drawn.cell, x0, y0)
         lines = connections(cells[k])
         for x, metal, letter in drawn.choices:
-            bottom = "Metal2" if metal == "Metal2" else "Metal3"
-            drawing.via(top, bottom, "Metal4" if metal == "Metal4" else "Metal3", x0 + x, y0 + drawn.upper[lines[letter]])
-        cross = f"p{column}"
-        drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["cross"], y0 + drawn.upper[cross])
-        positions[(row, cross)] = (cells[k]["cross"], x0 + drawn.spines["cross"])
+            drawing.via(top, *DROP_VIA[metal], x0 + x, y0 + drawn.upper[lines[letter]])
+        drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["cross"], y0 + drawn.upper[f"p{column}"])
+        positions[(row, f"p{column}")] = (cells[k]["cross"], x0 + drawn.spines["cross"])
         if cells[k]["rep"] == "rep":
             drawing.via(top, "Metal3", "Metal4", x0 + drawn.spines["rep"], y0 + drawn.upper["p4"])
             positions[(row, "p4")] = ("rep", x0 + drawn.spines["rep"])
@@ -706,49 +651,45 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
         places, offset = spine_places(net, right_edge)
         if net in ("vss", "vdd"):
             offset = farthest
-        for row in range(rows):
-            for name in names:
-                y = row * height + drawn.upper[name]
-                drawing.box(top, METAL3, -offset - 0.15, y - TRACK_WIDTH / 2, right_edge + offset + 0.15,
-                            y + TRACK_WIDTH / 2)
-                for x in places:
-                    drawing.via(top, "Metal3", "Metal4", x, y)
-                    reach.setdefault((net, x), []).append(y)
+        for row, name in itertools.product(range(rows), names):
+            y = row * height + drawn.upper[name]
+            drawing.line(top, -offset - 0.15, right_edge + offset + 0.15, y)
+            for x in places:
+                drawing.via(top, "Metal3", "Metal4", x, y)
+                reach.setdefault((net, x), []).append(y)
+
     # Cross lines and rep leave at the left, and the dummy's cross line is tied to vss there.
     # Every position continues on vss to the right end of its row, so that every cell sees the
     # same tracks.
     vss_left, vss_right = sorted(spine_places("vss", right_edge)[0])
-    for row in range(rows):
-        for index in range(5):
-            name = f"p{index}"
-            y = row * height + drawn.upper[name]
-            net, x = positions.get((row, name), ("vss", vss_left - 0.6))
-            left = vss_left if net == "vss" else -0.6
-            if x > left:
-                drawing.box(top, METAL3, left - 0.15, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
-            if net == "vss":
-                drawing.via(top, "Metal3", "Metal4", left, y)
-            else:
-                drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
-                labels.add(net)
-            drawing.box(top, METAL3, max(x + 0.6, left - 0.15), y - TRACK_WIDTH / 2, vss_right + 0.15, y + TRACK_WIDTH / 2)
-            drawing.via(top, "Metal3", "Metal4", vss_right, y)
+    for row, index in itertools.product(range(rows), range(5)):
+        y = row * height + drawn.upper[f"p{index}"]
+        net, x = positions.get((row, f"p{index}"), ("vss", vss_left - 0.6))
+        left = vss_left if net == "vss" else -0.6
+        if x > left:
+            drawing.line(top, left - 0.15, x + 0.3, y)
+        if net == "vss":
+            drawing.via(top, "Metal3", "Metal4", left, y)
+        else:
+            drawing.label(top, METAL3, net, left - 0.15, y - TRACK_WIDTH / 2, left + 0.45, y + TRACK_WIDTH / 2)
+            labels.add(net)
+        drawing.line(top, max(x + 0.6, left - 0.15), vss_right + 0.15, y)
+        drawing.via(top, "Metal3", "Metal4", vss_right, y)
 
     # Output dummies. The right one takes ph2 and ph2b from row 0's tracks, where they reach past
     # the right column, by spines as far below the array as the left ones.
     if not single:
         for (side, net), (y, left, right) in draw_output_dummies(drawing, top, dummies, right_edge, m4).items():
-            places, _ = spine_places(net, right_edge)
+            places, offset = spine_places(net, right_edge)
             mine = [x for x in places if (x < 0) == (side == "left")]
-            if not mine:
-                x = right_edge + spine_places(net, right_edge)[1]
-                row_y = drawn.upper[net]
-                drawing.box(top, METAL4, x - 0.15, y - 0.15, x + 0.15, row_y + 0.15)
-                drawing.via(top, "Metal3", "Metal4", x, row_y)
-            else:
+            if mine:
                 x = mine[0]
                 reach[(net, x)].append(y)
-            drawing.box(top, METAL3, min(x, left) - 0.15, y - TRACK_WIDTH / 2, max(x, right) + 0.15, y + TRACK_WIDTH / 2)
+            else:
+                x = right_edge + offset
+                drawing.box(top, METAL4, x - 0.15, y - 0.15, x + 0.15, drawn.upper[net] + 0.15)
+                drawing.via(top, "Metal3", "Metal4", x, drawn.upper[net])
+            drawing.line(top, min(x, left) - 0.15, max(x, right) + 0.15, y)
             drawing.via(top, "Metal3", "Metal4", x, y)
     for (net, x), ys in reach.items():
         drawing.box(top, METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
