@@ -43,12 +43,10 @@ PLATE_DEPTH = 1.0    # plate stripes are joined this far inside their row
 
 CELL_PORTS = ["inp", "inn", "outp", "outn", "ph1", "ph1b", "ph2", "ph2b", "cross", "rep", "vdd", "vss"]
 
-# Upper channel tracks, bottom to top, each with its pitch from the one below. The NMOS row hangs
-# below the channel and the PMOS row stands above it. The plates have no track, because a bar
-# inside each row joins their stripes. Positions p0 to p3 carry the cross line of the cell in that
-# column and p4 the dummy's rep. Lines through a whole row of cells sit at twice the pitch, each
-# pair mirrored about a vcm track behind supply shields. ph2b drives NMOS gates only, so it sits
-# next to the NMOS row.
+# Upper channel tracks, bottom to top, each with its pitch from the one below, between the NMOS row
+# below and the PMOS row above. Positions p0 to p3 carry the cross line of the cell in that column
+# and p4 the dummy's rep. Lines through a whole row of cells sit at twice the pitch, each pair
+# mirrored about a vcm track behind supply shields. ph2b drives NMOS gates only.
 UPPER = ([(net, 0.6) for net in ("p0", "p1", "p2", "p3", "p4", "rep", "crs", "na1", "nc1", "rep_b", "crs_b")]
          + [("ph2b", 0.9)]
          + [(net, 1.2) for net in ("vss_a", "outp", "vcm_o", "outn", "vdd_a", "inp", "vcm_i", "inn", "vss_b",
@@ -219,12 +217,9 @@ def pin_via(drawing, cell, metal, x, y, bottom, m4):
 
 
 def draw_device(drawing, cell, device, x, y, flip, metal, m4, inner=()):
-    """One transistor with its gate strap; returns its pins as (x, y, net) and its width.
-
-    The channel lies below the device (flip puts it above). The gate fingers are joined by a poly
-    bar on the channel side, contacted left of the active. PMOS pins rise to Metal4, so that their
-    drops pass the NMOS drops of the same channel.
-    """
+    """One transistor with its gate bar on the channel side, below the device unless flipped;
+    returns its pins as (x, y, net) and its width. PMOS pins rise to Metal4, so that their drops
+    pass the NMOS drops of the same channel."""
     child = drawing.pcell(device.kind, device.params())
     sign = -1 if flip else 1
     drawing.place(cell, child, x, y, mirror=flip)
@@ -276,10 +271,9 @@ def device_width(drawing, device):
     return child.dbbox().right if device.kind == "nmos" else child.dbbox().right - 0.31
 
 
-def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
-    """Devices and taps left to right from x; returns pins and the next free x. Stripes of the
-    inner nets are joined inside the row on Metal3 instead of dropping to the channel."""
-    pins = []
+def place_row(drawing, cell, entries, x, y, flip, m4, pins, inner=()):
+    """Devices and taps left to right from x; adds their pins and returns the next free x. Stripes
+    of the inner nets are joined inside the row on Metal3 instead of dropping to the channel."""
     for entry in entries:
         if isinstance(entry, Mos):
             metal = "Metal4" if entry.kind == "pmos" else "Metal2"
@@ -301,7 +295,7 @@ def place_row(drawing, cell, entries, x, y, flip, m4, inner=()):
             found, width = [(*centre, net)], size + 2 * well
         pins += [pin if len(pin) == 4 else (*pin, metal) for pin in found]
         x += width + GAP
-    return pins, x
+    return x
 
 
 def drop(drawing, cell, pin, track_y, m4, via=True):
@@ -403,9 +397,8 @@ def draw_unit(drawing, mos, unit):
         device.drain, device.gate, device.source = (rename.get(n, n) for n in (device.drain, device.gate, device.source))
     top, bottom = unit["top"], unit["bottom"]
 
-    # Switches and dummies of each plate stand in one group of the upper rows, the top plate's
-    # group left of the bottom plate's. The gating logic that ph2 drives closes the upper rows,
-    # and the rest of the logic has rows of its own beside Ci.
+    # Upper row groups: top plate, bottom plate, then the logic that ph2 drives. The rest of the
+    # logic has rows of its own beside Ci.
     def group(device):
         nets = {device.drain, device.source}
         return 0 if top in nets else 1 if bottom in nets else 2 if device.gate == "ph2" else 3
@@ -444,43 +437,36 @@ def draw_unit(drawing, mos, unit):
             for index in groups:
                 rows[(kind, index)] = apply(rows[(kind, index)], roles, turns)
 
-    # Upper rows: a tap before and after each plate group, so that every drop of the cell's inp,
-    # inn, outp and outn has the same neighbours in both groups. Both groups start at the same x
-    # in both rows.
+    # A tap before and after each plate group gives the drops of inp, inn, outp and outn the same
+    # neighbours in both groups. Both groups start at the same x in both upper rows.
     def span(entries):
         return sum(0.6 + device_width(drawing, d) + GAP for d in entries)
 
     tap = 1.48 + GAP
     first = 0.4 + tap
     pitch = max(span(rows[("nmos", 0)]), span(rows[("pmos", 0)])) + tap
-    upper_pins, ends = [], []
+    upper_pins, lower_pins, ends = [], [], []
     for kind, name, base, flip in (("nmos", "ptap1", upper_n_base, True), ("pmos", "ntap1", upper_p_base, False)):
         net = "vss" if kind == "nmos" else "vdd"
         for index in range(3):
             x = first + index * pitch
-            upper_pins += place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4)[0]
-            found, end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4, (top, bottom))
-            upper_pins += found
-        found, end = place_row(drawing, cell, [(name, net)], end, base, flip, m4)
-        upper_pins += found
-        ends.append(end)
+            place_row(drawing, cell, [(name, net)], x - tap, base, flip, m4, upper_pins)
+            end = place_row(drawing, cell, rows[(kind, index)], x, base, flip, m4, upper_pins, (top, bottom))
+        ends.append(place_row(drawing, cell, [(name, net)], end, base, flip, m4, upper_pins))
 
     # Ci at the left of the lower tier, the rest of the logic right of it
     drawing.place(cell, drawing.pcell("cmim", {"w": f"{unit['w']:.4g}u", "l": f"{unit['l']:.4g}u"}), cap_x, cap_y)
     logic_x = cap_x + unit["w"] + 0.6 + 0.6
-    lower_pins, n_end = place_row(drawing, cell, [("ptap1", "vss")] + lower_n + [("ptap1", "vss")],
-                                  logic_x, lower_n_base, False, m4)
-    found, p_end = place_row(drawing, cell, [("ntap1", "vdd")] + lower_p + [("ntap1", "vdd")],
-                             logic_x, lower_p_base, True, m4)
-    lower_pins += found
-    width = max(ends + [n_end, p_end]) + 0.2
+    for edge_tap, devices, base, flip in ((("ptap1", "vss"), lower_n, lower_n_base, False),
+                                         (("ntap1", "vdd"), lower_p, lower_p_base, True)):
+        ends.append(place_row(drawing, cell, [edge_tap, *devices, edge_tap], logic_x, base, flip, m4, lower_pins))
+    width = max(ends) + 0.2
     # wells reach the cell's edges, so they merge with the neighbours' (NW.b)
     drawing.box(cell, NWELL, 0, upper_p_base - 0.31, width, height)
     drawing.box(cell, NWELL, logic_x, 0, width, lower_p_base + 0.31)
 
-    # Drops into the upper channel. A drop of the cell's own inp, inn, outp or outn crosses its
-    # whole group and gets its via from the array. The plate stripes drop nothing, since a Metal3
-    # bar inside each row joins them.
+    # Drops into the upper channel. A drop of inp, inn, outp or outn gets its via from the array,
+    # and the plate stripes drop nothing because a Metal3 bar inside each row joins them.
     spans, choices, bars = {}, [], {}
     for x, y, net, metal in upper_pins:
         if metal == "Metal3":
@@ -557,14 +543,9 @@ def draw_unit(drawing, mos, unit):
 
 
 def centroid_moments(pitch_x, pitch_y):
-    moments = []
-    x = y = 0.0
-    for k in range(1, 16):
-        column, row = PLACE[k]
-        x += (column - 1.5) * pitch_x
-        y += (row - 1.5) * pitch_y
-        moments.append((k, x, y))
-    return moments
+    xs = itertools.accumulate((PLACE[k][0] - 1.5) * pitch_x for k in range(1, 16))
+    ys = itertools.accumulate((PLACE[k][1] - 1.5) * pitch_y for k in range(1, 16))
+    return list(zip(range(1, 16), xs, ys))
 
 
 def connections(nets):
@@ -600,10 +581,11 @@ def draw_output_dummies(drawing, top, dummies, right_edge, m4):
         nmos, pmos = by_output[output]["nmos"], by_output[output]["pmos"]
         entries = [("ptap1", "vss"), nmos, ("ptap1", "vss"), ("space", 0.8), ("ntap1", "vdd"), pmos, ("ntap1", "vdd")]
         scratch = drawing.layout.create_cell("scratch")
-        _, width = place_row(drawing, scratch, entries, 0, base, True, Metal4())
+        width = place_row(drawing, scratch, entries, 0, base, True, Metal4(), [])
         drawing.layout.delete_cell(scratch.cell_index())
         x = 0.4 if side == "left" else right_edge - 0.4 - width
-        pins, _ = place_row(drawing, top, entries if side == "left" else entries[::-1], x, base, True, m4)
+        pins = []
+        place_row(drawing, top, entries if side == "left" else entries[::-1], x, base, True, m4, pins)
         wells = [pin[0] for pin in pins if pin[2] == "vdd"]
         drawing.box(top, NWELL, min(wells) - 0.9, base - row_height([pmos]) - 0.31, max(wells) + 0.9, base + 0.31)
         for pin in pins:
@@ -658,9 +640,8 @@ def build(single=False, cell_netlist=ROOT / "spice" / "cell.spice", array_netlis
                 drawing.via(top, "Metal3", "Metal4", x, y)
                 reach.setdefault((net, x), []).append(y)
 
-    # Cross lines and rep leave at the left, and the dummy's cross line is tied to vss there.
-    # Every position continues on vss to the right end of its row, so that every cell sees the
-    # same tracks.
+    # Cross lines and rep leave at the left, where the dummy's cross line is tied to vss. Every
+    # position continues on vss to the right end of its row, so that every cell sees the same tracks.
     vss_left, vss_right = sorted(spine_places("vss", right_edge)[0])
     for row, index in itertools.product(range(rows), range(5)):
         y = row * height + drawn.upper[f"p{index}"]
