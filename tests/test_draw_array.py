@@ -19,7 +19,7 @@ def test_cell_is_read_with_its_sizes():
     mos, unit = draw_array.read_cell()
     by_name = {device.name: device for device in mos}
     assert len(mos) == 34
-    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((13, 0.2, 2))
+    assert (by_name["XPS1"].w, by_name["XPS1"].l, by_name["XPS1"].ng) == pytest.approx((14.4, 0.2, 2))
     assert (by_name["XNI"].drain, by_name["XNI"].gate, by_name["XNI"].source) == ("crossb", "cross", "vss")
     assert (unit["top"], unit["bottom"], unit["w"], unit["l"]) == ("top", "bot", 10, 10)
 
@@ -31,7 +31,7 @@ def test_array_instances_and_swapped_plates():
     assert cells[0]["cross"] == "vss" and cells[0]["rep"] == "rep"
 
 
-PITCH = (30.10, 48.41)
+PITCH = (30.10, 49.51)
 
 
 def least_largest_moment(pitch_x, pitch_y):
@@ -133,7 +133,7 @@ def test_long_drops_are_kept_apart():
 def test_a_new_width_is_redrawn(tmp_path):
     text = (draw_array.ROOT / "spice" / "cell.spice").read_text()
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(re.sub(r"^(XPS1 .* w=)13u", r"\g<1>15u", text, flags=re.M))
+    netlist.write_text(re.sub(r"^(XPS1 .* w=)14\.4u", r"\g<1>15u", text, flags=re.M))
     drawing, *_ = draw_array.build(single=True, cell_netlist=netlist)
     names = [cell.name for cell in drawing.layout.each_cell()]
     widths = {cell.pcell_parameters_by_name().get("w") for cell in drawing.layout.each_cell()
