@@ -349,7 +349,7 @@ def allowed(device, turn):
 
 def arrange(devices, length):
     """Order and source-drain sense of a row group that keep long drops from running side by
-    side: the cost is the shorter drop of every neighbouring pair of different nets, and a third
+    side: the cost is the shorter drop of every neighbouring pair of different nets, and 0.3
     of it for the pair beyond. The group never ends on a drop of the cell's own inp, inn, outp or
     outn, because the two plate groups are followed by different gates."""
     best = None
