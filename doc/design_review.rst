@@ -308,8 +308,13 @@ extraction, a new CPU budget) was then recounted from the measured costs.
      - The array drawn compactly to the 120 fF line aim, the clock generator sized for those
        lines, each supply group printed on the extraction and the budget rewritten from measured
        shares.
-     - not built: the drawn array's work; stands in the pending list. The chip bench prints each
-       supply group on the schematic meanwhile
+     - The array drawn again in rows of cells on shared row tracks with the plate stripes joined
+       inside each row: 172 to 293 fF a phase line, 189 to 259 fF on the inputs and outputs and
+       12 to 14 fF a plate (Drawn array runs, section "Plate bars inside the rows"), so the line
+       and plate aims are missed and the README says what holds them. The ph2 and ph2b drivers
+       are sized for those lines, the timing bench prints each supply group on the extraction,
+       and the README's power budget is rewritten from the chip bench's shares at typ. Done, with
+       the aims missed; the power row waits for the logic's share
    * - D4
      - A spur row judged on the worse of the 50 and 400 mV records, DC included, is a 1.27 mV
        offset limit at 50 mV: one trim step of residual gives 24.1 dB.
@@ -340,7 +345,11 @@ extraction, a new CPU budget) was then recounted from the measured costs.
      - figures overstated, an unexplained offset in the drawn core
      - The whole IP on the extraction, and the code-0 offset's cause found and written down
        before the drawn array is signed off.
-     - not built: the drawn array's work; stands in the pending list
+     - signoff/mixer.toml lists the array as a leaf with its layout, so every whole-IP bench,
+       the cell bench included, simulates the extraction. The code-0 offset came from wiring that
+       couples unequally to the two plates of a cell or to the two outputs (doc/failures.rst,
+       "Offset of the drawn array"; runs/offset_extraction.md): -0.22 mV at slow_cold on the
+       compact drawing, +0.075 mV on the row-track drawing. Done
    * - D7
      - The LO table's generator and its test took the IF phase from a tone start of 975 ns while
        the chip deck and post started the tone at 675 ns, which agreed only because 300 ns is a

@@ -70,3 +70,32 @@ that bit), so the comparator decided on a level at its threshold. The row keeps 
 A third run at 1.057 with `option xtrtol=7` added kept code 8 too, but gave 13.203 mV before trim
 and +0.415 mV after done, because that option moves the trim levels by about 4%. The bench does not
 use it.
+
+## On the extracted array
+
+With the whole IP on the extraction of the array drawn with plate bars inside its rows, the
+sampling switches 10% wider and the clock generator sized for the drawn lines (branch
+ip-extraction at commit 535eb35), the coupled offset is 11.77 mV a volt at slow_cold and the trim
+levels of codes -8 and -9 sit at about 11.70 and 13.14 mV, so the boundary moved. It was bisected
+again in three rounds of four runs side by side, each `signoff sim` of a copy of signoff/mixer.toml
+at slow_cold without mismatch (`--samples 0 --at couple_v=V`). Every run took 43 cycles to done
+and 327 to 393 CPU seconds, and none needed the rerun with gear.
+
+| couple_v | Untrimmed, mV | Code kept (trim_code) | Residual, mV |
+|---|---|---|---|
+| 1.000 | 11.870 | 8 (-8) | +0.165 |
+| 1.035 | 12.282 | 8 (-8) | +0.583 |
+| 1.047 | 12.424 | 8 (-8) | +0.727 |
+| 1.048 | 12.436 | 9 (-9) | -0.710 |
+| 1.049 | 12.449 | 9 (-9) | -0.698 |
+| 1.050 | 12.460 | 9 (-9) | -0.686 |
+| 1.051 | 12.472 | 9 (-9) | -0.674 |
+| 1.052 | 12.484 | 9 (-9) | -0.662 |
+| 1.057 | 12.541 | 9 (-9) | -0.603 |
+| 1.062 | 12.600 | 9 (-9) | -0.543 |
+| 1.070 | 12.694 | 9 (-9) | -0.447 |
+| 1.105 | 13.109 | 9 (-9) | -0.031 |
+
+The boundary lies between 12.42 and 12.44 mV, and the row takes couple_v = 1.047. The residual on
+either side of it is about 0.72 mV, half of the 1.44 mV step, because the output's two-cycle
+ripple (1.17 mV under code 8, 1.34 mV under code 9) moves the point at which the comparator flips.
