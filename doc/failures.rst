@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. The runs are the
-benches named, at the corner given, on the schematic.
+benches named, at the corner given, on the schematic unless the entry names the drawn array or its
+extraction.
 
 Simulation time of the first netlist
    The first whole-IP netlist took 28 s a cycle at typ, so the core bench alone would have run
