@@ -343,3 +343,26 @@ are 0.5 to 0.6% smaller at typ and fast_hot and 4.8% smaller at slow_cold. The L
 at slow_cold and trim_step_max at fast_hot; all three stand in the pending list. The units recharge
 their top plates through minimum switches that settle about as far as the cells sample, and at
 slow_cold the IP's shorter phase 1 leaves them further from settled than the full walk did.
+
+## On the extracted array
+
+With the whole IP on the extraction of the array drawn with plate bars inside its rows, the
+sampling switches 10% wider and the clock generator sized for the drawn lines (branch
+ip-extraction at commit 535eb35), `signoff sim signoff/mixer.toml trimdac --corner
+typ,slow_cold,fast_hot -j 3` gave:
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| LSB, mV | 1.444 | 1.382 | 1.473 |
+| largest step, mV | 1.489 | 1.434 | 1.517 |
+| least step, mV | 1.380 | 1.342 | 1.420 |
+| range, positive / negative, mV | 21.66 / 21.65 | 20.74 / 20.72 | 22.10 / 22.09 |
+| code 0, mV | +0.072 | +0.055 | +0.088 |
+| largest settling left, LSB | 0.010 | 0.022 | 0.007 |
+
+Against the schematic array with its estimated lines (section above), every level is about 5%
+lower, so the largest step now meets its row at every corner and the ranges miss at every corner.
+The spread of the LSB over the corners is 6.6%, against about 6% that the rows leave between the
+least LSB for the range (1.5 mV) and the largest step (1.59 mV). Units about 4% larger would put
+the ranges at typ and fast_hot and the largest step at fast_hot within 1% of their limits and
+still miss the ranges at slow_cold, so the unit size was left as it is.
