@@ -161,6 +161,29 @@ sources, in 352 s of ngspice total time, 82,416 iterations and 25,394 accepted t
 phase lines cross half supply within 5 ps of the IP's instants at typ, averaged over cycles 3 to
 200. slow_cold and fast_hot were not run with the generated include.
 
+### Sources of the drawing with plate bars
+
+`make phase-sources` was run again once the whole IP simulated the drawing with plate bars, with
+the sampling switches 10% wider and the clock generator's ph2 and ph2b stages resized (branch
+ip-extraction). ph2 is now 32 / 64 um, as ph1, so it takes ph1's resistances, and ph2b, 14 / 28 um,
+takes the 9 / 18 um sweep scaled by width (44.1 ohm at 32 / 64 um scaled the same way gives
+within 1.2%). The phase timing of the IP:
+
+| Figure (ph1, ph1b, ph2, ph2b) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| first edge, ns | 0.965, 0.900, 0.343, 0.288 | 1.516, 1.417, 0.515, 0.430 | 0.694, 0.646, 0.256, 0.215 |
+| second edge, ns | 5.455, 5.383, 5.681, 5.635 | 5.678, 5.570, 6.035, 5.961 | 5.338, 5.281, 5.498, 5.467 |
+| rising edge, ps | 89, 78, 85, 97 | 119, 105, 118, 127 | 72, 62, 65, 79 |
+| falling edge, ps | 79, 68, 79, 81 | 112, 96, 111, 114 | 66, 58, 66, 69 |
+| load, fF | 783, 840, 671, 282 | 729, 803, 660, 274 | 840, 882, 681, 296 |
+| cross changes after ph1 rises, ns | 0.34 to 0.65, mean 0.455 | 0.54 to 1.04, mean 0.722 | 0.24 to 0.48, mean 0.327 |
+
+Phase 1 now starts about 0.28 ns earlier at typ and 0.50 ns earlier at slow_cold than on the
+compact drawing, and the lines carry 170 to 260 fF less. With the generated sources
+`signoff sim signoff/array.toml array --corner typ,slow_cold,fast_hot -j 3` gave gain_error_db =
+0.017, 0.701 and 0.122 (conversion gain -5.707, -6.391 and -5.569 dB against the equation with
+Ci = 151.6 fF and Cout = 2.147 pF, 263 fF of it output wiring).
+
 ### Loads on the outputs
 
 The first runs kept the trim DAC (code 0) and the powered-down comparator as transistors, as in

@@ -12,6 +12,36 @@ Unless a line says otherwise, every run below is `signoff sim signoff/mixer.toml
 CORNER` on the schematic with estimated wire loads, one run at a time. CPU seconds are the total analysis time that ngspice
 prints at the end of its log.
 
+## On the drawn lines of the product
+
+Every whole-IP bench now simulates the extracted array (signoff/mixer.toml lists it with its
+layout). Each run below is `signoff sim signoff/mixer.toml timing --corner typ,slow_cold,fast_hot
+-j 3`, three runs side by side, on branch ip-extraction. CPU s is ngspice's total analysis time.
+
+| Step | Corner | gap_min_ns | gap_max_ns | edge ph1 / ph1b / ph2 / ph2b ns | clock_power_mw | CPU s |
+|---|---|---|---|---|---|---|
+| A: row-track drawing, clock generator sized for the estimates | typ | 0.315 | 0.358 | 0.092 / 0.078 / 0.114 / 0.132 | 0.559 | |
+| A | slow_cold | 0.521 | 0.572 | 0.124 / 0.106 / 0.156 / 0.176 | 0.436 | |
+| A | fast_hot | 0.220 | 0.255 | 0.074 / 0.063 / 0.086 / 0.105 | 0.713 | |
+| B: ph2 32 / 64 um, ph2b 14 / 28 um, their tapers, NAND B 3 um stacks | typ | 0.314 | 0.355 | 0.092 / 0.079 / 0.089 / 0.095 | 0.578 | 148 |
+| B | slow_cold | 0.521 | 0.566 | 0.124 / 0.106 / 0.124 / 0.124 | 0.451 | 153 |
+| B | fast_hot | 0.220 | 0.252 | 0.074 / 0.063 / 0.069 / 0.078 | 0.738 | 142 |
+| C: as B, gap inverters 1 / 1.5 um | slow_cold | 0.501 | 0.531 | 0.123 / 0.106 / 0.123 / 0.124 | 0.452 | |
+| C | fast_hot | 0.220 | 0.231 | 0.074 / 0.063 / 0.069 / 0.078 | 0.740 | |
+| C on the drawing with plate bars (final) | typ | 0.314 | 0.321 | 0.089 / 0.078 / 0.086 / 0.097 | 0.571 | 151 |
+| C on the drawing with plate bars (final) | slow_cold | 0.499 | 0.529 | 0.120 / 0.105 / 0.118 / 0.128 | 0.445 | 142 |
+| C on the drawing with plate bars (final) | fast_hot | 0.220 | 0.228 | 0.073 / 0.062 / 0.067 / 0.080 | 0.729 | 142 |
+
+Steps A to C ran on the row-track drawing (ph2 322 fF, ph2b 158 fF of wiring) with the sampling
+switches 10% wider, the last three rows on the drawing with plate bars (ph2 293 fF, ph2b 172 fF).
+Step A missed the ph2 and ph2b edges at slow_cold and left 28 ps of margin on the largest gap.
+The wider ph2 and ph2b drivers brought every edge to at most 0.128 ns. The largest gap at
+slow_cold runs from the end of phase 1 to the start of phase 2, through the two gap inverters,
+NAND B and the ph2 taper, so larger gap inverters took 35 ps off it, and the least gap, at
+fast_hot on the other order, did not move. The timing bench also prints the power of each supply
+group (final netlist, typ): vdd_clk 0.571 mW, vdd_sw 0.171 mW, vdd_dig 0.035 mW and vdd_cmp
+0.04 uW, with the IF tone and a running LO.
+
 ## On the extracted compact array (branch switch)
 
 These figures come from the extracted array, on the branch switch, whose signoff/mixer.toml lists
