@@ -155,25 +155,26 @@ writes benches/data/phase_sources.spice. The whole IP's benches simulate the sam
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-f94a1d1 on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 51 minutes on 8 cores (scripts/results_table.py made
-the table from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
+2e5e92d on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 46 minutes on 8 cores (scripts/results_table.py made
+the tables from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
 SIGNOFF OPEN: every failure is on the pending list (power, the model and logic rows, the
-comparator offset, trim_step_max at fast_hot and the trim ranges at slow_cold). Every whole-IP figure is from the schematic,
-with the estimated lines of spice/mixer.spice; only the array row is from the extracted layout.
-Rows with mismatch give the worst of their six fixed-seed samples. Rows that run at fewer
-corners have empty cells elsewhere.
+comparator offset and the trim ranges). Every whole-IP row, the cell bench's included, simulates
+the extracted layout of the array with the other blocks as schematics. The comparator, hold and
+comparator_noise rows simulate their blocks alone, as schematics, and logic_reset is an Icarus run
+of the RTL. Rows with mismatch give the worst of their six fixed-seed samples. Rows that run at
+fewer corners have empty cells elsewhere.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical | at most 1.5 dB | 0.000784 |  |  |
-| function_corners | at most 1.5 dB | 0.000784 | 0.668 | 0.105 |
-| conversion_gain | at most 1.5 dB | 0.000784 | 0.668 | 0.105 |
+| function_typical | at most 1.5 dB | 0.0853 |  |  |
+| function_corners | at most 1.5 dB | 0.0853 | 0.725 | 0.05 |
+| conversion_gain | at most 1.5 dB | 0.0853 | 0.725 | 0.05 |
 | spur | at least 26 dB | 33.2 |  |  |
-| offset_residual | at most 2.5 mV | 0.0687 | 0.0409 | 0.0888 |
-| offset_untrimmed | reported mV | -0.0938 | 0.0591 | -0.143 |
+| offset_residual | at most 2.5 mV | 0.114 | 0.114 | 0.167 |
+| offset_untrimmed | reported mV | 0.113 | 0.126 | 0.153 |
 | calibration_time | at most 64 cycles | 43 | 43 | 43 |
-| compression | at most 1.0 dB | 0.0277 | 0.57 | 0.0484 |
+| compression | at most 1.0 dB | 0.00964 | 0.505 | 0.0252 |
 | power | at most 1.0 mW |  |  |  |
 | model_agreement | at most 0.5 dB |  |  |  |
 | model_spur | at least 32 dB |  |  |  |
@@ -182,98 +183,118 @@ corners have empty cells elsewhere.
 | logic_routing | at most 0 violations |  |  |  |
 | logic_setup_slack | at least 0 ns |  |  |  |
 | logic_hold_slack | at least 0 ns |  |  |  |
-| trim_step_max | at most 1.59 mV | 1.57 | 1.53 | 1.61 |
-| trim_range_positive | at least 22.5 mV | 22.8 | 22 | 23.5 |
-| trim_range_negative | at least 22.5 mV | 22.8 | 22.1 | 23.5 |
-| offset_residual_positive | at most 2.5 mV | 0.00633 |  |  |
-| offset_residual_negative | at most 2.5 mV | 0.00633 |  |  |
-| offset_residual_step_boundary | at most 2.5 mV |  | 0.856 |  |
-| sampling_time_constant | at most 2.4 ns | 1.45 | 2.28 | 1.25 |
+| trim_step_max | at most 1.59 mV | 1.49 | 1.43 | 1.52 |
+| trim_range_positive | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
+| trim_range_negative | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
+| offset_residual_positive | at most 2.5 mV | 1.25 |  |  |
+| offset_residual_negative | at most 2.5 mV | 1.08 |  |  |
+| offset_residual_step_boundary | at most 2.5 mV |  | 0.727 |  |
+| sampling_time_constant | at most 2.4 ns | 1.51 | 2.29 | 1.31 |
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
 | comparator_offset | at most 0.4 mV | 0.633 | 0.758 | 0.695 |
 | comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
-| nonoverlap | at least 0.15 ns | 0.301 | 0.48 | 0.215 |
-| nonoverlap_largest | at most 0.6 ns | 0.319 | 0.531 | 0.222 |
-| edge_ph1 | at most 0.15 ns | 0.0746 | 0.0986 | 0.0615 |
-| edge_ph1b | at most 0.15 ns | 0.0661 | 0.0893 | 0.0541 |
-| edge_ph2 | at most 0.15 ns | 0.0834 | 0.113 | 0.0666 |
-| edge_ph2b | at most 0.15 ns | 0.0794 | 0.102 | 0.0695 |
-| cross_bit_margin | at least 0 ns | 0.708 | 1.15 | 0.505 |
+| nonoverlap | at least 0.15 ns | 0.314 | 0.499 | 0.22 |
+| nonoverlap_largest | at most 0.6 ns | 0.321 | 0.529 | 0.228 |
+| edge_ph1 | at most 0.15 ns | 0.0894 | 0.12 | 0.0725 |
+| edge_ph1b | at most 0.15 ns | 0.0778 | 0.105 | 0.0624 |
+| edge_ph2 | at most 0.15 ns | 0.0858 | 0.118 | 0.0665 |
+| edge_ph2b | at most 0.15 ns | 0.0974 | 0.128 | 0.0796 |
+| cross_bit_margin | at least 0 ns | 0.718 | 1.16 | 0.512 |
 
 The drawn array alone (signoff/array.toml, extracted layout, same run):
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| array_conversion_gain | at most 1.5 dB | 0.152 | 1.04 | 0.0173 |
+| array_conversion_gain | at most 1.5 dB | 0.0167 | 0.701 | 0.122 |
 
-The chip bench runs the whole IP from a reset released 50 ps before a clk edge through calibration
-into a 50 mV record and, in a second ngspice run beside it, into a 400 mV record, each of 200
-samples taken after done. Gain and compression come from the two calibrated records, the spur row
-from the 400 mV record with DC included. In the same run it printed:
+The chip bench runs the whole IP from a reset released 150 ps before a clk edge (about 50 ps
+ahead of it at mixcal) through calibration into a 50 mV record and, in a second ngspice run beside it, into a 400 mV record, each
+of 200 samples taken after done. Gain and compression come from the two calibrated records, the
+spur row from the 400 mV record with DC included. In the same run it printed:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| gain error at 400 mV, dB | -0.027 | -0.098 | +0.056 |
-| spur of the 50 mV record, dB | 33.17 | 33.04 | 33.29 |
-| spur of the ideal codes of the LO table, dB | 33.26 | 33.26 | 33.27 |
-| DC of the 50 / 400 mV record, mV | -0.002 / +0.007 | -0.009 / -0.127 | -0.004 / -0.009 |
+| gain error at 400 mV, dB | -0.095 | -0.220 | +0.025 |
+| spur of the 50 mV record, dB | 33.16 | 33.19 | 33.23 |
+| spur of the ideal codes of the LO table, dB | 33.30 | 33.29 | 33.30 |
+| DC of the 50 / 400 mV record, mV | +0.094 / +0.097 | +0.087 / +0.078 | +0.121 / +0.124 |
 | calibration, cycles (both records) | 43 | 43 | 43 |
-| power of the array, trim DAC and hold pair, mW | 0.094 | 0.074 | 0.127 |
-| power of the clock generator, mW | 0.456 | 0.351 | 0.628 |
-| power of the logic input buffers, mW | 0.032 | 0.025 | 0.043 |
-| power of the comparator (powered down), mW | 0.00001 | 0.00001 | 0.0006 |
-| power of the transistors after done, mW | 0.582 | 0.450 | 0.798 |
+| power of the array, trim DAC and hold pair, mW | 0.172 | 0.136 | 0.216 |
+| power of the clock generator, mW | 0.586 | 0.447 | 0.762 |
+| power of the logic input buffers, LO register and decoder, mW | 0.036 | 0.029 | 0.048 |
+| power of the comparator (powered down), mW | 0.00001 | 0.00000 | 0.0006 |
+| power of the transistors after done, mW | 0.794 | 0.611 | 1.027 |
 
 The LO table is the worst LO phase of a 40000-point sweep at the chip bench's tone start, so the
-spur row is judged at its hardest case. The power row stays open, because its figure must add
-mixcal's power from its flow's report, which is not built yet. The chip bench runs with
-`xtrtol=7`, which reads the transistor power 1.7% high at typ against ngspice's trtol of 1 and
-moves gain and compression by at most 0.08 dB against a tight reference (runs/simulator_options.md).
-No record needed its rerun with the gear method. The step-boundary case at slow_cold kept trim
-code 8 and left 0.856 mV, and the +15 mV cases at typ took code 10 and left 0.006 mV. The
-trimdac bench walks the trim code inside the whole IP in the state of the search, where the LSB
-spans 1.470 to 1.566 mV over the corners: the ranges reach only 22.05 mV at slow_cold and the
-largest step 1.612 mV at fast_hot, so those rows stand in the pending list (runs/trim.md). The
-earlier bench of the array and clock generator alone had read 23.15 mV at slow_cold, because its
-phase lines carried none of the IP's loads. The drawn
-array alone is 1.04 dB below the equation at slow_cold on its extraction, against 0.67 dB for the
-whole IP on the schematic, because its plates and lines carry far more capacitance than
-estimated. The cell bench likewise simulates the schematic cell without plate wiring: with the
-compact drawing's 24 fF plates lumped to vss it gave 2.425 ns at slow_cold by hand, over the
-2.4 ns row (doc/failures.rst). The whole IP on the extracted array stands in signoff/pending.
+spur row is judged at its hardest case. The chip bench runs with `xtrtol=7`, which moves gain and
+compression by at most 0.08 dB against a tight reference (runs/simulator_options.md). Its 400 mV
+record at slow_cold stopped at 1.586 us on 'timestep too small' at vcm and was run again with the
+gear method, as the runner does, and one calibration run (slow_cold, sample 2) was rerun the same
+way. The step-boundary case at slow_cold kept trim code 8 and left 0.727 mV (runs/offset_cases.md,
+section "On the extracted array"), and the cases of about +15 and -15 mV at typ took codes -9 and
++9 and left 1.25 and 1.08 mV. The trimdac bench walks the trim code inside the whole IP in the
+state of the search. On the drawn lines its LSB fell by about 5%, to 1.382 to 1.473 mV over the
+corners, so the largest step meets its row and the ranges miss theirs at every corner, and they
+stand in the pending list (runs/trim.md, section "On the extracted array"). The code-0 offset of
+the extraction is under a tenth of an LSB (doc/failures.rst, "Offset of the drawn array").
+
+### Power
+
+The power row adds mixcal's power after done, from its flow's report, to the transistors' supply
+power, so it stays open until the flow is built. The transistors draw 0.794 mW at typ after done.
+The plan's budget, against the shares measured at typ on the extraction:
+
+| Share | Plan, mW | Measured, mW | Measured by |
+|---|---|---|---|
+| switch gates on the phase lines (1.53 pF) | 0.50 with the cell gating | 0.221 | the phase lines' charge a cycle, `make phase-sources` |
+| cell gating, trim DAC and hold pair (vdd_sw) | trim 0.02 | 0.172 | chip bench |
+| phase wiring (0.92 pF drawn in the array, 0.12 pF estimated between blocks) | 0.22 with the drivers | 0.150 | array_loads.py and the mixer's estimates |
+| the clock generator's own stages, clock input and non-overlap | 0.05 | 0.215 | chip bench's vdd_clk less the phase lines |
+| input buffers, LO register, latches and decoder (vdd_dig) | 0.06 | 0.036 | chip bench |
+| comparator, powered down (vdd_cmp) | 0.01 | 0.00001 | chip bench |
+| mixcal after done | 0.05 | not measured | its flow, not built yet |
+| total | 0.91 | 0.794 and mixcal | |
+
+The phase lines take 2.58 pF a cycle at typ (783, 840, 671 and 282 fF on ph1, ph1b, ph2 and ph2b,
+the charge their drivers deliver on a rising edge over the supply), 0.371 mW of the clock
+generator's 0.586 mW. The drivers sized for the drawn lines cost their own gate and drain charge,
+which is why the clock generator's own share is four times the plan's. With the plan's 0.05 mW for
+mixcal the IP would draw about 0.84 mW at typ. The timing bench prints the same supply groups with
+the IF tone running (0.571, 0.171, 0.035 and 0.00004 mW at typ in this run).
 
 The run records are in runs/: the first cut's block figures (`first_cut.md`), the clock
-generator (`clock.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the crossings
-(`crossings.md`), the comparator's operating points (`comparator.md`), the calibration bench's
-reset and tail (`calibration_cut.md`), the offset cases (`offset_cases.md`) and the simulator
-settings (`simulator_options.md`).
+generator (`clock.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the offset of the
+extracted array (`offset_extraction.md`), the crossings (`crossings.md`), the comparator's
+operating points (`comparator.md`), the calibration bench's reset and tail (`calibration_cut.md`),
+the offset cases (`offset_cases.md`) and the simulator settings (`simulator_options.md`).
 
 ### Simulation time
 
-The whole run took 51 minutes on 8 cores and about 340 CPU minutes, against 380 set for this
-stage and CI's 120-minute cut-off. The clean-clone run of commit 37c9c60, with the core bench,
-82-cycle calibration runs and the array bench inside the whole IP, needed about 720 CPU minutes
-and 100 minutes. CPU minutes below were sampled from the running ngspice processes of that run
-every 5 s; the chip and calibration benches also print the CPU seconds of each of their ngspice
-runs, taken from the kernel's accounting, which agree with the samples. 92% of a whole-IP run is
-the evaluation of the PSP devices (runs/simulator_options.md).
+The whole run took 46 minutes on 8 cores and about 320 CPU minutes, against 480 set for this
+stage and CI's 120-minute cut-off. The clean-clone run of commit f94a1d1, with the schematic
+array, took 51 minutes and about 340 CPU minutes. CPU minutes below were sampled from the running
+ngspice processes of that run every 5 s; the chip and calibration benches also print the CPU
+seconds of each of their ngspice runs, taken from the kernel's accounting, which agree with the
+samples.
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| chip | 3, each two records side by side | 269 a record | 104.1 | a record at slow_cold: 18.6 CPU minutes, 28.6 minutes |
-| calibration | 21 (18 mismatch samples, 3 offset cases) | 63 | 137.1 | 7.3 CPU minutes, 10.9 minutes |
-| trimdac (whole IP) | 3 | 202 | 58.0 | 20.3 CPU minutes |
-| array (extracted, bench sources) | 3 | 214 | 21.7 | 7.4 CPU minutes, 12.6 minutes |
-| timing | 3 | 14 | 9.8 | 3.3 CPU minutes |
-| comparator | 18 (6 mismatch samples a corner) | | 8.7 | under 1 |
-| d_cosim runs of pytest | 3 | | 0.9 | |
-| cell, hold, comparator_noise, logic_reset | | | under 1 | |
+| chip | 3, each two records side by side, one rerun with gear | 269 a record | 107.4 | the slow_cold pair: 27.2 minutes, the 400 mV record 10.6 CPU minutes until it stopped and 19.0 in its rerun |
+| calibration | 21 (18 mismatch samples, 3 offset cases), one rerun with gear | 63 | 127.7 | 7.7 CPU minutes, 10.8 minutes |
+| trimdac (whole IP) | 3 | 202 | 52.0 | 18.5 CPU minutes |
+| array (extracted, bench sources) | 3 | 214 | 16.1 | 5.5 CPU minutes, 9.7 minutes |
+| timing | 3 | 14 | 7.0 | 2.4 CPU minutes |
+| comparator | 18 (6 mismatch samples a corner) | | 6.6 | under 1 |
+| cell (extracted array) | 3 | | 2.4 | 1.0 CPU minute |
+| d_cosim runs of pytest | 3 | | 0.8 | |
+| hold, comparator_noise, logic_reset | | | under 1 | |
 
-The chip bench costs 3.7 to 4.2 s of CPU a cycle with `xtrtol=7`, the calibration bench about
-6.2 s with ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7`
-moved its trim levels by 4% (runs/calibration_cut.md). The trimdac bench keeps its 202-cycle walk,
-because a walk on phase sources failed to settle at slow_cold (runs/trim.md), and now holds the
-whole IP, which doubles its CPU.
+The extracted array holds 586 MOS devices against 548 in the schematic, and its 2,601 wiring
+capacitors cost little, so a whole-IP cycle costs about what it cost on the schematic: the chip
+bench 3.3 to 4.0 s of CPU a cycle with `xtrtol=7`, the calibration bench about 5.8 s with
+ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7` moved its trim
+levels by 4% (runs/calibration_cut.md). The chip runner reruns a stopped record only once its
+pair has ended, so the slow_cold pair waited 8 minutes for its rerun.
 
 ## Using it
 
@@ -285,6 +306,7 @@ the pending list `signoff/pending`, which CI prints.
     make layout   # draws the array into build/layout/array.gds and measures LU.b and wide-line spacing
     make picture  # renders doc/array_layout.png from it
     make crossings  # block benches at the crossings of the corners, into runs/crossings.md (about 70 CPU minutes)
+    make phase-sources  # the whole IP's phase timing at three corners, into the array bench's sources (about 9 CPU minutes)
     make check    # builds everything, runs the Python and RTL tests, then signoff run on both configurations
 
 `make check` is the test command that CI (`.ci/run`) calls. It runs `signoff run` on
@@ -298,9 +320,9 @@ NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 |---|---|
 | spice/ | one subcircuit a block |
 | rtl/ | mixcal and its d_cosim wrapper, with the Makefile fragment that builds the shared object |
-| benches/ | ngspice decks, one a bench; the chip and calibration decks are templates that `chequer/benches.py` fills with the kit header and netlist; `chip_timing.sp` holds the chip bench's reset, tone start and record; `benches/data/` holds generated code tables |
+| benches/ | ngspice decks, one a bench; the chip and calibration decks are templates that `chequer/benches.py` fills with the kit header and netlist; `chip_timing.sp` holds the chip bench's reset, tone start and record; `phase_timing.sp` and its own configuration measure the IP's phase timing outside CI; `benches/data/` holds generated code tables and the array bench's generated sources |
 | chequer/ | the Python measurement package: wrdata reading, coherent DFT, the charge-sharing reference, the post of every bench, and the runner of the command benches (`command.py`, `benches.py`) |
-| scripts/ | gm/ID and switch tables (`gmid.py`), the generators of the code tables, the array's drawing, rule and picture scripts |
+| scripts/ | gm/ID and switch tables (`gmid.py`), the generators of the code tables and of the array bench's sources, the array's drawing, rule, load and picture scripts |
 | signoff/ | the configurations (mixer.toml for the IP, array.toml for the drawn array), the locked limits and the pending list |
 | tests/ | pytest tests, the RTL reset test, the d_cosim test; inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review, the design failures and the picture of the array |
