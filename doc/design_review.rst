@@ -313,8 +313,11 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        12 to 14 fF a plate (Drawn array runs, section "Plate bars inside the rows"), so the line
        and plate aims are missed and the README says what holds them. The ph2 and ph2b drivers
        are sized for those lines, the timing bench prints each supply group on the extraction,
-       and the README's power budget is rewritten from the chip bench's shares at typ. Done, with
-       the aims missed; the power row waits for the logic's share
+       and the README's power budget is rewritten from the chip bench's shares at typ. In the
+       clean-clone run of commit 2e5e92d the transistors drew 0.794 mW at typ after done, 0.586 mW
+       of it the clock generator, and every timing row held at the three corners (edges at most
+       0.128 ns, gaps 0.220 to 0.529 ns). Done, with the line and plate aims missed; the power
+       row waits for the logic's share
    * - D4
      - A spur row judged on the worse of the 50 and 400 mV records, DC included, is a 1.27 mV
        offset limit at 50 mV: one trim step of residual gives 24.1 dB.
@@ -349,7 +352,9 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        the cell bench included, simulates the extraction. The code-0 offset came from wiring that
        couples unequally to the two plates of a cell or to the two outputs (doc/failures.rst,
        "Offset of the drawn array"; runs/offset_extraction.md): -0.22 mV at slow_cold on the
-       compact drawing, +0.075 mV on the row-track drawing. Done
+       compact drawing, +0.075 mV on the row-track drawing. In the clean-clone run of commit
+       2e5e92d every whole-IP row ran on the extraction: gain error 0.085, 0.725 and 0.050 dB,
+       spur 33.2 dB, sampling time constant 2.29 ns at slow_cold. Done
    * - D7
      - The LO table's generator and its test took the IF phase from a tone start of 975 ns while
        the chip deck and post started the tone at 675 ns, which agreed only because 300 ns is a
