@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chequer import waveform  # noqa: E402
+from chequer import record, waveform  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "phase_timing.sim.phase_timing" / "spec" / "phase_timing"
 RECORD = "phase_timing.txt"
@@ -22,8 +22,8 @@ OUTPUT = ROOT / "benches" / "data" / "phase_sources.spice"
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 SUPPLIES = {"typ": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}
-PERIOD = 10e-9
-T0 = 5e-9
+PERIOD = record.Stimulus.period
+T0 = record.Stimulus.t0
 CYCLES = range(3, 14)
 
 # direction of each line's first edge after the rising clk edge
