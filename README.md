@@ -121,7 +121,8 @@ prints the moment for every n.
 
 `scripts/array_loads.py` prints the extracted wiring of every line and plate, each line's
 coupling to outp and outn, and the device count, from build/extracted/array.spice
-(`signoff extract signoff/array.toml array`). Against the plan's aims and the earlier drawing:
+(`signoff extract signoff/array.toml array`). On the extraction of the drawing of commit 2e5e92d,
+against the plan's aims and the earlier drawing (commit f94a1d1):
 
 | Net | This drawing, fF | Earlier drawing (241 x 227 um), fF | Aim, fF |
 |---|---|---|---|
@@ -242,7 +243,10 @@ the extraction is under a tenth of an LSB (doc/failures.rst, "Offset of the draw
 
 The power row adds mixcal's power after done, from its flow's report, to the transistors' supply
 power, so it stays open until the flow is built. The transistors draw 0.794 mW at typ after done.
-The plan's budget, against the shares measured at typ on the extraction:
+The plan's budget, against the shares measured at typ on the extraction. The chip bench's figures
+are from the clean-clone run above. The phase lines' charge is from `make phase-sources` run by
+hand on commit c43bb45, whose circuit and drawing are those of commit 2e5e92d, and the wiring from
+the extraction of that drawing:
 
 | Share | Plan, mW | Measured, mW | Measured by |
 |---|---|---|---|
@@ -260,7 +264,7 @@ the charge their drivers deliver on a rising edge over the supply), 0.371 mW of 
 generator's 0.586 mW. The drivers sized for the drawn lines cost their own gate and drain charge,
 which is why the clock generator's own share is four times the plan's. With the plan's 0.05 mW for
 mixcal the IP would draw about 0.84 mW at typ. The timing bench prints the same supply groups with
-the IF tone running (0.571, 0.171, 0.035 and 0.00004 mW at typ in this run).
+the IF tone running (0.571, 0.171, 0.035 and 0.00004 mW at typ in the clean-clone run).
 
 The run records are in runs/: the first cut's block figures (`first_cut.md`), the clock
 generator (`clock.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the offset of the
