@@ -71,12 +71,15 @@ def run_records(template, folder, values, records):
     names of the records that were rerun and the CPU seconds of each record, its rerun included;
     raises RunError when any run fails.
     """
+    return run_decks(folder, {name: (template, {**values, **own}) for name, own in records.items()})
+
+
+def run_decks(folder, decks):
+    """As run_records, for records of different templates: decks maps a name to (template, values)."""
     folder = Path(folder)
-    decks = {}
-    for name, own in records.items():
-        decks[name] = {**values, **own, "RECORD": name}
+    rendered = {name: (template, {**values, "RECORD": name}) for name, (template, values) in decks.items()}
     running = {name: _start(folder, name, render(template, {**value, "METHOD": ""}))
-               for name, value in decks.items()}
+               for name, (template, value) in rendered.items()}
 
     rerun, failures, cpu = [], [], {}
     for name, process in running.items():
@@ -86,7 +89,8 @@ def run_records(template, folder, values, records):
         if result == "stalled":
             log.rename(folder / f"{name}.stalled.log")
             rerun.append(name)
-            running[name] = _start(folder, name, render(template, {**decks[name], "METHOD": GEAR}))
+            template, value = rendered[name]
+            running[name] = _start(folder, name, render(template, {**value, "METHOD": GEAR}))
         elif result == "failed":
             failures.append(f"{name} (exit {process.returncode}, see {log})")
 
