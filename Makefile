@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all check test signoff sim tables logic-reset crossings phase-sources layout picture clean
+.PHONY: all check test signoff sim tables logic-reset crossings phase-sources model-records layout picture clean
 all: mixcal-cosim layout
 
 include rtl/mixcal.mk
@@ -43,6 +43,10 @@ crossings: all
 phase-sources: all
 	signoff sim benches/phase_timing.toml phase_timing --corner typ,slow_cold,fast_hot -j 3
 	$(PYTHON) scripts/phase_sources.py
+
+# records too long for CI, on the model at typ; results in runs/model/
+model-records:
+	$(PYTHON) scripts/model_records.py
 
 # drawn array, redrawn from the sizes in spice/cell.spice and spice/array.spice
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

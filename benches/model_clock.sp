@@ -1,4 +1,4 @@
-chequer mixer model: conducting widths of the two phases, and the charge that the array takes a cycle
+chequer mixer model: conducting widths of the two phases, and the charge that the array gives a cycle
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -18,7 +18,7 @@ Vsrc src 0 {vcm}
 Rsp src inp 200
 Rsn src inn 200
 
-* outputs held vd apart, so each share draws what the array resets every phase 1
+* outputs held at the common mode, so each share gives the array's own charge
 Vop outp 0 {vcm+vd/2}
 Von outn 0 {vcm-vd/2}
 
@@ -59,14 +59,6 @@ meas tran qp_zero integ i(vop) from=37.5n to=47.5n
 meas tran qn_zero integ i(von) from=37.5n to=47.5n
 let array_charge = (qp_zero - qn_zero) / 2
 echo "array_charge_c = $&array_charge"
-set charge_zero = $&array_charge
-alterparam vd = 20m
-reset
-tran 20p 48n
-meas tran qp_held integ i(vop) from=37.5n to=47.5n
-meas tran qn_held integ i(von) from=37.5n to=47.5n
-let array_reset = -((qp_held - qn_held) / 2 - $charge_zero) / 20e-3
-echo "array_reset_f = $&array_reset"
 rusage all
 .endc
 .end

@@ -18,8 +18,8 @@ SOURCES = [record.ROOT / "model" / "model_tb.sv", record.ROOT / "model" / "mixer
 
 # block decks whose figures the model takes, and the figures that each must print
 BLOCKS = {
-    "model_cell": ("model_cell.sp", ["tau_sample_s", "tau_cells_s", "tau_share_s"]),
-    "model_clock": ("model_clock.sp", ["t_sample_s", "t_share_s", "array_charge_c", "array_reset_f"]),
+    "model_cell": ("model_cell.sp", ["tau_sample_s", "tau_cells_s", "tau_share_s", "array_reset_f"]),
+    "model_clock": ("model_clock.sp", ["t_sample_s", "t_share_s", "array_charge_c"]),
     "model_trim": ("model_trim.sp", [f"trim_charge_{run}" for run in range(10)]),
     "model_comparator": ("comparator.sp", ["cmp_offset_signed_mv"]),
 }
@@ -89,9 +89,9 @@ def parameters(block_figures, ratio):
     cell, clock, trim = block_figures["model_cell"], block_figures["model_clock"], block_figures["model_trim"]
     charges = [trim[f"trim_charge_{run}"] for run in range(10)]
     # the array's reset capacitance beyond its units is the plate parasitics, a fifteenth a cell
-    plate_load = clock["array_reset_f"] / equation.CELLS - ratio.ci
+    plate_load = cell["array_reset_f"] / equation.CELLS - ratio.ci
     if not 0 <= plate_load < ratio.ci:
-        raise ModelError(f"the array resets {clock['array_reset_f']:.4g} F a cycle, against "
+        raise ModelError(f"the array resets {cell['array_reset_f']:.4g} F a cycle, against "
                          f"{equation.CELLS} units of {ratio.ci:.4g} F")
     # all fifteen units on the outputs in the last trim run, held TRIM_ACROSS apart
     full = sum(charges[1:5]) - 3 * charges[0]

@@ -111,8 +111,8 @@ module mixer_model (
         // The LO code launched on the last edge is captured here, and mixcal's outputs of this
         // edge reach the trim latches and the comparator's controls before phase 1 ends.
         code = lo_code;
+        now  = $realtime * 1e-12;
         #10;
-        now = $realtime * 1e-12;
 
         // phase 1 ends: the mean of the cells follows the source, each cell's own part decays
         mean = 0.0;
