@@ -4,8 +4,8 @@ PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all check test signoff sim tables logic-reset crossings phase-sources layout picture clean
-all: mixcal-cosim layout
+.PHONY: all check test signoff sim tables logic-reset logic-flow crossings phase-sources layout picture clean
+all: mixcal-cosim layout logic-flow
 
 include rtl/mixcal.mk
 
@@ -64,3 +64,10 @@ logic-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o build/tests/mixcal_reset_tb.vvp tests/rtl/mixcal_reset_tb.sv rtl/mixcal.sv
 	vvp -n build/tests/mixcal_reset_tb.vvp | tee build/tests/mixcal_reset_tb.log | grep -E '^(unknown_outputs|failures) = [0-9]+$$'
 	! grep -q FAIL build/tests/mixcal_reset_tb.log
+
+# mixcal through the kit's stock OpenROAD flow, about a CPU minute; the logic_flow bench reads its
+# figures file
+logic-flow: build/flow/mixcal/figures.txt
+
+build/flow/mixcal/figures.txt: rtl/mixcal.sv scripts/logic_flow.sh chequer/flow.py $(wildcard flow/mixcal/*)
+	scripts/logic_flow.sh
