@@ -1,14 +1,14 @@
 # mixcal through the stock OpenROAD flow
 
-mixcal is now hardened by the kit's stock OpenROAD flow (ORFS under $FLOW_HOME) as part of
-`make all`. `scripts/logic_flow.sh` runs the flow on `flow/mixcal/config.mk` with its work in
+mixcal is now hardened by the kit's stock OpenROAD flow (ORFS under $FLOW_HOME) as part of `make
+all`. `scripts/logic_flow.sh` runs the flow on `flow/mixcal/config.mk` with its work in
 build/flow/mixcal, then opens the routed design (6_final.odb with the flow's OpenRCX SPEF) in one
 OpenROAD session a library corner and runs `flow/mixcal/figures.tcl` there. `python3 -m
 chequer.flow collect` reads the router's log, metrics and DRC report, the three sessions' figures
 and their power reports, and writes build/flow/mixcal/figures.txt. The logic_flow bench only reads
 and checks that file, and fails when a figure is missing or unreadable or when the file is older
-than the RTL, the script or the flow's own files. The SPEF is the flow's one OpenRCX extraction, which every corner's
-session reads.
+than the RTL, the script or the flow's own files. The SPEF is the flow's one OpenRCX extraction,
+which every corner's session reads.
 
 ## Flow settings
 
