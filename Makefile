@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all check test signoff sim tables logic-reset crossings phase-sources layout picture clean
+.PHONY: all check test signoff sim tables logic-reset logic-bench crossings phase-sources layout picture clean
 all: mixcal-cosim layout
 
 include rtl/mixcal.mk
@@ -64,3 +64,21 @@ logic-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o build/tests/mixcal_reset_tb.vvp tests/rtl/mixcal_reset_tb.sv rtl/mixcal.sv
 	vvp -n build/tests/mixcal_reset_tb.vvp | tee build/tests/mixcal_reset_tb.log | grep -E '^(unknown_outputs|failures) = [0-9]+$$'
 	! grep -q FAIL build/tests/mixcal_reset_tb.log
+
+# Icarus bench of mixcal around the model at typ: prints failures for the logic_bench row. A
+# failed check is counted in the figure, so the target fails only when the bench cannot run.
+# Tests replace the RTL with a stand-in and the parameters with broken ones.
+LOGIC_BENCH_RTL ?= rtl/mixcal.sv
+LOGIC_BENCH_ARGS ?= benches/data/model_typ.args
+LOGIC_BENCH_BUILD ?= build/tests/logic_bench
+LOGIC_BENCH_TONE := +amplitude=0 +frequency=10e6 +tone_phase=0 +tone_start=0
+
+logic-bench:
+	mkdir -p $(LOGIC_BENCH_BUILD)
+	rm -f $(LOGIC_BENCH_BUILD)/bench.vvp $(LOGIC_BENCH_BUILD)/bench.log
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BENCH_BUILD)/bench.vvp tests/rtl/mixcal_model_tb.sv model/mixer_model.sv $(LOGIC_BENCH_RTL)
+	grep -v '^//' $(LOGIC_BENCH_ARGS) > $(LOGIC_BENCH_BUILD)/model.args
+	vvp -n $(LOGIC_BENCH_BUILD)/bench.vvp $$(cat $(LOGIC_BENCH_BUILD)/model.args) $(LOGIC_BENCH_TONE) > $(LOGIC_BENCH_BUILD)/bench.log
+	grep '^FAIL' $(LOGIC_BENCH_BUILD)/bench.log || true
+	test "$$(grep -c -E '^failures = [0-9]+$$' $(LOGIC_BENCH_BUILD)/bench.log)" = 1
+	grep -E '^failures = [0-9]+$$' $(LOGIC_BENCH_BUILD)/bench.log
