@@ -80,6 +80,19 @@ def test_one_code_off_fails_the_residual_too(tmp_path):
     assert any("offset -0.3 steps: code 1 " in line for line in failed)
 
 
+def test_planted_fault_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "mixcal.sv", copy / "rtl" / "mixcal.sv")
+    patch = ROOT / "tests" / "faults" / "mixcal_inverted_sign.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    failed = failures(bench(tmp_path / "build", copy / "rtl" / "mixcal.sv"), tmp_path / "build")
+    assert any("offset +40.0 steps: offset beyond +full range" in line for line in failed)
+    assert any("offset -40.0 steps: offset beyond -full range" in line for line in failed)
+
+
 @pytest.mark.parametrize("args, message", [
     ("tests/cases/model_typ_none.args", "No such file"),
     ("tests/cases/model_typ_missing.args", "no +trim_negative2"),
