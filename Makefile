@@ -69,5 +69,27 @@ logic-reset:
 	vvp -n build/tests/mixcal_reset_tb.vvp | tee build/tests/mixcal_reset_tb.log | grep -E '^(unknown_outputs|failures) = [0-9]+$$'
 	! grep -q FAIL build/tests/mixcal_reset_tb.log
 
-.PHONY: all check test signoff sim tables logic-reset logic-flow logic-bench crossings phase-sources model-records layout picture clean
-all: mixcal-cosim layout logic-flow
+# mixcal through the kit's stock OpenROAD flow, about a CPU minute; the logic_flow bench reads its
+# figures file
+logic-flow: build/flow/mixcal/figures.txt
+
+build/flow/mixcal/figures.txt: rtl/mixcal.sv scripts/logic_flow.sh chequer/flow.py $(wildcard flow/mixcal/*)
+	scripts/logic_flow.sh
+
+# Icarus bench of mixcal around the model at typ: prints failures for the logic_bench row. A
+# failed check is counted in the figure, so the target fails only when the bench cannot run.
+# Tests replace the RTL with a stand-in and the parameters with broken ones.
+LOGIC_BENCH_RTL ?= rtl/mixcal.sv
+LOGIC_BENCH_ARGS ?= benches/data/model_typ.args
+LOGIC_BENCH_BUILD ?= build/tests/logic_bench
+LOGIC_BENCH_TONE := +amplitude=0 +frequency=10e6 +tone_phase=0 +tone_start=0
+
+logic-bench:
+	mkdir -p $(LOGIC_BENCH_BUILD)
+	rm -f $(LOGIC_BENCH_BUILD)/bench.vvp $(LOGIC_BENCH_BUILD)/bench.log
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BENCH_BUILD)/bench.vvp tests/rtl/mixcal_model_tb.sv model/mixer_model.sv $(LOGIC_BENCH_RTL)
+	grep -v '^//' $(LOGIC_BENCH_ARGS) > $(LOGIC_BENCH_BUILD)/model.args
+	vvp -n $(LOGIC_BENCH_BUILD)/bench.vvp $$(cat $(LOGIC_BENCH_BUILD)/model.args) $(LOGIC_BENCH_TONE) > $(LOGIC_BENCH_BUILD)/bench.log
+	grep '^FAIL' $(LOGIC_BENCH_BUILD)/bench.log || true
+	test "$$(grep -c -E '^failures = [0-9]+$$' $(LOGIC_BENCH_BUILD)/bench.log)" = 1
+	grep -E '^(nearest_level_misses|failures) = [0-9]+$$' $(LOGIC_BENCH_BUILD)/bench.log

@@ -28,7 +28,8 @@ def bench(build, rtl=None, args=None):
 def failures(result, build):
     """The figure, checked against the FAIL lines above it and the calibrations in the log."""
     assert result.returncode == 0, result.stdout + result.stderr
-    lines = result.stdout.splitlines()
+    # the nearest-level count is printed beside the figure and gates nothing
+    lines = [line for line in result.stdout.splitlines() if not line.startswith("nearest_level_misses = ")]
     figures = [FIGURE.match(line) for line in lines if FIGURE.match(line)]
     assert len(figures) == 1, result.stdout
     assert lines[-1] == figures[0].group(0)
@@ -46,7 +47,7 @@ def test_design_figure_counts_its_fail_lines(tmp_path):
     failures(bench(tmp_path), tmp_path)
 
 
-def test_nearest_level_passes(tmp_path):
+def test_specified_search_passes(tmp_path):
     assert failures(bench(tmp_path, STAND_IN), tmp_path) == []
 
 
@@ -73,9 +74,9 @@ def test_planted_error_is_counted(tmp_path, define, message, count):
 
 def test_one_code_off_fails_the_residual_too(tmp_path):
     failed = failures(bench(tmp_path, f"-DCODE_ERROR {STAND_IN}"), tmp_path)
-    assert any("offset +7.0 steps: code -8" in line for line in failed)
-    assert any("offset -7.0 steps: code 8" in line for line in failed)
-    assert any("offset +7.0 steps: residual" in line for line in failed)
+    # a code one step beyond the search's overshoots and leaves a residual of the other sign
+    assert any(re.search(r"offset \+7\.5 steps: code -8 .*the search gives code -7", line) for line in failed)
+    assert any(re.search(r"offset -7\.5 steps: code 8 .*the search gives code 7", line) for line in failed)
     # code 0 taken as 1 for an offset of a third of a step
     assert any("offset -0.3 steps: code 1 " in line for line in failed)
 

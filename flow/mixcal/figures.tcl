@@ -132,6 +132,17 @@ if { $corner == "typ" } {
   }
   set_power_activity -pins $cone -activity 0.4 -duty 0.5
   puts "lo to lo_code: [llength $cone] cell outputs"
+
+  # After done the clock gate's enable latch holds 0, so the gated clock and every flip-flop
+  # behind it are static. Its output is set as a constant 0 by activity; case analysis on it
+  # makes OpenSTA's power report crash here.
+  set gate [get_cells -quiet -filter "ref_name =~ sg13g2_dl*" *clock_enable*]
+  if { [llength $gate] != 1 } {
+    puts stderr "figures.tcl: [llength $gate] clock gate latches, expected 1"
+    exit 1
+  }
+  set_power_activity -pins [get_pins -of_objects $gate -filter "direction == output"] \
+    -activity 0 -duty 0
   report_activity_annotation
   report_power -format json -digits 6 > $stem.power_after_done.json
 }

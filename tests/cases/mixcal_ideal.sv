@@ -1,6 +1,6 @@
 // Stand-in for mixcal in the tests of its model bench. It reads the bench's offset and takes the
-// trim level nearest to cancelling it in charge, with mixcal's reset synchroniser, its done edge
-// and its outputs after done. Each define plants one error: CODE_ERROR, SIGN_ERROR, DONE_EDGE=n,
+// code of the bench's own search on settled outputs, with mixcal's reset synchroniser, its done
+// edge and its outputs after done. Each define plants one error: CODE_ERROR, SIGN_ERROR, DONE_EDGE=n,
 // LO_LATE, SENSE_LEFT_ON, TRIM_MOVES.
 
 `ifndef DONE_EDGE
@@ -28,18 +28,9 @@ module mixcal #(
     int         edges;
     logic [3:0] lo_delayed;
 
-    function automatic logic [4:0] nearest_code();
-        real charge, error, best_error;
-        int  best = 0;
-        for (int code = -15; code <= 15; code++) begin
-            charge = mixcal_model_tb.offset_charge + mixcal_model_tb.mixer.array_charge
-                   + mixcal_model_tb.mixer.trim_charge(code < 0, 4'(code < 0 ? -code : code));
-            error = charge < 0.0 ? -charge : charge;
-            if (code == -15 || error < best_error) begin
-                best = code;
-                best_error = error;
-            end
-        end
+    function automatic logic [4:0] searched_code_of_bench();
+        int best;
+        best = mixcal_model_tb.searched_code(mixcal_model_tb.offset_charge, mixcal_model_tb.mixer.cmp_offset);
 `ifdef CODE_ERROR
         best += (best < 0) ? -1 : 1;
         if (best > 15)
@@ -71,7 +62,7 @@ module mixcal #(
                 sense <= 1'b1;
             // the sequence's edges count from the second after release
             if (edges == `DONE_EDGE - 2) begin
-                {trim_sign, trim_mag} <= nearest_code();
+                {trim_sign, trim_mag} <= searched_code_of_bench();
                 {hold, pd, done} <= 3'b011;
 `ifndef SENSE_LEFT_ON
                 sense <= 1'b0;

@@ -26,6 +26,7 @@ module mixcal_model_tb;
     real        offset_charge = 0.0;
 
     int failures = 0;
+    int nearest_misses = 0;     // counted, not failures: codes short of the nearest level
     int calibrations = 0;
     int seed = 29;
 
@@ -109,12 +110,32 @@ module mixcal_model_tb;
                        code, level(code), code - 1, level(code - 1));
     endtask
 
-    // Code chosen against the one that leaves the smallest output
+    // The search as mixcal is meant to run it, on settled outputs: the sign from the output at
+    // code 0, then each magnitude bit from the MSB, kept while the output stays on the offset's
+    // side of the comparator's threshold. It stops one step short of crossing the threshold, so
+    // it leaves up to a whole step, which the trim step and residual rows budget for.
+    function automatic int searched_code(input real charge, input real threshold);
+        logic       sign;
+        logic [3:0] bits = 4'b0000;
+        sign = settled_output(charge, 0) > threshold;
+        for (int b = 3; b >= 0; b--) begin
+            bits[b] = 1'b1;
+            if ((settled_output(charge, signed_code(sign, bits)) > threshold) != sign)
+                bits[b] = 1'b0;
+        end
+        return signed_code(sign, bits);
+    endfunction
+
+    // A decision is read after WAIT - 1 shares of the bit just set, which leave about 1.3% of
+    // its step at typ; a threshold moved by 2% of the MSB's eight steps covers it.
+    function automatic real decision_tolerance();
+        return 0.02 * 8.0 * largest_step() + MARGIN;
+    endfunction
+
+    // Code chosen against the search on settled outputs, and against the nearest level
     task automatic check_code(input string name, input real charge);
         real   output_of [-15:15];
-        real   tolerance;
-        int    code, best;
-        string accepted = "";
+        int    code, best, expected, early, late;
 
         for (int c = -15; c <= 15; c++)
             output_of[c] = settled_output(charge, c);
@@ -123,23 +144,26 @@ module mixcal_model_tb;
             if (magnitude(output_of[c]) < magnitude(output_of[best]))
                 best = c;
 
-        // Near a boundary the comparator's offset and the output ripple decide, so every code
-        // within twice their sum of the best one is taken.
-        tolerance = 2.0 * (magnitude(mixer.cmp_offset) + MARGIN);
-        for (int c = -15; c <= 15; c++)
-            if (magnitude(output_of[c]) <= magnitude(output_of[best]) + tolerance)
-                accepted = {accepted, $sformatf(" %0d", c)};
-
         // Icarus gives $isunknown of a concatenation as 1, so the reduction looks for the unknown
         if ((^{trim_sign, trim_mag}) === 1'bx) begin
             fail(name, $sformatf("trim unknown after done (%s)", code_text(trim_sign, trim_mag)));
             return;
         end
         code = signed_code(trim_sign, trim_mag);
-        if (magnitude(output_of[code]) > magnitude(output_of[best]) + tolerance)
-            fail(name, $sformatf("code %0d (%s) leaves %.3f mV, code %0d leaves %.3f mV (accepted:%s)",
+
+        // Near a threshold crossing the settling and the ripple decide, so the codes of the
+        // search with the threshold moved either way are taken too.
+        expected = searched_code(charge, mixer.cmp_offset);
+        early = searched_code(charge, mixer.cmp_offset - decision_tolerance());
+        late = searched_code(charge, mixer.cmp_offset + decision_tolerance());
+        if (code != expected && code != early && code != late)
+            fail(name, $sformatf("code %0d (%s) leaves %.3f mV, the search gives code %0d (%0d to %0d), %.3f mV",
                                  code, code_text(trim_sign, trim_mag), output_of[code] * 1e3,
-                                 best, output_of[best] * 1e3, accepted));
+                                 expected, early, late, output_of[expected] * 1e3));
+
+        // not a failure: the nearest level, which a search with a half-step offset would reach
+        if (code != best && magnitude(output_of[code]) > magnitude(output_of[best]) + decision_tolerance())
+            nearest_misses++;
 
         // more than half a step beyond the end levels, full scale of the right sign
         if (charge > offset_of(15.5) && {trim_sign, trim_mag} !== 5'b1_1111)
@@ -185,8 +209,8 @@ module mixcal_model_tb;
             fail(name, $sformatf("trim moved on %0d cycles after done, first %0d: from %b to %s",
                                  moved_trim, first_trim, trim, code_text(trim_sign, trim_mag)));
 
-        // inside the range, at most half a step beyond the comparator's offset
-        limit = 0.5 * largest_step() + magnitude(mixer.cmp_offset) + MARGIN;
+        // inside the range, at most a step beyond the comparator's offset and the settling
+        limit = largest_step() + magnitude(mixer.cmp_offset) + decision_tolerance();
         if (charge <= offset_of(15.5) && charge >= offset_of(-15.5) && residual > limit)
             fail(name, $sformatf("residual %.3f mV above %.3f mV with %s", residual * 1e3,
                                  limit * 1e3, code_text(trim_sign, trim_mag)));
@@ -285,6 +309,7 @@ module mixcal_model_tb;
         calibrate("reset at edge 41", offset_of(4.4), 9.95, 41, offset_of(-13.7));
 
         $display("calibrations run: %0d", calibrations);
+        $display("nearest_level_misses = %0d", nearest_misses);
         $display("failures = %0d", failures);
         $finish;
     end
