@@ -58,8 +58,9 @@ def chip(folder):
     decks = {f"chip_{name}": (BENCHES / "chip.sp", {**values, "AMPLITUDE": f"{amplitude * 1e3:g}m"})
              for name, amplitude in chip_post.RECORDS.items()}
     decks.update(model.block_records(folder, values))
+    logic_mw = chip_post.logic_power_mw()
     runs = run_all(folder, decks)
-    figures = chip_post.measure(folder, record.supply(), record.load_codes())
+    figures = chip_post.measure(folder, record.supply(), record.load_codes(), logic_mw=logic_mw)
 
     # the model on the 50 mV record's own stimulus
     parameters, model_figures = model_parameters(folder, values)

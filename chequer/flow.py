@@ -226,6 +226,15 @@ def stale(path=FIGURES, sources=SOURCES):
     return [str(file) for file in files if file.is_file() and file.stat().st_mtime > written]
 
 
+def current_figures(path=FIGURES):
+    """read_figures, failing as well when a source is newer than the figures."""
+    values = read_figures(path)
+    newer = stale(path)
+    if newer:
+        raise FlowError(f"{path}: older than {', '.join(newer)}; run make logic-flow")
+    return values
+
+
 def main(argv):
     try:
         if len(argv) == 2 and argv[0] == "collect":
@@ -234,10 +243,7 @@ def main(argv):
             print((work / "figures.txt").read_text(), end="")
         elif len(argv) in (1, 2) and argv[0] == "report":
             path = Path(argv[1]) if len(argv) == 2 else FIGURES
-            values = read_figures(path)
-            newer = stale(path)
-            if newer:
-                raise FlowError(f"{path}: older than {', '.join(newer)}; run make logic-flow")
+            values = current_figures(path)
             for name in NAMES:
                 print(f"{name} = {values[name]:g}")
         else:

@@ -3,10 +3,10 @@
 // path settle, take the trim sign from the first decision and then search the four magnitude bits
 // from the MSB down, waiting WAIT cycles of output settling before each bit's decision. When the
 // search ends, done rises, the trim is held, the comparator is powered down and lo_code passes lo
-// through; until then lo_code is 7 in reset and alternates between 8 and 7 after release. The trim
-// outputs move on the falling clk edge, because the trim latches close as ph1 falls just after the
-// rising edge, which hardened logic cannot meet. Once done is high the clock is gated off, since
-// nothing here needs it and its flip-flops would draw most of the logic's power.
+// through; until then lo_code is 7 in reset and alternates between 8 and 7 after release. Once done
+// is high the clock is gated off, since nothing here needs it and its flip-flops would draw most of
+// the logic's power. The trim moves just after a rising clk edge, while the trim latches are open in
+// phase 1, and is held through phase 2.
 
 module mixcal #(
     parameter int WAIT = 7
@@ -40,8 +40,6 @@ module mixcal #(
     } state_t;
 
     state_t                state;
-    logic                  search_sign;
-    logic [3:0]            search_mag;
     logic [WAIT_WIDTH-1:0] wait_count;
     logic [3:0]            bit_select;
     logic                  lo_alternate;
@@ -50,7 +48,7 @@ module mixcal #(
     logic                  clock_enable;
     logic                  gated_clk;
 
-    // Clock gate, its enable latched while clk is low
+    // Clock gate, its enable latched while clk is low so that the gated clock cannot glitch
     always_latch begin
         if (!clk)
             clock_enable = !done;
@@ -80,8 +78,8 @@ module mixcal #(
             az         <= 1'b1;
             sense      <= 1'b0;
             pd         <= 1'b0;
-            search_sign <= 1'b0;
-            search_mag <= 4'b0000;
+            trim_sign  <= 1'b0;
+            trim_mag   <= 4'b0000;
             done       <= 1'b0;
         end else begin
             az <= 1'b0;
@@ -98,15 +96,14 @@ module mixcal #(
 
                 // cmp = 1 means outp is high, and trim_sign = 1 pulls it down
                 SIGN: begin
-                    search_sign <= cmp;
-                    state       <= SET_BIT;
+                    trim_sign <= cmp;
+                    state     <= SET_BIT;
                 end
 
-                // A bit set at edge e leaves on the falling edge after it and is shared from the
-                // phase 2 after edge e + 1, so the cmp read at edge e + WAIT + 1 was decided on the
-                // output after WAIT - 1 shares of it.
+                // A bit set at edge e is read at edge e + WAIT + 1, whose cmp was decided on the
+                // output after WAIT phase-2 shares.
                 SET_BIT: begin
-                    search_mag <= search_mag | bit_select;
+                    trim_mag   <= trim_mag | bit_select;
                     wait_count <= WAIT_LOAD;
                     if (WAIT > 0)
                         state <= DWELL;
@@ -123,8 +120,8 @@ module mixcal #(
 
                 // A decision against the sign means the bit overshot
                 DECIDE: begin
-                    if (cmp != search_sign)
-                        search_mag <= search_mag & ~bit_select;
+                    if (cmp != trim_sign)
+                        trim_mag <= trim_mag & ~bit_select;
                     bit_select <= bit_select >> 1;
                     if (bit_select[0])
                         state <= FINISH;
@@ -141,17 +138,6 @@ module mixcal #(
                     end
                 end
             endcase
-        end
-    end
-
-    // Trim outputs, half a period after the search
-    always_ff @(negedge gated_clk or negedge run_n) begin
-        if (!run_n) begin
-            trim_sign <= 1'b0;
-            trim_mag  <= 4'b0000;
-        end else begin
-            trim_sign <= search_sign;
-            trim_mag  <= search_mag;
         end
     end
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chequer import equation, netlist, record, waveform
+from chequer import equation, flow, netlist, record, waveform
 from chequer.posts import chip
 from tests.test_posts import PERIOD, RESET_CYCLES, T0, VDD, clock_like, write
 
@@ -39,12 +39,16 @@ def chip_record(path, amplitude, gain=1.0, offset=0.0, done_at=DONE, tone_start=
     write(path, columns)
 
 
-def records(folder, small=None, large=None):
+def records_arguments(folder, small=None, large=None):
     shutil.copy(CASES / "chip_deck.sp", folder / "chip_small.sp")
     shutil.copy(CASES / "array_cells.spice", folder / "array_cells.spice")
     chip_record(folder / "chip_small.txt", 50e-3, **(small or {}))
     chip_record(folder / "chip_large.txt", 400e-3, **(large or {}))
-    return chip.measure(folder, VDD, record.load_codes())
+    return folder, VDD, record.load_codes()
+
+
+def records(folder, small=None, large=None):
+    return chip.measure(*records_arguments(folder, small, large))
 
 
 def test_equation_reads_back(tmp_path):
@@ -101,6 +105,32 @@ def test_power_of_each_supply(tmp_path):
     assert figures["power_logic_buffers_mw"] == pytest.approx(0.024, rel=1e-3)
     assert figures["power_comparator_mw"] == pytest.approx(0.006, rel=1e-3)
     assert figures["power_transistors_mw"] == pytest.approx(0.51, rel=1e-3)
+
+
+def test_power_adds_the_logic(tmp_path):
+    figures = chip.measure(*records_arguments(tmp_path), logic_mw=0.043)
+    assert figures["power_logic_mw"] == pytest.approx(0.043)
+    assert figures["power_mw"] == pytest.approx(0.553, rel=1e-3)
+    # without the logic's figure power_mw is not printed
+    assert "power_mw" not in records(tmp_path)
+
+
+def test_logic_power_from_the_flow_figures(tmp_path):
+    from tests.test_flow import LAYOUT
+    work = tmp_path / "flow"
+    for case, place in LAYOUT.items():
+        (work / place).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, work / place)
+    flow.write_figures(flow.collect(work), work / "figures.txt")
+    assert chip.logic_power_mw(work / "figures.txt") == pytest.approx(0.185)
+
+
+def test_missing_logic_power_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="figures.txt"):
+        chip.logic_power_mw(tmp_path / "figures.txt")
+    (tmp_path / "figures.txt").write_text("route_violations = 0\n")
+    with pytest.raises(flow.FlowError, match="missing"):
+        chip.logic_power_mw(tmp_path / "figures.txt")
 
 
 def test_tone_before_done_fails(tmp_path):

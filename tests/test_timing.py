@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chequer import waveform
+from chequer import interface, waveform
 from chequer.posts import timing
 
 VDD = 1.2
@@ -65,6 +65,9 @@ def columns(timings=None, cell_timings=None):
         data[timing.cell_net(cell, "rep_b")] = VDD - pulse(time, *own["rep_b"], RAMPS["rep_b"])
         data[timing.cell_net(cell, "crs")] = 0 * time
         data[timing.cell_net(cell, "crs_b")] = VDD + 0 * time
+    # the interface's lines, which measure leaves to chequer/interface.py (tests/test_interface.py)
+    for name in interface.probes():
+        data[name] = 0 * time
     # each group draws its own current in the first half of every cycle (0.3, 0.12, 0.06 and 0.024 mW)
     for group, current in timing.SUPPLIES.items():
         drawn = {"clock": 0.5e-3, "switch": 0.2e-3, "logic": 0.1e-3, "comparator": 0.04e-3}[group]
@@ -83,7 +86,7 @@ def test_record_holds_every_probe(tmp_path):
     write(tmp_path, columns())
     names = waveform.read(tmp_path / "timing.txt").names
     assert sorted(names[1:]) == sorted(timing.probes())
-    assert len(timing.probes()) == 4 + timing.CELLS + 4 * timing.CELLS + 4
+    assert len(timing.probes()) == 4 + timing.CELLS + 4 * timing.CELLS + len(interface.probes()) + 4
 
 
 def test_known_gaps_and_edges(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chequer import calibration, equation, netlist, posts, record, tones, waveform
+from chequer import calibration, equation, flow, netlist, posts, record, tones, waveform
 
 TIMING = record.ROOT / "benches" / "chip_timing.sp"
 RECORDS = {"small": 50e-3, "large": 400e-3}
@@ -58,7 +58,15 @@ def calibrated_record(wave, vdd, codes, amplitude, bench, ratio):
     return cycles, result
 
 
-def measure(folder, vdd, codes, bench=None, deck="chip_small.sp"):
+def logic_power_mw(path=None):
+    """mixcal's power after done at the typical library, from its flow's figures. A missing,
+    unreadable or stale figures file fails, so power_mw is never printed without the logic."""
+    return flow.current_figures(Path(path) if path else flow.FIGURES)["power_after_done_mw"]
+
+
+def measure(folder, vdd, codes, bench=None, deck="chip_small.sp", logic_mw=None):
+    """Figures of the two records. power_mw adds logic_mw, mixcal's power after done; without
+    it only the transistors' part is printed."""
     folder = Path(folder)
     bench = bench or timing()
     ratio = netlist.drawn_ratio(folder / deck)
@@ -93,14 +101,16 @@ def measure(folder, vdd, codes, bench=None, deck="chip_small.sp"):
         power = mean_power(waves["small"], vdd, current, start, stop)
         figures[f"power_{block}_mw"] = power * 1e3
         total += power
-    # The logic's own power comes from its flow's report, which is not built yet, so only the
-    # transistor figure is printed and power_mw stays unmeasured.
     figures["power_transistors_mw"] = total * 1e3
+    # mixcal's share is its flow's figure at the typical library, which the power row is judged at
+    if logic_mw is not None:
+        figures["power_logic_mw"] = logic_mw
+        figures["power_mw"] = figures["power_transistors_mw"] + logic_mw
     return figures
 
 
 def main():
-    posts.report(measure(posts.folder(), record.supply(), record.load_codes()))
+    posts.report(measure(posts.folder(), record.supply(), record.load_codes(), logic_mw=logic_power_mw()))
 
 
 if __name__ == "__main__":

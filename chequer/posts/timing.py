@@ -1,11 +1,12 @@
 """Post of the timing bench: non-overlap at every switch gate line, phase edges, cross-bit margins."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from chequer import posts, record, waveform
+from chequer import flow, interface, posts, record, waveform
 from chequer.posts.chip import mean_power
 
 CELLS = 15
@@ -42,6 +43,7 @@ def cross_lines():
 def probes():
     names = [f"v(xmix.{name})" for name in CLOCKS] + list(cross_lines())
     names += [name for name, _ in phase1_lines() + phase2_lines()]
+    names += interface.probes()
     return list(dict.fromkeys(names)) + list(SUPPLIES.values())
 
 
@@ -173,11 +175,26 @@ def measure(folder, vdd):
     return figures
 
 
+def interface_figures(folder, vdd, process, flow_figures):
+    """Setup and hold margins of mixcal's LO and trim codes into the IP (chequer/interface.py)."""
+    wave = waveform.read(Path(folder) / "timing.txt")
+    stimulus = record.Stimulus()
+    begin = stimulus.t0 + SKIP * stimulus.period
+    return interface.figures(wave, vdd, begin, stimulus.period, process, flow_figures)
+
+
 def main():
     if sys.argv[1:] == ["--probes"]:
         print(" ".join(probes()))
         return 0
-    posts.report(measure(posts.folder(), record.supply()))
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        print("timing: SIGNOFF_PROCESS is not set", file=sys.stderr)
+        return 1
+    vdd = record.supply()
+    figures = measure(posts.folder(), vdd)
+    figures.update(interface_figures(posts.folder(), vdd, process, flow.current_figures()))
+    posts.report(figures)
     return 0
 
 

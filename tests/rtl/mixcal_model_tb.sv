@@ -126,8 +126,9 @@ module mixcal_model_tb;
         return signed_code(sign, bits);
     endfunction
 
-    // A decision is read after WAIT - 1 shares of the bit just set, which leave about 1.3% of
-    // its step at typ; a threshold moved by 2% of the MSB's eight steps covers it.
+    // A decision is read after WAIT shares of the bit just set. Each share leaves Cout over the
+    // shared total of the last step, 0.42 at typ, so 0.2% of it remains; a threshold moved by 2%
+    // of the MSB's eight steps covers that with the output's ripple.
     function automatic real decision_tolerance();
         return 0.02 * 8.0 * largest_step() + MARGIN;
     endfunction
