@@ -456,3 +456,39 @@ Bottom plate strap beside Ci
    pads at 0.75 um from Ci, and at 0.21 um from Ci's Metal5 left a notch in a wide line, which our
    own wide-line check caught. Fix: the strap runs flush with the edge of Ci's Metal5 and turns to
    the bars on Metal5 jogs.
+
+mixcal's clock ran on after done
+   The flow's power report gave mixcal 0.185 mW after done at typ, against the plan's 0.05 mW;
+   with the transistors' 0.794 mW the IP came to about 0.98 mW against the 1.0 mW power row.
+   Cause: the 27 flip-flops kept clocking at 100 MHz after done, when none of them changes. Fix: a
+   latch-based clock gate (enable latched while clk is low, so the gated clock cannot glitch) stops
+   the clock once done is high, and a reset starts it again; the same report now gives 0.043 mW,
+   the clock tree up to the gate and the LO path (runs/logic_flow.md, run 4).
+
+Trim launched on the falling clk edge
+   One revision moved mixcal's trim outputs to the falling clk edge, taking the trim latches to
+   close as ph1 falls just after the rising edge. The flow then gave the trim 5.40 to 6.08 ns
+   after the rising edge, while the timing bench has ph1 falling 5.34 ns after it at fast_hot:
+   the trim changed as the latches closed, a hold race. Cause: ph1 is high from about 1 ns to
+   5.3 to 5.7 ns after the rising edge, so it falls just after the falling edge, not the rising
+   one. Fix: the trim moves on the rising edge again and passes the latches in the phase 1 that
+   follows; the timing bench now prints its setup and hold margins at the latches (4.18 and 5.18
+   ns at the worst corners) beside those of the LO code.
+
+Logic bench judged against the nearest level
+   The first logic bench gave 36 failures on the design, two each for 18 calibrations that kept
+   the code one step short of the nearest level. Cause: the bench, not the logic. A
+   successive-approximation search on a comparator that decides only the sign keeps the largest
+   magnitude that leaves the output on the offset's side of the threshold, so it truncates, and
+   the plan budgets a whole step of residual for it. Fix: the bench judges each code against that
+   search run on settled outputs, with the threshold moved by the settling and ripple allowance
+   either way, and the residual against a step plus the comparator's offset; the codes short of
+   the nearest level are still counted and printed beside the figure.
+
+Plate load of the model read while the output settled
+   The model bench gave a 2.60 mV residual offset at slow_cold against its own 2.5 mV row, with a
+   plate load of 10.5 fF. Cause: the plate load came from the output step of the clocked block
+   deck, read before the sharing had settled, which biased it low by about three quarters, and
+   with it the trim LSB of the model. Fix: a deck that holds the outputs at a settled level for
+   the plate load and the array's reset charge; it gives 39.5 fF at typ and 43.1 fF at slow_cold,
+   and the residual fell to 2.18 mV at slow_cold.

@@ -41,9 +41,11 @@ set_false_path -hold -from [get_ports rst_n]
 
 # outputs
 # lo_code goes through a kit buffer to the lo_register flip-flops on clkd, which is clk delayed
-# by a few tens of ps inside the IP. Setup takes 0.5 ns for the buffer and the flip-flop at the
-# slow corner, with room. For hold the buffer is taken as zero, and clkd's delay and the
-# flip-flop's hold time as 0.1 ns each, so the code must not move within 0.2 ns of the edge.
+# by 0.11 to 0.19 ns inside the IP (timing bench at fast_hot and slow_cold). Setup takes 0.5 ns
+# for the buffer and the flip-flop at the slow corner, with room. For hold the buffer is taken as
+# zero and clkd's delay with the flip-flop's hold time as 0.2 ns, above the 0.17 ns that they
+# come to at slow_cold, so the code must not move within 0.2 ns of the edge. The timing bench
+# times this interface on the IP's own edges (rows lo_hold_margin and the like).
 set_output_delay -clock clk -max 1.0 [get_ports {lo_code[*]}]
 set_output_delay -clock clk -min -0.2 [get_ports {lo_code[*]}]
 

@@ -51,6 +51,7 @@ machine shared with other work. CPU is user plus system time of the flow's make,
 | 1 | the files of commit de59825, by hand before the commit | 50 s | 59 s | routed, 0 violations |
 | 2 | the same files, through `make logic-flow` | 51 s | 61 s | the same figures |
 | 3 | commit de5ff40 from an empty build/flow, through `make test` | 55 s | 65 s | the same figures; `make test` took 2 min 15 s and 167 CPU s with pytest |
+| 4 | the RTL with its clock gated after done (2026-12-25), through `make logic-flow` | 51 s | 60 s | routed, 0 violations; the figures below |
 
 The three OpenSTA sessions take about 0.2 CPU s each. Of the flow's wall time, its stages take
 18 s (detailed routing 8 s), and the rest is the tools' start-up and the flow's pictures.
@@ -63,32 +64,36 @@ hit.
 
 ## Results
 
-The design has 123 cells (27 sg13g2_dfrbpq_1, 5 clock buffers and a clock inverter, and 32 buffers
-from the flow's repair: 20 at the ports, 7 for hold and 5 after placement) with 2241 um2 of cell area
-in a 78.7 x 75.6 um core, 38% used, and a die of 114.1 x 114.1 um with the platform's power ring.
-Synthesis recoded the state as one-hot.
+The results of runs 1 to 3 were taken before mixcal's clock was gated; this section gives run 4.
+The design has 134 cells: 27 sg13g2_dfrbpq_1, the clock gate (one sg13g2_dllrq_1 latch that holds
+the enable while clk is low, and a NAND with inverters that CTS split into the gated tree), 12
+sg13g2_buf_4 and 25 sg13g2_buf_1 from the clock tree and the flow's repair, and 7 hold delay
+cells. They take 2391 um2 of cell area. Synthesis recoded the state as one-hot.
 
-Figures of run 3, from the routed design with the derate (ns):
+Figures of run 4, from the routed design with the derate (ns):
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack | 1.228 | 1.635 |
-| worst hold slack | 0.310 | 0.102 |
-| lo_code clock to output, max | 1.418 | 0.592 |
-| lo_code clock to output, min | 0.908 | 0.377 |
-| trim clock to output, max | 0.870 | 0.361 |
-| trim clock to output, min | 0.716 | 0.300 |
-| lo to lo_code, max | 1.074 | 0.445 |
-| lo to lo_code, min | 0.897 | 0.385 |
+| worst setup slack | 1.635 | 1.803 |
+| worst hold slack | 0.310 | 0.101 |
+| lo_code clock to output, max | 1.813 | 0.761 |
+| lo_code clock to output, min | 1.268 | 0.529 |
+| trim clock to output, max | 1.254 | 0.523 |
+| trim clock to output, min | 1.098 | 0.461 |
+| lo to lo_code, max | 1.083 | 0.448 |
+| lo to lo_code, min | 0.900 | 0.386 |
 
-The worst setup path is cmp into a register of the search (8 ns arrival after its launch on the clk
-fall). The worst hold path at fast is one state register into another, at about the flow's hold
-margin of 0.1 ns. The latest clock-to-output delay of lo_code, 1.42 ns at slow, leaves the
-lo_register flip-flops most of the cycle. Its earliest, 0.38 ns at fast, is 0.18 ns later than the
-0.2 ns in which clkd and the flip-flop's hold must be met, so the routed logic does not race the
-capture on clkd. The LO code that the d_cosim launches 10 ps after the edge in the benches does
-race it (Design failures, "Time step too small where the LO register captures mixcal's code"). For
-the same reason the flow put hold buffers between lo and lo_code, which take 0.38 ns at fast.
+The worst setup path is cmp into a register of the search (its arrival 3 ns after the clk fall).
+The worst hold path at fast is one register into another, at about the flow's hold margin of 0.1
+ns. The clock-to-output delays count from the clk edge at mixcal's port through the gated clock
+tree. The timing bench times them against the IP's own capture edges at every corner (rows
+lo_setup_margin, lo_hold_margin, trim_setup_margin and trim_hold_margin; chequer/interface.py):
+clkd rises 0.11 to 0.19 ns after clk and ph1 falls 5.34 to 5.68 ns after it (fast_hot to
+slow_cold on the schematic timing bench with the extracted array, 2026-12-25), and the earliest
+LO code change, 0.53 ns at fast, clears clkd and the flip-flop's hold by 0.47 ns. The LO code
+that the d_cosim launches about 60 ps after the edge in the whole-IP benches does race clkd
+(Design failures, "Time step too small where the LO register captures mixcal's code"); the
+hardened logic does not.
 
 ## Power at typ
 
@@ -96,21 +101,22 @@ Power is taken at sg13g2_stdcell_typ_1p20V_25C on the same routed design and SPE
 
 | Activity | Sequential, mW | Combinational, mW | Clock tree, mW | Total, mW |
 |---|---|---|---|---|
-| OpenSTA's default (0.1 a cycle on inputs, propagated) | 0.180 | 0.025 | 0.040 | 0.244 |
-| after done | 0.137 | 0.009 | 0.040 | 0.185 |
+| OpenSTA's default (0.1 a cycle on inputs, propagated) | 0.005 | 0.003 | 0.030 | 0.038 |
+| after done | 0.005 | 0.009 | 0.030 | 0.043 |
 
-After done only the clock toggles, so every input and every register output is set static. The
-LO code passes from lo to lo_code, and we give every cell output between them 0.4 transitions a
-cycle (4 changes in 10 cycles a bit), an upper estimate of the code's rate. It is set on each
-cell because OpenSTA would otherwise pass only about half of it through the multiplexer, whose
-select it takes as random. OpenSTA takes the clock's activity from its definition (100 MHz) and
-refuses an activity on a clock port.
+After done the gate's enable latch holds 0, so the gated clock and every flip-flop behind it are
+static; figures.tcl gives that latch's output a constant 0 (activity 0, duty 0), because
+set_case_analysis on it made OpenSTA's power report crash with signal 11 here. Every input and
+every other register output is set static. The LO code passes from lo to lo_code, and every cell
+output between them is given 0.4 transitions a cycle (4 changes in 10 cycles a bit), an upper
+estimate of the code's rate, set on each cell because OpenSTA would otherwise pass only about
+half of it through the multiplexer. OpenSTA takes the clock's activity from its definition (100
+MHz). What remains is the clock tree up to the gate (0.030 mW) and the LO path.
 
-Almost all of the 0.185 mW is the clock. The 27 flip-flops' clock pins take 0.137 mW (about
-5 uW each at 100 MHz) and the tree 0.040 mW. That is well above the plan's 0.05 mW for mixcal,
-and with the transistors' 0.794 mW the IP would draw about 0.98 mW at typ against the 1.0 mW
-row. Gating mixcal's clock once done would remove most of it. That changes the RTL and has not
-been tried.
+Before the gate, the same after-done activity gave 0.185 mW (run 3), almost all in the 27
+flip-flops' clock pins, which with the transistors' 0.794 mW at typ left the IP at about 0.98 mW
+against the 1.0 mW power row (Design failures, "mixcal's clock ran on after done"). The chip bench
+adds the after-done figure of this report to the transistors' supply power for power_mw.
 
 ## Not done
 

@@ -99,3 +99,11 @@ and 327 to 393 CPU seconds, and none needed the rerun with gear.
 The boundary lies between 12.42 and 12.44 mV, and the row takes couple_v = 1.047. The residual on
 either side of it is about 0.72 mV, half of the 1.44 mV step, because the output's two-cycle
 ripple (1.17 mV under code 8, 1.34 mV under code 9) moves the point at which the comparator flips.
+
+With the clock of mixcal gated off after done, the case at 1.047 was run again (`signoff sim` of a
+copy of signoff/mixer.toml, calibration at slow_cold with `--at couple_v=1.047`, nominal and six
+mismatch samples, 2026-12-25). The nominal run gave the same figures as the table: 12.424 mV before
+trim, code 8 (-8) kept, +0.727 mV left, 43 cycles to done, 315 CPU seconds. The six mismatch
+samples kept code 8 or 9 (trim_code -9 to -8) from 12.38 to 12.48 mV, with residuals of 0.48 to
+1.12 mV and 43 cycles each; their comparator and switch mismatch moves the flip point by more than
+the 0.02 mV that separates the case from the boundary, as expected at a boundary.
