@@ -42,7 +42,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | trimdac | spice/trimdac.spice | 1, 2, 4 and 8 unit capacitors of about 1.9 x 1.9 um that recharge about as far as the cells sample, code latched in ph1 |
 | hold | spice/hold.spice | input hold pair to vcm |
 | comparator | spice/comparator.spice | sense pair in ph1, auto-zero to vcm, two rppd-loaded preamp stages, output offset storage, StrongARM, SR latch |
-| mixcal | rtl/mixcal.sv | SAR search, sequence below |
+| mixcal | rtl/mixcal.sv | SAR search, sequence below; its clock is gated off after done; hardened by the kit's stock OpenROAD flow (flow/mixcal) |
 
 ## Ports
 
@@ -71,6 +71,55 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 
 rst_n is asserted at once and released through two flip-flops on clk, so a release inside a flop's
 recovery window costs at most one cycle. az is written on every edge after release.
+
+## Model
+
+model/mixer_model.sv is a real-number SystemVerilog model of the IP, one sample a clock cycle,
+driven by mixcal's outputs and the LO code:
+
+- Phase 1: the cells' mean follows the IF through the sampling time constant, as the steady-state
+  response to the tone plus the decay of where the cells started (each cell starts from its last
+  shared value); each cell's own deviation from the mean decays with a second time constant.
+- The strobe at the end of phase 1 compares the output of the last share with the comparator's
+  offset.
+- Phase 2: code n crosses cells 0 to n-1, and the output closes on
+  (Cout Vout + 15 (Ci + Cp) mean + Qtrim + Qarray + Qoffset) / (Cout + 15 (Ci + Cp) + Ctrim) with
+  the sharing time constant, where Cp is the cells' switched plate load, Qtrim the trim DAC's
+  signed charge a cycle for the code, Qarray the array's own charge a cycle at held outputs and
+  Ctrim the trim units switched onto the outputs.
+
+Its parameters come from short block decks at the same corner and never from a whole-IP record:
+Ci and Cout from the simulated netlist, the time constants and the plate load from one cell with
+its drawn plates (benches/model_cell.sp), the phases' lengths and the array's charge from the
+clock generator with the array (benches/model_clock.sp), the trim charges from ten 3-cycle trim
+runs (benches/model_trim.sp), and the comparator's offset by its own bench's method
+(benches/comparator.sp). chequer/model.py builds and runs it in Icarus. The chip bench runs those
+decks beside its records and prints model_agreement_db, the model's 50 mV difference-tone gain
+against the transistors' on the same stimulus. The model bench runs the decks and the model alone
+at each corner and prints its spur over sixteen LO starting phases (model_spur), its gain against
+the charge-sharing equation (model_gain) and its residual offset after calibrating 41 offsets
+across the trim range (model_offset_residual). `make model-records` runs the longer records on
+the typical parameters of benches/data/model_typ.args into runs/model/.
+
+## Logic
+
+`make logic-flow` takes mixcal through the kit's stock OpenROAD flow ($FLOW_HOME) with
+flow/mixcal/config.mk and constraint.sdc, and reads the routed design's router count, slack at the
+slow and fast libraries with a 5% derate, clock-to-output delays and power at typ into
+build/flow/mixcal/figures.txt (scripts/logic_flow.sh, flow/mixcal/figures.tcl, chequer/flow.py;
+runs/logic_flow.md). The logic_flow bench prints those figures, and the chip bench adds the
+after-done power to the transistors' for power_mw.
+
+`make logic-bench` runs mixcal around the model in Icarus through 64 calibrations: offsets over
+the whole trim range of both signs and beyond it, releases of rst_n at twelve points of the clock
+period and second resets during the search (tests/rtl/mixcal_model_tb.sv; runs/logic_bench.md).
+It prints `failures`, every failed check counted. `make logic-reset` is the RTL test of the reset
+synchroniser and the sequence.
+
+The interface is timed by the timing bench at every corner (chequer/interface.py): mixcal's
+clock-to-output delays from the flow, the IP's input buffers and its clkd and ph1 edges from the
+transistors, and the capture cells' setup and hold from the kit's Liberty give the setup and hold
+margins of the LO code at lo_register's flip-flops and of the trim code at the trim latches.
 
 ## Array layout
 
@@ -311,12 +360,16 @@ the pending list `signoff/pending`, which CI prints.
     make picture  # renders doc/array_layout.png from it
     make crossings  # block benches at the crossings of the corners, into runs/crossings.md (about 70 CPU minutes)
     make phase-sources  # the whole IP's phase timing at three corners, into the array bench's sources (about 9 CPU minutes)
+    make logic-flow     # mixcal through the stock OpenROAD flow and its figures (about 1 CPU minute; part of make all)
+    make logic-bench    # mixcal around the model in Icarus, 64 calibrations
+    make model-records  # the model's long records on its typical parameters, into runs/model/
     make check    # builds everything, runs the Python and RTL tests, then signoff run on both configurations
 
 `make check` is the test command that CI (`.ci/run`) calls. It runs `signoff run` on
 signoff/mixer.toml and signoff/array.toml at once and prints the pending list. It also needs
 ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module, Magic, Netgen, Python 3 with
-NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+NumPy and pytest, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the
+IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the project
 
@@ -324,6 +377,8 @@ NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 |---|---|
 | spice/ | one subcircuit a block |
 | rtl/ | mixcal and its d_cosim wrapper, with the Makefile fragment that builds the shared object |
+| model/ | the real-number model of the mixer and its own test bench |
+| flow/ | mixcal's configuration, constraints and figures script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a bench; the chip and calibration decks are templates that `chequer/benches.py` fills with the kit header and netlist; `chip_timing.sp` holds the chip bench's reset, tone start and record; `phase_timing.sp` and its own configuration measure the IP's phase timing outside CI; `benches/data/` holds generated code tables and the array bench's generated sources |
 | chequer/ | the Python measurement package: wrdata reading, coherent DFT, the charge-sharing reference, the post of every bench, and the runner of the command benches (`command.py`, `benches.py`) |
 | scripts/ | gm/ID and switch tables (`gmid.py`), the generators of the code tables and of the array bench's sources, the array's drawing, rule, load and picture scripts |
