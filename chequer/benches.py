@@ -13,24 +13,25 @@ from chequer.posts import chip as chip_post
 BENCHES = record.ROOT / "benches"
 
 
-def run(deck, folder, records):
-    """Run the records of a deck; figures say which were rerun with gear and their CPU seconds."""
-    rerun, cpu = command.run_records(BENCHES / deck, folder, command.signoff_values(), records)
+def _run_figures(names, rerun, cpu):
+    """Which runs were rerun with gear, and their CPU seconds."""
     figures = {}
-    for name in records:
+    for name in names:
         figures[f"{name}_rerun_gear"] = int(name in rerun)
         figures[f"{name}_cpu_s"] = cpu[name]
     return figures
+
+
+def run(deck, folder, records):
+    """Run the records of a deck; figures say which were rerun with gear and their CPU seconds."""
+    rerun, cpu = command.run_records(BENCHES / deck, folder, command.signoff_values(), records)
+    return _run_figures(records, rerun, cpu)
 
 
 def run_all(folder, decks):
     """As run, for the records of several decks."""
     rerun, cpu = command.run_decks(folder, decks)
-    figures = {}
-    for name in decks:
-        figures[f"{name}_rerun_gear"] = int(name in rerun)
-        figures[f"{name}_cpu_s"] = cpu[name]
-    return figures
+    return _run_figures(decks, rerun, cpu)
 
 
 def model_parameters(folder, values):

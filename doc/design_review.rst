@@ -32,15 +32,19 @@ First review
      - No power line for the phase drivers; the total reached 1.05 to 1.1 mW.
      - breaks power
      - Driver line in the budget, share switches at a third of the sampling width.
-     - chip bench, power of each supply group. The transistors draw 0.51 mW at typ; the power row
-       waits for the logic's share (S3)
+     - chip bench, power of each supply group. The transistors drew 0.51 mW at typ on the first
+       cut; with the drawn lines, the logic's share and mixcal's clock gated the power row reads
+       0.837 mW at typ (clean-clone run of commit 17ae64d). Passes
    * - R3
      - Settling loss taken as 1 - exp(-T/tau), ignoring that each Ci starts phase 1 from its last
        shared value.
      - risk to model agreement
      - The gain reference is the charge-sharing equation itself, and the sampling time constant is
-       printed by the cell bench. The model (not built yet) must use the per-cycle recursion.
-     - cell bench (``tau_sample_ns``), 2.39 ns at slow_cold, passes; model row pending
+       printed by the cell bench. The model must use the per-cycle recursion.
+     - cell bench (``tau_sample_ns``), 2.39 ns at slow_cold, passes. The model
+       (model/mixer_model.sv) starts each cell's phase 1 from its last shared value, and
+       model_agreement held within 0.251 dB at the three corners in the clean-clone run of commit
+       17ae64d. Passes
    * - R4
      - Sense pair closed through phase 2, so the preamp carried part of the phase-2 step to the
        strobe.
@@ -88,7 +92,10 @@ First review
      - With planted faults the CI run passed 30 minutes.
      - risk to the CI time
      - Short calibration bench, faults aimed at short benches.
-     - CI time: 87 minutes on 8 cores without faults, over the aim (README); faults not built yet
+     - CI time: 87 minutes on 8 cores without faults at the time, over the aim. With all three
+       planted faults, each on a block bench, the model bench or the logic bench, the clean-clone
+       run of commit 17ae64d took 51 minutes and the faults 194 s of it (README, section
+       "Simulation time")
 
 Second review
 -------------
@@ -123,10 +130,10 @@ Second review
    * - S3
      - The power row counted only the transistors, not the logic in the IP.
      - breaks power
-     - ``power_mw`` is the supply power of the transistors plus the logic's power from its
-       flow's report. The flow is not built yet, so only ``power_transistors_mw`` is printed and
-       the power row stays pending.
-     - chip bench; power row pending
+     - ``power_mw`` is the supply power of the transistors plus the logic's power after done from
+       its flow's report, and the chip bench fails without that report.
+     - chip bench: 0.794 mW of transistors and 0.043 mW of mixcal, 0.837 mW at typ in the
+       clean-clone run of commit 17ae64d. Passes
 
 Review of the first cut
 -----------------------
@@ -300,7 +307,14 @@ extraction, a new CPU budget) was then recounted from the measured costs.
      - blocks CI by time-out
      - A model bench that runs only block simulations and the model, with model_spur and own rows
        on it, and the fault aimed there.
-     - not built: the model's work; stands in the pending list
+     - The model bench (signoff/mixer.toml, bench model) runs four block decks (one cell with its
+       drawn plates, the clock generator with the array, ten short trim runs, the comparator) and
+       the model alone at each corner, with model_spur, model_gain and model_offset_residual on
+       it. In the clean-clone run of commit 17ae64d it took 9.5 CPU minutes over three corners
+       (3.4 a corner) and gave spurs of 33.88 to 34.16 dB, gain against the equation of at most
+       0.706 dB and residual offsets of at most 2.18 mV; the trim DAC fault
+       (tests/faults/trimdac_bit3_enable.patch) reran it in 10.2 CPU minutes and was caught by
+       model_offset_residual at 11.6 to 12.3 mV. Done
    * - D3
      - On the drawn lines the IP would draw 0.94 to 1.01 mW at typ with the logic's estimated share,
        since the clock generator sized for them draws 0.72 mW.
@@ -316,8 +330,10 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        and the README's power budget is rewritten from the chip bench's shares at typ. In the
        clean-clone run of commit 2e5e92d the transistors drew 0.794 mW at typ after done, 0.586 mW
        of it the clock generator, and every timing row held at the three corners (edges at most
-       0.128 ns, gaps 0.220 to 0.529 ns). Done, with the line and plate aims missed; the power
-       row waits for the logic's share
+       0.128 ns, gaps 0.220 to 0.529 ns). mixcal's share from its flow was 0.185 mW until its
+       clock was gated after done, and is 0.043 mW with the gate, so the power row read 0.837
+       mW at typ in the clean-clone run of commit 17ae64d. Done, with the line and plate aims
+       missed
    * - D4
      - A spur row judged on the worse of the 50 and 400 mV records, DC included, is a 1.27 mV
        offset limit at 50 mV: one trim step of residual gives 24.1 dB.

@@ -382,8 +382,10 @@ Time step too small where the LO register captures mixcal's code
    smaller step. Cause: a regenerative capture inside its aperture, which the looser truncation
    tolerance steps across. method=gear, or a d_cosim delay of 1 ns that moves the code past the
    capture, each ran the same 40 cycles through. Fix: the whole-IP benches keep ``xtrtol=7`` and
-   their runner reruns a stalled record once with method=gear and says so. The race itself
-   belongs to the timing of mixcal's outputs against lo_register, which its flow will give.
+   their runner reruns a stalled record once with method=gear and says so. The race belongs to
+   the d_cosim's early launch: the hardened logic's earliest LO code change, 0.53 ns after the
+   edge at the fast library, clears clkd and the flip-flop's hold by 0.46 ns or more at every
+   corner (timing bench, lo_hold_margin).
 
 Trimdac bench from phase sources
    To cut the trimdac bench's CPU, its clock generator and XSPICE code source were replaced by

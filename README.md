@@ -120,6 +120,10 @@ The interface is timed by the timing bench at every corner (chequer/interface.py
 clock-to-output delays from the flow, the IP's input buffers and its clkd and ph1 edges from the
 transistors, and the capture cells' setup and hold from the kit's Liberty give the setup and hold
 margins of the LO code at lo_register's flip-flops and of the trim code at the trim latches.
+The kit's libraries are characterised at 1.08 V and 125 C (slow) and 1.32 V and -40 C (fast),
+not at the SPICE corners' temperatures, so slow_cold takes the slow library and fast_hot the fast
+one by process and supply, and typ takes the slow library's delays for setup and the fast one's
+for hold.
 
 ## Array layout
 
@@ -205,15 +209,20 @@ writes benches/data/phase_sources.spice. The whole IP's benches simulate the sam
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-2e5e92d on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 46 minutes on 8 cores (scripts/results_table.py made
+17ae64d on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 51 minutes on 8 cores (scripts/results_table.py made
 the tables from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
-SIGNOFF OPEN: every failure is on the pending list (power, the model and logic rows, the
-comparator offset and the trim ranges). Every whole-IP row, the cell bench's included, simulates
-the extracted layout of the array with the other blocks as schematics. The comparator, hold and
-comparator_noise rows simulate their blocks alone, as schematics, and logic_reset is an Icarus run
-of the RTL. Rows with mismatch give the worst of their six fixed-seed samples. Rows that run at
-fewer corners have empty cells elsewhere.
+SIGNOFF OPEN: every failure is on the pending list (the comparator offset and the trim ranges).
+All three planted faults were caught (the hold pair's PMOS width by hold_resistance, the trim
+DAC's bit-3 enable by model_offset_residual, 11.6 to 12.3 mV, and mixcal's inverted sign by
+logic_bench, 106 failures). Every whole-IP row, the cell bench's included, simulates the
+extracted layout of the array with the other blocks as schematics. The comparator, hold and
+comparator_noise rows simulate their blocks alone, as schematics; the model rows come from the
+real-number model on the parameters of its block decks (the array extracted); logic_reset and
+logic_bench are Icarus runs of the RTL, and the logic_routing and slack rows come from mixcal's
+routed design in the stock flow (the worse of the slow and fast libraries). Rows with mismatch
+give the worst of their six fixed-seed samples. Rows that run at fewer corners have empty cells
+elsewhere.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -225,31 +234,37 @@ fewer corners have empty cells elsewhere.
 | offset_untrimmed | reported mV | 0.113 | 0.126 | 0.153 |
 | calibration_time | at most 64 cycles | 43 | 43 | 43 |
 | compression | at most 1.0 dB | 0.00964 | 0.505 | 0.0252 |
-| power | at most 1.0 mW |  |  |  |
-| model_agreement | at most 0.5 dB |  |  |  |
-| model_spur | at least 32 dB |  |  |  |
-| logic_bench | at most 0 failures |  |  |  |
+| power | at most 1.0 mW | 0.837 |  |  |
+| model_agreement | at most 0.5 dB | 0.217 | 0.0255 | 0.251 |
+| model_spur | at least 32 dB | 33.9 | 34.2 | 33.9 |
+| logic_bench | at most 0 failures | 0 |  |  |
 | logic_reset | at most 0 outputs | 0 |  |  |
-| logic_routing | at most 0 violations |  |  |  |
-| logic_setup_slack | at least 0 ns |  |  |  |
-| logic_hold_slack | at least 0 ns |  |  |  |
+| logic_routing | at most 0 violations | 0 |  |  |
+| logic_setup_slack | at least 0 ns | 1.64 |  |  |
+| logic_hold_slack | at least 0 ns | 0.101 |  |  |
 | trim_step_max | at most 1.59 mV | 1.49 | 1.43 | 1.52 |
 | trim_range_positive | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
 | trim_range_negative | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
 | offset_residual_positive | at most 2.5 mV | 1.25 |  |  |
 | offset_residual_negative | at most 2.5 mV | 1.08 |  |  |
 | offset_residual_step_boundary | at most 2.5 mV |  | 0.727 |  |
+| model_gain | at most 1.5 dB | 0.259 | 0.706 | 0.158 |
+| model_offset_residual | at most 2.5 mV | 1.47 | 2.18 | 1.46 |
 | sampling_time_constant | at most 2.4 ns | 1.51 | 2.29 | 1.31 |
 | hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
 | comparator_offset | at most 0.4 mV | 0.633 | 0.758 | 0.695 |
 | comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
-| nonoverlap | at least 0.15 ns | 0.314 | 0.499 | 0.22 |
-| nonoverlap_largest | at most 0.6 ns | 0.321 | 0.529 | 0.228 |
-| edge_ph1 | at most 0.15 ns | 0.0894 | 0.12 | 0.0725 |
+| nonoverlap | at least 0.15 ns | 0.315 | 0.499 | 0.22 |
+| nonoverlap_largest | at most 0.6 ns | 0.323 | 0.529 | 0.228 |
+| edge_ph1 | at most 0.15 ns | 0.0895 | 0.119 | 0.0725 |
 | edge_ph1b | at most 0.15 ns | 0.0778 | 0.105 | 0.0624 |
-| edge_ph2 | at most 0.15 ns | 0.0858 | 0.118 | 0.0665 |
-| edge_ph2b | at most 0.15 ns | 0.0974 | 0.128 | 0.0796 |
-| cross_bit_margin | at least 0 ns | 0.718 | 1.16 | 0.512 |
+| edge_ph2 | at most 0.15 ns | 0.0857 | 0.118 | 0.0667 |
+| edge_ph2b | at most 0.15 ns | 0.0974 | 0.127 | 0.0795 |
+| cross_bit_margin | at least 0 ns | 0.72 | 1.16 | 0.512 |
+| lo_setup_margin | at least 0 ns | 8.09 | 8.12 | 9.24 |
+| lo_hold_margin | at least 0 ns | 0.455 | 1.18 | 0.472 |
+| trim_setup_margin | at least 0 ns | 3.99 | 4.18 | 4.71 |
+| trim_hold_margin | at least 0 ns | 5.08 | 5.55 | 5.18 |
 
 The drawn array alone (signoff/array.toml, extracted layout, same run):
 
@@ -274,6 +289,20 @@ spur row from the 400 mV record with DC included. In the same run it printed:
 | power of the logic input buffers, LO register and decoder, mW | 0.036 | 0.029 | 0.048 |
 | power of the comparator (powered down), mW | 0.00001 | 0.00000 | 0.0006 |
 | power of the transistors after done, mW | 0.794 | 0.611 | 1.027 |
+| mixcal after done, from its flow at the typical library, mW | 0.043 | 0.043 | 0.043 |
+| power_mw, the two above, mW | 0.837 | 0.654 | 1.070 |
+| the model's 50 mV conversion gain, dB | -5.821 | -6.268 | -5.720 |
+| the model against the transistors, dB | -0.217 | -0.026 | -0.251 |
+
+The power row is judged at typ, where the specification sets it; fast_hot's 1.070 mW is printed
+for information. mixcal's share at every corner is its flow's figure at the typical library,
+because the flow reports power there only. The model bench at the same corners gave gain against
+the equation of -0.259, -0.706 and -0.158 dB, a worst spur over the LO's starting phase of 33.88,
+34.16 and 33.92 dB, and residual offsets of 1.47, 2.18 and 1.46 mV after calibrating 41 offsets
+across the trim range (typ, slow_cold, fast_hot). The timing bench's interface margins use
+mixcal's flow figures: the LO code changes 0.455 ns after clkd and the flip-flop's hold at typ
+(taking the fast library's earliest delay there), 0.472 ns at fast_hot, and the trim code
+reaches its latches 3.99 to 4.71 ns before they close.
 
 The LO table is the worst LO phase of a 40000-point sweep at the chip bench's tone start, so the
 spur row is judged at its hardest case. The chip bench runs with `xtrtol=7`, which moves gain and
@@ -291,8 +320,7 @@ the extraction is under a tenth of an LSB (doc/failures.rst, "Offset of the draw
 ### Power
 
 The power row adds mixcal's power after done, from its flow's report, to the transistors' supply
-power, so it stays open until the flow is built. The transistors draw 0.794 mW at typ after done.
-The plan's budget, against the shares measured at typ on the extraction. The chip bench's figures
+power: 0.794 + 0.043 = 0.837 mW at typ after done, against 1.0 mW. The plan's budget, against the shares measured at typ on the extraction. The chip bench's figures
 are from the clean-clone run above. The phase lines' charge is from `make phase-sources` run by
 hand on commit c43bb45, whose circuit and drawing are those of commit 2e5e92d, and the wiring from
 the extraction of that drawing:
@@ -305,49 +333,57 @@ the extraction of that drawing:
 | the clock generator's own stages, clock input and non-overlap | 0.05 | 0.215 | chip bench's vdd_clk less the phase lines |
 | input buffers, LO register, latches and decoder (vdd_dig) | 0.06 | 0.036 | chip bench |
 | comparator, powered down (vdd_cmp) | 0.01 | 0.00001 | chip bench |
-| mixcal after done | 0.05 | not measured | its flow, not built yet |
-| total | 0.91 | 0.794 and mixcal | |
+| mixcal after done, its clock gated | 0.05 | 0.043 | its flow's power report at the typical library (runs/logic_flow.md) |
+| total | 0.91 | 0.837 | chip bench, power_mw |
 
 The phase lines take 2.58 pF a cycle at typ (783, 840, 671 and 282 fF on ph1, ph1b, ph2 and ph2b,
 the charge their drivers deliver on a rising edge over the supply), 0.371 mW of the clock
 generator's 0.586 mW. The drivers sized for the drawn lines cost their own gate and drain charge,
-which is why the clock generator's own share is four times the plan's. With the plan's 0.05 mW for
-mixcal the IP would draw about 0.84 mW at typ. The timing bench prints the same supply groups with
-the IF tone running (0.571, 0.171, 0.035 and 0.00004 mW at typ in the clean-clone run).
+which is why the clock generator's own share is four times the plan's. mixcal stays within its
+0.05 mW only with its clock gated after done: with the clock running on it drew 0.185 mW. The
+timing bench prints the same supply groups with the IF tone running (0.570, 0.175, 0.036 and
+0.00004 mW at typ in the clean-clone run; its switch group includes the trim sign latch, which
+that bench toggles every cycle to time the trim interface).
 
 The run records are in runs/: the first cut's block figures (`first_cut.md`), the clock
-generator (`clock.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the offset of the
+generator (`clock.md`), mixcal's flow (`logic_flow.md`) and its bench around the model
+(`logic_bench.md`), the model's long records (`model/summary.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the offset of the
 extracted array (`offset_extraction.md`), the crossings (`crossings.md`), the comparator's
 operating points (`comparator.md`), the calibration bench's reset and tail (`calibration_cut.md`),
 the offset cases (`offset_cases.md`) and the simulator settings (`simulator_options.md`).
 
 ### Simulation time
 
-The whole run took 46 minutes on 8 cores and about 320 CPU minutes, against 480 set for this
-stage and CI's 120-minute cut-off. The clean-clone run of commit f94a1d1, with the schematic
-array, took 51 minutes and about 340 CPU minutes. CPU minutes below were sampled from the running
-ngspice processes of that run every 5 s; the chip and calibration benches also print the CPU
-seconds of each of their ngspice runs, taken from the kernel's accounting, which agree with the
-samples.
+The whole run took 51 minutes on 8 cores and about 331 CPU minutes, against the 480 CPU minutes
+and 50-minute longest run set for this stage and CI's 120-minute cut-off; the longest run was the
+chip bench's slow_cold pair at 24.6 minutes. The clean-clone run of commit 2e5e92d, before the
+model and the flow, took 46 minutes and about 320 CPU minutes. CPU minutes below were sampled from
+the running processes of the run every 5 s; the chip, calibration and model benches also print
+the CPU seconds of each of their ngspice runs, taken from the kernel's accounting, which agree
+with the samples. The flow's figure is its own make's user and system time.
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| chip | 3, each two records side by side, one rerun with gear | 269 a record | 107.4 | the slow_cold pair: 27.2 minutes, the 400 mV record 10.6 CPU minutes until it stopped and 19.0 in its rerun |
-| calibration | 21 (18 mismatch samples, 3 offset cases), one rerun with gear | 63 | 127.7 | 7.7 CPU minutes, 10.8 minutes |
-| trimdac (whole IP) | 3 | 202 | 52.0 | 18.5 CPU minutes |
-| array (extracted, bench sources) | 3 | 214 | 16.1 | 5.5 CPU minutes, 9.7 minutes |
-| timing | 3 | 14 | 7.0 | 2.4 CPU minutes |
-| comparator | 18 (6 mismatch samples a corner) | | 6.6 | under 1 |
-| cell (extracted array) | 3 | | 2.4 | 1.0 CPU minute |
+| chip | 3, each two records and four model block decks side by side, one record rerun with gear | 269 a record | 111.0 | the slow_cold pair: 24.6 minutes, the 400 mV record 27.9 CPU minutes with its rerun |
+| calibration | 21 (18 mismatch samples, 3 offset cases), one rerun with gear | 63 | 115.2 | 11.3 minutes |
+| trimdac (whole IP) | 3 | 202 | 48.8 | 17.4 minutes |
+| model (block decks and the model) | 3, four decks each | | 9.5 | the trim deck at slow_cold, 1.7 CPU minutes |
+| the trim DAC fault on the model bench | 3, four decks each | | 10.2 | 1.8 CPU minutes |
+| array (extracted, bench sources) | 3 | 214 | 14.9 | 10.3 minutes |
+| timing | 3 | 14 | 8.1 | 2.8 CPU minutes |
+| comparator | 18 (6 mismatch samples a corner) | | 7.5 | under 1 |
+| cell (extracted array) | 3 | | 1.9 | 0.7 minutes |
+| logic_flow (`make logic-flow`, before the sign-off) | 1 flow and 3 timing sessions | | 1.2 | 59 s |
 | d_cosim runs of pytest | 3 | | 0.8 | |
-| hold, comparator_noise, logic_reset | | | under 1 | |
+| logic_bench, logic_reset, the logic fault, hold, comparator_noise | | | under 1 | |
 
-The extracted array holds 586 MOS devices against 548 in the schematic, and its 2,601 wiring
-capacitors cost little, so a whole-IP cycle costs about what it cost on the schematic: the chip
-bench 3.3 to 4.0 s of CPU a cycle with `xtrtol=7`, the calibration bench about 5.8 s with
+The model's Icarus runs take under a second each. The chip bench's model decks add about 3.7 CPU
+minutes a corner beside its records, and the model bench about 3.4, of which the ten trim runs
+take 1.3 to 1.7. A whole-IP cycle costs about what it cost before: the chip bench 3.1 to 3.6 s
+of CPU a cycle with `xtrtol=7` where no record was rerun, the calibration bench about 5 s with
 ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7` moved its trim
 levels by 4% (runs/calibration_cut.md). The chip runner reruns a stopped record only once its
-pair has ended, so the slow_cold pair waited 8 minutes for its rerun.
+pair has ended.
 
 ## Using it
 
