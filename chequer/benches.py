@@ -115,14 +115,15 @@ def model_bench(folder):
 
     # offsets across the whole trim range, each cancelled by the search
     reach = min(abs(parameters.trim_charge(sign, 15) - parameters.trim_zero) for sign in (0, 1))
+    charges = np.linspace(-reach, reach, OFFSET_CASES)
     residuals = []
-    for index, charge in enumerate(np.linspace(-reach, reach, OFFSET_CASES)):
+    for index, charge in enumerate(charges):
         quiet = model.run(binary, parameters, folder, f"model_offset_{index}", record.CODES_FILE, OFFSET_CYCLES,
                           offset_charge=float(charge))
         residuals.append(model.residual_mv(quiet))
     worst = int(np.argmax(np.abs(residuals)))
     figures["offset_residual_mv"] = abs(residuals[worst])
-    figures["offset_residual_worst_charge_fc"] = float(np.linspace(-reach, reach, OFFSET_CASES)[worst]) * 1e15
+    figures["offset_residual_worst_charge_fc"] = float(charges[worst]) * 1e15
     figures["offset_range_fc"] = reach * 1e15
     return {**figures, **runs}
 

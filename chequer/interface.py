@@ -48,12 +48,15 @@ def delays_after(starts, ends, window):
     return np.array(found)
 
 
+def crossings(rising):
+    return waveform.rising_edges if rising else waveform.falling_edges
+
+
 def slews(time, values, vdd, rising):
     """20 to 80% transition times of every whole edge in one direction; an edge cut by the end of
     the record is left out."""
-    edges = waveform.rising_edges if rising else waveform.falling_edges
-    starts = edges(time, values, (liberty.SLEW_LOW if rising else liberty.SLEW_HIGH) * vdd)
-    ends = edges(time, values, (liberty.SLEW_HIGH if rising else liberty.SLEW_LOW) * vdd)
+    starts = crossings(rising)(time, values, (liberty.SLEW_LOW if rising else liberty.SLEW_HIGH) * vdd)
+    ends = crossings(rising)(time, values, (liberty.SLEW_HIGH if rising else liberty.SLEW_LOW) * vdd)
     spans = []
     for index, start in enumerate(starts):
         following = starts[index + 1] if index + 1 < len(starts) else np.inf
@@ -67,35 +70,33 @@ def edges(wave, vdd, begin, period):
     """Capture-edge delays, buffer delays and transition times of the record after begin, in s."""
     time = wave.time
     half = vdd / 2
+    late = time > begin
     after = lambda instants: instants[instants > begin]
     clk_rise = after(waveform.rising_edges(time, wave[CLK], half))[:-1]
     if len(clk_rise) < 2:
         raise waveform.WaveformError(f"{wave.path}: clk has {len(clk_rise)} whole cycles")
 
     figures = {}
-    for name, values, rising in (("clkd", wave[CLKD], True), ("ph1_fall", wave[PH1], False)):
-        found = (waveform.rising_edges if rising else waveform.falling_edges)(time, values, half)
-        delays = delays_after(clk_rise, found, period)
+    for delay, slew, line, rising in (("clkd", "clkd", CLKD, True), ("ph1_fall", "ph1", PH1, False)):
+        delays = delays_after(clk_rise, crossings(rising)(time, wave[line], half), period)
         if delays is None:
-            raise waveform.WaveformError(f"{wave.path}: {name} misses a clk cycle")
-        figures[f"t_{name}_min"], figures[f"t_{name}_max"] = delays.min(), delays.max()
-    for name, values, rising in (("clkd", wave[CLKD], True), ("ph1", wave[PH1], False)):
-        spans = slews(time[time > begin], values[time > begin], vdd, rising)
-        if spans is None or not len(spans):
-            raise waveform.WaveformError(f"{wave.path}: {name} has no whole edge")
-        figures[f"slew_{name}"] = spans.max()
+            raise waveform.WaveformError(f"{wave.path}: {delay} misses a clk cycle")
+        figures[f"t_{delay}_min"], figures[f"t_{delay}_max"] = delays.min(), delays.max()
+        spans = slews(time[late], wave[line][late], vdd, rising)
+        if not len(spans):
+            raise waveform.WaveformError(f"{wave.path}: {slew} has no whole edge")
+        figures[f"slew_{slew}"] = spans.max()
 
     for name, (source, buffered) in BUFFERS.items():
         delays, spans = [], []
         for rising in (True, False):
-            find = waveform.rising_edges if rising else waveform.falling_edges
-            starts = after(find(time, wave[source], half))
+            starts = after(crossings(rising)(time, wave[source], half))
             starts = starts[starts < time[-1] - period / 2]
-            found = delays_after(starts, find(time, wave[buffered], half), period / 2)
+            found = delays_after(starts, crossings(rising)(time, wave[buffered], half), period / 2)
             if found is None or not len(found):
                 raise waveform.WaveformError(f"{wave.path}: {buffered} does not follow {source}")
             delays.append(found)
-            edge = slews(time[time > begin], wave[buffered][time > begin], vdd, rising)
+            edge = slews(time[late], wave[buffered][late], vdd, rising)
             if not len(edge):
                 raise waveform.WaveformError(f"{wave.path}: {buffered} has no whole edge")
             spans.append(edge)

@@ -127,8 +127,9 @@ def block_records(folder, values):
     decks = {}
     for name, (deck, _) in BLOCKS.items():
         template = BENCHES / deck
-        if "$SIGNOFF_NETLIST" not in template.read_text():
-            title, body = template.read_text().split("\n", 1)
+        text = template.read_text()
+        if "$SIGNOFF_NETLIST" not in text:
+            title, body = text.split("\n", 1)
             template = Path(folder) / f"{name}_template.sp"
             template.write_text(f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n"
                                 f".include {cells}\n{body}")

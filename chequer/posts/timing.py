@@ -95,8 +95,13 @@ def edge_times(time, values, low, high, rising):
     return np.array(spans)
 
 
-def measure(folder, vdd):
-    wave = waveform.read(Path(folder) / "timing.txt")
+def read(folder):
+    return waveform.read(Path(folder) / "timing.txt")
+
+
+def measure(folder, vdd, wave=None):
+    """Gaps, edges, cross-bit margins and supply power; wave is the folder's record when already read."""
+    wave = wave if wave is not None else read(folder)
     time = wave.time
     half = vdd / 2
     stimulus = record.Stimulus()
@@ -175,9 +180,8 @@ def measure(folder, vdd):
     return figures
 
 
-def interface_figures(folder, vdd, process, flow_figures):
+def interface_figures(wave, vdd, process, flow_figures):
     """Setup and hold margins of mixcal's LO and trim codes into the IP (chequer/interface.py)."""
-    wave = waveform.read(Path(folder) / "timing.txt")
     stimulus = record.Stimulus()
     begin = stimulus.t0 + SKIP * stimulus.period
     return interface.figures(wave, vdd, begin, stimulus.period, process, flow_figures)
@@ -192,8 +196,9 @@ def main():
         print("timing: SIGNOFF_PROCESS is not set", file=sys.stderr)
         return 1
     vdd = record.supply()
-    figures = measure(posts.folder(), vdd)
-    figures.update(interface_figures(posts.folder(), vdd, process, flow.current_figures()))
+    wave = read(posts.folder())
+    figures = measure(posts.folder(), vdd, wave)
+    figures.update(interface_figures(wave, vdd, process, flow.current_figures()))
     posts.report(figures)
     return 0
 
