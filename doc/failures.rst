@@ -475,7 +475,8 @@ Trim launched on the falling clk edge
    5.3 to 5.7 ns after the rising edge, so it falls just after the falling edge, not the rising
    one. Fix: the trim moves on the rising edge again and passes the latches in the phase 1 that
    follows; the timing bench now prints its setup and hold margins at the latches (4.18 and 5.18
-   ns at the worst corners) beside those of the LO code.
+   ns at the worst corners, schematic blocks with the extracted array, clean-clone run of commit
+   17ae64d) beside those of the LO code.
 
 Logic bench judged against the nearest level
    The first logic bench gave 36 failures on the design, two each for 18 calibrations that kept
@@ -493,4 +494,5 @@ Plate load of the model read while the output settled
    deck, read before the sharing had settled, which biased it low by about three quarters, and
    with it the trim LSB of the model. Fix: a deck that holds the outputs at a settled level for
    the plate load and the array's reset charge; it gives 39.5 fF at typ and 43.1 fF at slow_cold,
-   and the residual fell to 2.18 mV at slow_cold.
+   and the model's residual fell to 2.18 mV at slow_cold (model bench on the extracted array's
+   block decks, clean-clone run of commit 17ae64d).

@@ -102,7 +102,7 @@ ripple (1.17 mV under code 8, 1.34 mV under code 9) moves the point at which the
 
 With the clock of mixcal gated off after done, the case at 1.047 was run again (`signoff sim` of a
 copy of signoff/mixer.toml, calibration at slow_cold with `--at couple_v=1.047`, nominal and six
-mismatch samples, 2026-12-25). The nominal run gave the same figures as the table: 12.424 mV before
+mismatch samples, the array extracted and the other blocks as schematics, 2026-12-25). The nominal run gave the same figures as the table: 12.424 mV before
 trim, code 8 (-8) kept, +0.727 mV left, 43 cycles to done, 315 CPU seconds. The six mismatch
 samples kept code 8 or 9 (trim_code -9 to -8) from 12.38 to 12.48 mV, with residuals of 0.48 to
 1.12 mV and 43 cycles each; their comparator and switch mismatch moves the flip point by more than
