@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 ARRAY_CONFIG := signoff/array.toml
 
-.PHONY: all check test signoff sim tables logic-reset logic-flow logic-bench crossings phase-sources model-records layout picture clean
+.PHONY: all check test signoff sim tables logic-reset logic-flow logic-bench crossings phase-sources model-records live-if layout picture clean
 all: mixcal-cosim layout logic-flow
 
 include rtl/mixcal.mk
@@ -48,6 +48,11 @@ phase-sources: all
 model-records:
 	$(PYTHON) scripts/model_records.py
 
+# calibration under a live full-scale IF on the model at slow_cold, searches and hold pairs side
+# by side; results in runs/live_if_model.md
+live-if:
+	$(PYTHON) scripts/live_if_sweep.py
+
 # drawn array, redrawn from the sizes in spice/cell.spice and spice/array.spice
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
@@ -82,7 +87,7 @@ build/flow/mixcal/figures.txt: rtl/mixcal.sv scripts/logic_flow.sh chequer/flow.
 LOGIC_BENCH_RTL ?= rtl/mixcal.sv
 LOGIC_BENCH_ARGS ?= benches/data/model_typ.args
 LOGIC_BENCH_BUILD ?= build/tests/logic_bench
-LOGIC_BENCH_TONE := +amplitude=0 +frequency=10e6 +tone_phase=0 +tone_start=0
+LOGIC_BENCH_TONE := +amplitude=0 +frequency=10e6 +tone_phase=0 +tone_start=0 +tone_stop=1 +source_resistance=200
 
 logic-bench:
 	mkdir -p $(LOGIC_BENCH_BUILD)

@@ -1,13 +1,13 @@
-chequer mixer calibration: reset and offset search with a quiet input, then the residual offset
-* no coupled offset unless a row sets one, which the kit header then redefines
-.param couple_v=0
+chequer mixer calibration: reset and offset search, then the residual offset with the input quiet
+* no coupled offset and no live IF unless a row sets them, which the kit header then redefines
+.param couple_v=0 if_v=0 if_phase=0
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/mixer.spice
 
 .param period=10n t0=5n
 * The record ends 14 cycles after done: 4 for the output to settle and 10 residual samples for the post.
-.param reset_cycles=7 cycles=63
+.param reset_cycles=7 cycles=75
 .param release={t0+reset_cycles*period-150p}
 .csparam tstop={t0+cycles*period}
 
@@ -23,13 +23,17 @@ Vtb vdd_tb 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
 
-* quiet IF source, 200 ohm a side, at high impedance until done because the stage ahead is still off
-Vip srcp 0 {vcm}
-Vin srcn 0 {vcm}
+* IF source, 200 ohm a side. Quiet and at high impedance until done, as when the stage ahead is
+* still off, unless if_v sets a live 10 MHz tone (differential peak, open circuit, phase if_phase
+* at time zero) that is connected from power-up and silenced as done rises. The residual is then
+* read with the input quiet.
+Bip srcp 0 V = {vcm} + {if_v/2}*sin({2*pi*10e6}*time + {if_phase})*max(0, 1 - v(done)/{vdd})
+Bin srcn 0 V = {vcm} - {if_v/2}*sin({2*pi*10e6}*time + {if_phase})*max(0, 1 - v(done)/{vdd})
+Bconnect connect 0 V = max(v(done), {if_v > 0 ? vdd : 0})
 Rsp srcp inp_s 200
-Ssp inp_s inp done 0 source_on
+Ssp inp_s inp connect 0 source_on
 Rsn srcn inn_s 200
-Ssn inn_s inn done 0 source_on
+Ssn inn_s inn connect 0 source_on
 .model source_on sw(vt={0.5*vdd} vh=0.1 ron=1 roff=10meg)
 
 * clock with real edges through the driver's impedance

@@ -81,7 +81,9 @@ def chip(folder):
 SPUR_PHASES = 16
 # offsets across the trim range for the model's calibration, and the cycles of each run
 OFFSET_CASES = 41
-OFFSET_CYCLES = 70
+OFFSET_CYCLES = 80
+# phases of a live full-scale IF during calibration, about a tenth of a radian apart
+LIVE_IF_PHASES = 63
 
 
 def model_bench(folder):
@@ -125,6 +127,15 @@ def model_bench(folder):
     figures["offset_residual_mv"] = abs(residuals[worst])
     figures["offset_residual_worst_charge_fc"] = float(charges[worst]) * 1e15
     figures["offset_range_fc"] = reach * 1e15
+
+    # the IP's own offset calibrated under a live full-scale IF, silenced after done
+    amplitude = chip_post.RECORDS["large"]
+    residuals = model.live_if_residuals(binary, parameters, folder, "model_live_if", OFFSET_CYCLES,
+                                        amplitude, LIVE_IF_PHASES)
+    worst = int(np.argmax(np.abs(residuals)))
+    figures["live_if_residual_mv"] = abs(residuals[worst])
+    figures["live_if_residual_signed_mv"] = residuals[worst]
+    figures["live_if_worst_phase_rad"] = 2 * math.pi * worst / LIVE_IF_PHASES
     return {**figures, **runs}
 
 

@@ -22,8 +22,10 @@ BLOCKS = {
     "model_clock": ("model_clock.sp", ["t_sample_s", "t_share_s", "array_charge_c"]),
     "model_trim": ("model_trim.sp", [f"trim_charge_{run}" for run in range(10)]),
     "model_comparator": ("comparator.sp", ["cmp_offset_signed_mv"]),
+    "model_hold": ("hold.sp", ["hold_resistance_ohm"]),
 }
 TRIM_ACROSS = 20e-3   # V across the outputs in the trim deck's last run
+NEVER = 1.0           # s, a tone stop beyond every run
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -71,6 +73,7 @@ class Parameters:
     trim_negative: tuple
     trim_load: float
     cmp_offset: float
+    hold_resistance: float
 
     def plusargs(self):
         values = asdict(self)
@@ -102,9 +105,12 @@ def parameters(block_figures, ratio):
         trim_zero=charges[0], trim_positive=tuple(charges[1:5]), trim_negative=tuple(charges[5:9]),
         trim_load=-(charges[9] - full) / TRIM_ACROSS,
         cmp_offset=block_figures["model_comparator"]["cmp_offset_signed_mv"] * 1e-3,
+        hold_resistance=block_figures["model_hold"]["hold_resistance_ohm"],
     )
     if not 0 <= result.trim_load < ratio.cout:
         raise ModelError(f"trim load {result.trim_load:.4g} F is negative or beyond the output's")
+    if not 0 < result.hold_resistance < 10e3:
+        raise ModelError(f"hold resistance {result.hold_resistance:.4g} ohm is outside 0 to 10 kohm")
     for name in ("tau_sample", "tau_cells", "tau_share", "t_sample", "t_share"):
         value = getattr(result, name)
         if not 0 < value < 10e-9:
@@ -151,10 +157,12 @@ def drawn_ratio(folder, values):
     return netlist.drawn_ratio(deck)
 
 
-def build(folder):
-    """Compile the model and mixcal with Icarus into the run folder."""
-    target = Path(folder) / "model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(target),
+def build(folder, wait=None, votes=None, name="model"):
+    """Compile the model and mixcal with Icarus into the run folder, with mixcal's own WAIT and
+    VOTES unless others are given."""
+    target = Path(folder) / f"{name}.vvp"
+    settings = [f"-Pmodel_tb.{key}={value}" for key, value in (("WAIT", wait), ("VOTES", votes)) if value is not None]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *settings, "-o", str(target),
                              *map(str, SOURCES)], capture_output=True, text=True)
     if result.returncode != 0 or not target.is_file():
         raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
@@ -201,13 +209,15 @@ def read_run(path, cycles):
 
 
 def run(binary, parameters, folder, name, codes_path, cycles, amplitude=0.0, tone_phase=0.0,
-        offset_charge=0.0, bench=None):
-    """One model run from reset; the chip bench's timing unless another is given."""
+        offset_charge=0.0, bench=None, tone_start=None, tone_stop=NEVER):
+    """One model run from reset; the chip bench's timing and tone start unless others are given."""
     bench = bench or chip_post.timing()
+    tone_start = bench.tone_start if tone_start is None else tone_start
     out = Path(folder) / f"{name}.txt"
     args = parameters.plusargs() + [
         f"+amplitude={amplitude!r}", f"+frequency={record.Stimulus.frequency!r}",
-        f"+tone_phase={tone_phase!r}", f"+tone_start={bench.tone_start!r}", f"+t0={bench.t0!r}",
+        f"+tone_phase={tone_phase!r}", f"+tone_start={tone_start!r}", f"+tone_stop={tone_stop!r}",
+        f"+source_resistance={record.SOURCE_RESISTANCE!r}", f"+t0={bench.t0!r}",
         f"+period={bench.period!r}", f"+release={bench.release!r}", f"+launch={lo.LAUNCH!r}",
         f"+offset_charge={offset_charge!r}", f"+cycles={cycles}", f"+codes={codes_path}", f"+out={out}"]
     result = subprocess.run(["vvp", "-n", str(binary), *args], capture_output=True, text=True)
@@ -242,6 +252,22 @@ def residual_mv(model_run, settle=4, samples=10):
     if len(window) != samples:
         raise ModelError("the run ends before its residual samples")
     return float(np.mean(window)) * 1e3
+
+
+def live_if_residuals(binary, parameters, folder, name, cycles, amplitude, phases, offset_charge=0.0):
+    """Residuals in mV of calibrations under a tone present from power-up, at phases evenly spread
+    over a period at time zero. The tone stops half a cycle after the edge that raises done, as
+    the calibration bench silences its source when done rises, and a quiet run finds that edge."""
+    bench = chip_post.timing()
+    quiet = run(binary, parameters, folder, f"{name}_quiet", record.CODES_FILE, cycles, offset_charge=offset_charge)
+    stop = bench.t0 + (quiet.done_edge() + 0.5) * bench.period
+    residuals = []
+    for index in range(phases):
+        live = run(binary, parameters, folder, f"{name}_{index}", record.CODES_FILE, cycles, amplitude=amplitude,
+                   tone_phase=2 * math.pi * index / phases, offset_charge=offset_charge, tone_start=0.0,
+                   tone_stop=stop)
+        residuals.append(residual_mv(live))
+    return residuals
 
 
 def tone_gain(samples, amplitude):

@@ -22,6 +22,9 @@ def mim(width_um, length_um):
 
 
 CI = mim(10, 10)
+# IF source resistance a side
+SOURCE_RESISTANCE = 200.0
+
 # IF load plus half of each output's estimated wiring to ground (20 fF in the array, 15 fF above)
 COUT = mim(36.5, 36.5) + (20e-15 + 15e-15) / 2
 

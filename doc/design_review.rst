@@ -290,8 +290,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        about 49 minutes.
      - blocks every landing once the extraction is in
      - One chip bench runs the whole IP from reset through calibration into a 50 mV and a 400 mV
-       record, two ngspice runs side by side of 269 cycles each, and the core bench is gone. The
-       calibration bench runs 63 cycles (reset 7, tail 14, was 82). The array's own bench drives
+       record, two ngspice runs side by side of 279 cycles each, and the core bench is gone. The
+       calibration bench runs 75 cycles (reset 7, tail 14, was 82). The array's own bench drives
        the extracted array from bench sources (about 6 CPU minutes a corner, was 40). The chip
        bench takes xtrtol=7 (32% fewer iterations, errors against each row's margin in
        runs/simulator_options.md); the calibration bench does not, because it moved the trim
@@ -381,3 +381,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
      - tests/test_lo.py (the table is the worst phase at the chip bench's tone start, and a tone
        start 10 ns off leaves it more than 0.5 dB off that worst); tests/test_chip.py checks that
        the deck defines no timing of its own. Done
+   * - D8
+     - A live 400 mV IF during calibration left 2.92 mV at slow_cold.
+     - breaks the offset row
+     - Five-vote decisions, hold pair three times as wide.
+     - offset_residual_live_if, model_live_if_residual; 0.11 mV at slow_cold (runs/live_if.md). Passes

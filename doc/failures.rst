@@ -496,3 +496,18 @@ Plate load of the model read while the output settled
    the plate load and the array's reset charge; it gives 39.5 fF at typ and 43.1 fF at slow_cold,
    and the model's residual fell to 2.18 mV at slow_cold (model bench on the extracted array's
    block decks, clean-clone run of commit 17ae64d).
+
+Calibration under a live IF
+   With a 400 mV IF present from power-up until done, the calibration bench at slow_cold ended at
+   trim code -2 and left -2.92 mV against the 2.5 mV offset row (IF phase 3.05 rad, extracted
+   array, design of commit 715cf76). Cause: the hold pair, 165 ohm a side at slow_cold, only
+   divided the IF behind its 200 ohm source. With the LO alternating 7 and 8, the 45% that
+   reached the cells landed on the output as a 40 MHz alias of 4.7 mV peak on the model, and
+   mixcal took the alias's value at its one decision a bit for offset. No bench had the IF on
+   during calibration, since the calibration bench kept its source off until done and the chip
+   bench started its tone after done. Fix: each decision is the majority of five comparator
+   decisions on consecutive edges, which see the alias at its five phases and err only within
+   0.31 of its peak, and the hold pair is three times as wide (55 ohm a side at slow_cold), which
+   halves the alias. On the model either change alone still left up to 3.5 mV for offsets across
+   the trim range (runs/live_if.md). The same case then ended at code 0 with +0.11 mV
+   (calibration bench at slow_cold, 2026-12-26), and the row offset_residual_live_if keeps it.

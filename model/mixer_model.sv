@@ -38,9 +38,10 @@ module mixer_model (
     real trim_negative [0:3];       // the same with sign 1
     real trim_load;                 // all fifteen trim units on the outputs, reset every phase 1
     real cmp_offset;                // comparator threshold, output referred
+    real hold_resistance;           // hold pair, a side to vcm
 
-    // IF tone at the source, open circuit
-    real amplitude, frequency, tone_phase, tone_start;
+    // IF tone at the source, open circuit, behind its own resistance a side
+    real amplitude, frequency, tone_phase, tone_start, tone_stop, source_resistance;
 
     real plate [0:CELLS-1];          // plate voltage of each cell, top - bottom
 
@@ -64,17 +65,21 @@ module mixer_model (
         trim_zero   = need("trim_zero");
         trim_load   = need("trim_load");
         cmp_offset  = need("cmp_offset");
+        hold_resistance = need("hold_resistance");
         amplitude   = need("amplitude");
         frequency   = need("frequency");
         tone_phase  = need("tone_phase");
         tone_start  = need("tone_start");
+        tone_stop   = need("tone_stop");
+        source_resistance = need("source_resistance");
         for (int b = 0; b < 4; b++) begin
             trim_positive[b] = need($sformatf("trim_positive%0d", b));
             trim_negative[b] = need($sformatf("trim_negative%0d", b));
         end
         if (ci <= 0 || cout <= 0 || tau_sample <= 0 || tau_cells <= 0 || tau_share <= 0
-            || t_sample <= 0 || t_share <= 0 || trim_load < 0 || plate_load < 0)
-            $fatal(1, "mixer_model: a capacitance, time constant or width is not positive");
+            || t_sample <= 0 || t_share <= 0 || trim_load < 0 || plate_load < 0
+            || hold_resistance <= 0 || source_resistance <= 0)
+            $fatal(1, "mixer_model: a capacitance, resistance, time constant or width is not positive");
 
         for (int i = 0; i < CELLS; i++)
             plate[i] = 0.0;
@@ -83,14 +88,16 @@ module mixer_model (
     end
 
     // Input as the sampling RC tracks it: the steady-state response to the tone. A cell's own
-    // start decays on top of it.
+    // start decays on top of it. The hold pair only divides a live source, and we keep the
+    // sampling time constant of the open input then, which is a few degrees at 10 MHz.
     function automatic real tracked(input real t);
-        real omega, lag;
-        if (hold || t < tone_start)
+        real omega, lag, division;
+        if (t < tone_start || t >= tone_stop)
             return 0.0;
+        division = hold ? hold_resistance / (source_resistance + hold_resistance) : 1.0;
         omega = 2.0 * PI * frequency;
         lag   = $atan(omega * tau_sample);
-        return amplitude / $sqrt(1.0 + (omega * tau_sample) ** 2)
+        return division * amplitude / $sqrt(1.0 + (omega * tau_sample) ** 2)
                * $sin(omega * (t - tone_start) + tone_phase - lag);
     endfunction
 

@@ -3,7 +3,11 @@
 
 `timescale 1ps / 1fs
 
-module model_tb;
+// The search's own settings unless a sweep sets others (iverilog -P)
+module model_tb #(
+    parameter int WAIT  = 5,
+    parameter int VOTES = 5
+);
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -17,7 +21,7 @@ module model_tb;
     string  codes_path, out_path;
     logic [3:0] table_codes [0:4095];
 
-    mixcal #(.WAIT(7)) calibration (
+    mixcal #(.WAIT(WAIT), .VOTES(VOTES)) calibration (
         .clk       (clk),
         .rst_n     (rst_n),
         .cmp       (cmp),

@@ -8,7 +8,7 @@ module mixcal_cosim (
     output wire [13:0] pins_out
 );
 
-    mixcal #(.WAIT(7)) calibration (
+    mixcal #(.WAIT(5), .VOTES(5)) calibration (
         .clk       (pins_in[5]),
         .rst_n     (pins_in[6]),
         .cmp       (pins_in[4]),

@@ -1,12 +1,14 @@
 * hold: input hold pair to vcm
 .subckt hold inp inn vcm hold vdd vss
 
-* hold_n drives about 0.34 pF of PMOS gate, once at done
-XI hold_n hold vdd vss sg13g2_inv_4
+* gate drivers, about 1 pF of gates each, switched once at done
+XI1 hold_n hold vdd vss sg13g2_inv_4
+XI2 hold_on hold_n vdd vss sg13g2_inv_4
 
-* 190 ohm a side at slow_cold, so a held input settles in a fraction of phase 1 even with the source off
-XN1 inp hold vcm vss sg13_lv_nmos w=60u l=0.5u ng=12
-XP1 inp hold_n vcm vdd sg13_lv_pmos w=160u l=0.2u ng=32
-XN2 inn hold vcm vss sg13_lv_nmos w=60u l=0.5u ng=12
-XP2 inn hold_n vcm vdd sg13_lv_pmos w=160u l=0.2u ng=32
+* 55 ohm a side at slow_cold: a live IF behind the 200 ohm source keeps a fifth of its swing,
+* and calibration under it leaves at most 2.44 mV across the trim range on the model
+XN1 inp hold_on vcm vss sg13_lv_nmos w=180u l=0.5u ng=36
+XP1 inp hold_n vcm vdd sg13_lv_pmos w=480u l=0.2u ng=96
+XN2 inn hold_on vcm vss sg13_lv_nmos w=180u l=0.5u ng=36
+XP2 inn hold_n vcm vdd sg13_lv_pmos w=480u l=0.2u ng=96
 .ends hold

@@ -153,7 +153,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_timing_file():
-    assert BENCH.tone_start == pytest.approx(575e-9)
+    assert BENCH.tone_start == pytest.approx(675e-9)
     assert BENCH.first * BENCH.period + BENCH.t0 > BENCH.tone_start
     assert BENCH.first + BENCH.length < BENCH.cycles
 

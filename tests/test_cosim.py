@@ -85,8 +85,8 @@ def expected_trim(offset_mv: float) -> tuple[int, int]:
 @pytest.mark.parametrize("name", OFFSETS_MV)
 def test_sequence_timing(results, name):
     figures = results[name]
-    assert figures["done_edge"] == 42
-    assert figures["cal_cycles"] == 43
+    assert figures["done_edge"] == 54
+    assert figures["cal_cycles"] == 55
     assert figures["cal_cycles"] <= 64
     assert figures["reset_value_errors"] == 0
 

@@ -54,6 +54,7 @@ def block_figures(array_reset=2.4e-12, plus_fifteen_held=None):
         "model_clock": {"t_sample_s": 4.4e-9, "t_share_s": 4.8e-9, "array_charge_c": -2e-17},
         "model_trim": trim,
         "model_comparator": {"cmp_offset_signed_mv": -0.25},
+        "model_hold": {"hold_resistance_ohm": 55.0},
     }
 
 
@@ -65,6 +66,7 @@ def test_parameters_from_the_blocks():
     assert parameters.plate_load == pytest.approx(2.4e-12 / 15 - 150e-15)
     assert parameters.trim_load == pytest.approx(100e-15)
     assert parameters.cmp_offset == pytest.approx(-0.25e-3)
+    assert parameters.hold_resistance == pytest.approx(55.0)
     # code +5 is bits 0 and 2 on the code-0 charge; -5 the same with the negative runs
     assert parameters.trim_charge(0, 5) == pytest.approx(0.1e-15 + 0.9e-15 + 3.8e-15)
     assert parameters.trim_charge(1, 5) == pytest.approx(0.1e-15 - 1.1e-15 - 4.0e-15)
@@ -86,7 +88,8 @@ def ideal(**changes):
     """Parameters under which the model must reduce to the charge-sharing equation."""
     values = dict(ci=150e-15, cout=2e-12, plate_load=0.0, array_charge=0.0, tau_sample=1e-12,
                   tau_cells=1e-12, tau_share=1e-12, t_sample=4.4e-9, t_share=4.8e-9, trim_zero=0.0,
-                  trim_positive=(0.0,) * 4, trim_negative=(0.0,) * 4, trim_load=0.0, cmp_offset=0.0)
+                  trim_positive=(0.0,) * 4, trim_negative=(0.0,) * 4, trim_load=0.0, cmp_offset=0.0,
+                  hold_resistance=55.0)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -122,7 +125,7 @@ def test_incomplete_sampling_loses_gain(binary, tmp_path):
 
 def test_offset_charge_settles_on_the_units(binary, tmp_path):
     # trim charges of zero leave the offset as it is: Q over the fifteen units, with its sign
-    run = model.run(binary, ideal(), tmp_path, "offset", record.CODES_FILE, 70, offset_charge=-1.5e-14)
+    run = model.run(binary, ideal(), tmp_path, "offset", record.CODES_FILE, 80, offset_charge=-1.5e-14)
     assert model.residual_mv(run) == pytest.approx(-1.5e-14 / (15 * 150e-15) * 1e3, rel=1e-6)
 
 
@@ -130,10 +133,39 @@ def test_trim_cancels_an_offset(binary, tmp_path):
     step = 1.5e-3 * 15 * 150e-15
     trimmed = ideal(trim_positive=tuple(step * 2 ** b for b in range(4)),
                     trim_negative=tuple(-step * 2 ** b for b in range(4)))
-    run = model.run(binary, trimmed, tmp_path, "trimmed", record.CODES_FILE, 70, offset_charge=10.2 * step)
+    run = model.run(binary, trimmed, tmp_path, "trimmed", record.CODES_FILE, 80, offset_charge=10.2 * step)
     # ten steps pull it down to 0.2 of a step; the search keeps the sign of the offset
     assert run.trim_sign[-1] == 1 and run.trim_magnitude[-1] == 10
     assert model.residual_mv(run) == pytest.approx(0.2 * 1.5, abs=0.01)
+
+
+def held_swing(binary, tmp_path, hold_resistance):
+    """Peak output of a tone from power-up while the input is held, before the first trim."""
+    run = model.run(binary, ideal(hold_resistance=hold_resistance), tmp_path, f"held_{hold_resistance:g}",
+                    record.CODES_FILE, 80, amplitude=0.4, tone_start=0.0)
+    return np.max(np.abs(run.output[2:12]))
+
+
+def test_the_hold_pair_divides_a_live_source(binary, tmp_path):
+    # 200 and 600 ohm behind the 200 ohm source pass a half and three quarters of the tone
+    half, three_quarters = (held_swing(binary, tmp_path, resistance) for resistance in (200.0, 600.0))
+    assert half > 1e-3
+    assert three_quarters / half == pytest.approx(1.5, rel=0.02)
+
+
+def test_a_live_tone_is_outvoted(binary, tmp_path):
+    step = 1.5e-3 * 15 * 150e-15
+    trimmed = ideal(hold_resistance=165.0, trim_positive=tuple(step * 2 ** b for b in range(4)),
+                    trim_negative=tuple(-step * 2 ** b for b in range(4)))
+    # The alias of 400 mV through a 165 ohm hold is about 4 mV. One decision a bit takes it for
+    # offset and ends two steps or more off (3.3 mV at 16 phases), the vote within a step.
+    residuals = model.live_if_residuals(binary, trimmed, tmp_path, "live", 80, 0.4, 16, offset_charge=0.2 * step)
+    assert len(residuals) == 16
+    assert max(abs(value) for value in residuals) < 1.5
+    # with the tone never stopped, the residual window still swings with the alias
+    stuck = model.run(binary, trimmed, tmp_path, "stuck", record.CODES_FILE, 80, amplitude=0.4, tone_start=0.0,
+                      offset_charge=0.2 * step)
+    assert np.ptp(stuck.output[-10:]) > 1e-3
 
 
 def test_a_missing_parameter_stops_the_model(binary, tmp_path):

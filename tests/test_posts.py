@@ -70,7 +70,7 @@ def deck_timing():
 
 RESET_CYCLES, RECORD_CYCLES = deck_timing()
 RELEASE = T0 + RESET_CYCLES * PERIOD - 0.1e-9
-DONE = T0 + (RESET_CYCLES + 42) * PERIOD + 0.1e-9
+DONE = T0 + (RESET_CYCLES + 54) * PERIOD + 0.1e-9
 END = T0 + RECORD_CYCLES * PERIOD
 
 
@@ -103,10 +103,10 @@ def control_record(path, release=RELEASE, done_at=DONE, end=END, reset=-9e-3, un
 
 
 def test_cycles_to_done_counts_edges(tmp_path):
-    # release just ahead of an edge, done just after the 43rd edge from it
+    # release just ahead of an edge, done just after the 55th edge from it
     control_record(tmp_path / "calibration.txt")
     wave = waveform.read(tmp_path / "calibration.txt")
-    assert calibration.cycles_to_done(wave, VDD)[0] == 43
+    assert calibration.cycles_to_done(wave, VDD)[0] == 55
 
 
 def test_calibration_post(tmp_path):
@@ -116,7 +116,7 @@ def test_calibration_post(tmp_path):
     assert figures["offset_residual_mv"] == pytest.approx(1.2, abs=1e-6)
     assert figures["offset_residual_signed_mv"] == pytest.approx(1.2, abs=1e-6)
     assert figures["offset_residual_ripple_mv"] == pytest.approx(0.6, abs=1e-6)
-    assert figures["cal_cycles"] == 43
+    assert figures["cal_cycles"] == 55
     assert figures["trim_code"] == -8
 
 

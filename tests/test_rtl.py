@@ -41,8 +41,11 @@ def test_mixcal_reset_and_calibration():
     assert figure(log, "failures") == 0
     assert "PASS: mixcal reset and calibration" in log
 
-    # Every offset of the list must have been calibrated, the last nine with the reset released
-    # at points across the clock period or with one flop late
+    # Every offset of the list must have been calibrated, nine with the reset released at points
+    # across the clock period or with one flop late, and the last four with two decisions in five
+    # inverted
     calibrations = [line for line in log.splitlines() if line.startswith("offset")]
-    assert len(calibrations) == 24
+    assert len(calibrations) == 28
     assert sum("late flop 0" not in line for line in calibrations) == 3
+    assert [line.endswith("two of five decisions inverted") for line in calibrations] \
+        == [False] * 24 + [True] * 4

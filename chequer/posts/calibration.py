@@ -7,7 +7,7 @@ import numpy as np
 
 from chequer import calibration, posts, record, waveform
 
-SIGN_EDGE = 5         # rising edge after release at which mixcal takes the sign, two synchroniser edges and three
+SIGN_EDGE = 5         # rising edge after release of the sign's first vote, two synchroniser edges and three
 BEFORE_SIGN = 4       # phase-1 samples averaged ahead of the sign decision
 SETTLE_AFTER_DONE = 4  # cycles for the last bit's step to settle
 RESIDUAL_SAMPLES = 10  # about two periods of the ripple that the LO codes leave, at twice the LO frequency

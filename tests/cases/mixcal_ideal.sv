@@ -4,11 +4,12 @@
 // LO_LATE, SENSE_LEFT_ON, TRIM_MOVES.
 
 `ifndef DONE_EDGE
-`define DONE_EDGE 42
+`define DONE_EDGE 54
 `endif
 
 module mixcal #(
-    parameter int WAIT = 7
+    parameter int WAIT  = 5,
+    parameter int VOTES = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

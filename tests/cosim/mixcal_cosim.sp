@@ -6,14 +6,14 @@ mixcal through d_cosim against a behavioural offset and comparator
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supply, clock, reset and LO code
-* rst_n rises in the clk low half, 5 ns ahead of edge 0 at 170 ns. lo is 5 and becomes 10 at 625 ns.
+* rst_n rises in the clk low half, 5 ns ahead of edge 0 at 170 ns. lo is 5 and becomes 10 at 745 ns.
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 Vrst rst_n 0 pwl(0 0 165n 0 165.1n {vdd})
-Vlo3 lo3 0 pwl(0 0 625n 0 625.1n {vdd})
-Vlo2 lo2 0 pwl(0 {vdd} 625n {vdd} 625.1n 0)
-Vlo1 lo1 0 pwl(0 0 625n 0 625.1n {vdd})
-Vlo0 lo0 0 pwl(0 {vdd} 625n {vdd} 625.1n 0)
+Vlo3 lo3 0 pwl(0 0 745n 0 745.1n {vdd})
+Vlo2 lo2 0 pwl(0 {vdd} 745n {vdd} 745.1n 0)
+Vlo1 lo1 0 pwl(0 0 745n 0 745.1n {vdd})
+Vlo0 lo0 0 pwl(0 {vdd} 745n {vdd} 745.1n 0)
 
 * Logic
 Abridge_in [rst_n clk cmp lo3 lo2 lo1 lo0] [d_rst_n d_clk d_cmp d_lo3 d_lo2 d_lo1 d_lo0] to_logic
@@ -58,7 +58,7 @@ Bcmp cmp 0 V = vdd*u(v(output))
 
 .control
 set num_threads=1
-tran 20p 700n
+tran 20p 820n
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 
@@ -91,12 +91,12 @@ let reset_value_errors = reset_value_errors + (lo3_reset gt half) + (lo2_reset l
 print reset_value_errors
 
 * Final trim and residual
-meas tran sign_end find v(trim_sign) at=690n
-meas tran mag3_end find v(mag3) at=690n
-meas tran mag2_end find v(mag2) at=690n
-meas tran mag1_end find v(mag1) at=690n
-meas tran mag0_end find v(mag0) at=690n
-meas tran residual_v find v(output) at=690n
+meas tran sign_end find v(trim_sign) at=810n
+meas tran mag3_end find v(mag3) at=810n
+meas tran mag2_end find v(mag2) at=810n
+meas tran mag1_end find v(mag1) at=810n
+meas tran mag0_end find v(mag0) at=810n
+meas tran residual_v find v(output) at=810n
 let trim_sign = sign_end gt half
 let trim_mag = 8*(mag3_end gt half) + 4*(mag2_end gt half) + 2*(mag1_end gt half) + (mag0_end gt half)
 let residual_mv = 1000*residual_v
@@ -111,14 +111,14 @@ meas tran lo3_b find v(lo_code3) at=315n
 meas tran lo2_b find v(lo_code2) at=315n
 meas tran lo1_b find v(lo_code1) at=315n
 meas tran lo0_b find v(lo_code0) at=315n
-meas tran lo3_c find v(lo_code3) at=615n
-meas tran lo2_c find v(lo_code2) at=615n
-meas tran lo1_c find v(lo_code1) at=615n
-meas tran lo0_c find v(lo_code0) at=615n
-meas tran lo3_d find v(lo_code3) at=690n
-meas tran lo2_d find v(lo_code2) at=690n
-meas tran lo1_d find v(lo_code1) at=690n
-meas tran lo0_d find v(lo_code0) at=690n
+meas tran lo3_c find v(lo_code3) at=735n
+meas tran lo2_c find v(lo_code2) at=735n
+meas tran lo1_c find v(lo_code1) at=735n
+meas tran lo0_c find v(lo_code0) at=735n
+meas tran lo3_d find v(lo_code3) at=810n
+meas tran lo2_d find v(lo_code2) at=810n
+meas tran lo1_d find v(lo_code1) at=810n
+meas tran lo0_d find v(lo_code0) at=810n
 let lo_code_calibrating_a = 8*(lo3_a gt half) + 4*(lo2_a gt half) + 2*(lo1_a gt half) + (lo0_a gt half)
 let lo_code_calibrating_b = 8*(lo3_b gt half) + 4*(lo2_b gt half) + 2*(lo1_b gt half) + (lo0_b gt half)
 let lo_code_done_a = 8*(lo3_c gt half) + 4*(lo2_c gt half) + 2*(lo1_c gt half) + (lo0_c gt half)

@@ -30,7 +30,7 @@ module mixcal_model_tb;
     int calibrations = 0;
     int seed = 29;
 
-    mixcal #(.WAIT(7)) dut (
+    mixcal #(.WAIT(5), .VOTES(5)) dut (
         .clk, .rst_n, .cmp, .lo,
         .hold, .az, .sense, .pd, .trim_sign, .trim_mag, .done, .lo_code
     );
@@ -126,9 +126,10 @@ module mixcal_model_tb;
         return signed_code(sign, bits);
     endfunction
 
-    // A decision is read after WAIT shares of the bit just set. Each share leaves Cout over the
-    // shared total of the last step, 0.42 at typ, so 0.2% of it remains; a threshold moved by 2%
-    // of the MSB's eight steps covers that with the output's ripple.
+    // A decision is the majority of the reads after 5 to 9 shares of the bit just set (WAIT and
+    // VOTES of 5). On an output that settles steadily that is the middle read, after 7 shares.
+    // Each share leaves Cout over the shared total of the last step, 0.42 at typ, so 0.2% of it
+    // remains; a threshold moved by 2% of the MSB's eight steps covers that with the output's ripple.
     function automatic real decision_tolerance();
         return 0.02 * 8.0 * largest_step() + MARGIN;
     endfunction
@@ -304,10 +305,11 @@ module mixcal_model_tb;
             calibrate($sformatf("release %.2f ns", releases[i]), offset_of(release_offsets[i]),
                       releases[i]);
 
-        // second reset just before the sign decision, in a dwell and just before the last decision
-        calibrate("reset at edge 5", offset_of(9.6), 1.7, 5, offset_of(-5.4));
-        calibrate("reset at edge 23", offset_of(-3.2), 6.3, 23, offset_of(11.4));
-        calibrate("reset at edge 41", offset_of(4.4), 9.95, 41, offset_of(-13.7));
+        // second reset after four of the sign's five votes, in a dwell and after four of the last
+        // bit's votes
+        calibrate("reset at edge 9", offset_of(9.6), 1.7, 9, offset_of(-5.4));
+        calibrate("reset at edge 25", offset_of(-3.2), 6.3, 25, offset_of(11.4));
+        calibrate("reset at edge 53", offset_of(4.4), 9.95, 53, offset_of(-13.7));
 
         $display("calibrations run: %0d", calibrations);
         $display("nearest_level_misses = %0d", nearest_misses);

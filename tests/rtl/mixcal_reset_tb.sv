@@ -3,9 +3,11 @@
 
 module mixcal_reset_tb;
 
-    localparam int  WAIT = 7;  // the default of mixcal
-    localparam int  SYNC = 2;  // edges of the reset synchroniser
-    localparam int  DONE_EDGE = SYNC + 4 + 4 * (WAIT + 2);
+    localparam int  WAIT = 5;   // the defaults of mixcal
+    localparam int  VOTES = 5;
+    localparam int  SYNC = 2;   // edges of the reset synchroniser
+    localparam int  SIGN_EDGE = 2 + VOTES;   // run edge of the sign decision
+    localparam int  DONE_EDGE = SYNC + SIGN_EDGE + 1 + 4 * (WAIT + VOTES + 1);
     localparam int  MAX_CAL_CYCLES = 64;
     localparam real SETTLE_FACTOR = 0.5;
 
@@ -20,6 +22,8 @@ module mixcal_reset_tb;
     int  failures = 0;
     int  unknown_outputs = 0;
     int  seed = 17;
+    int  decision = 0;
+    bit  disturbed = 1'b0;
     real offset_lsb = 0.0;
     real output_lsb = 0.0;
     bit  comparator_on = 1'b0;
@@ -37,13 +41,17 @@ module mixcal_reset_tb;
 
     // Comparator and mixer output stand-in
     // The decision at the clk fall sees the output held in phase 1, and the output then moves
-    // towards offset plus trim in phase 2. Until sense is on, cmp is a random bit.
+    // towards offset plus trim in phase 2. Until sense is on, cmp is a random bit. With disturbed
+    // set, two decisions in every five are inverted, the most that a 40 MHz alias can invert while
+    // the output is more than 0.31 of the alias's peak from the threshold.
     always @(negedge clk) begin
         if (comparator_on) begin
             if (sense && !az)
-                cmp <= (output_lsb > 0.0);
+                cmp <= (output_lsb > 0.0)
+                       ^ (disturbed && (decision % 5 == 1 || decision % 5 == 3));
             else
                 cmp <= 1'($random(seed));
+            decision++;
             output_lsb = SETTLE_FACTOR * output_lsb
                        + (1.0 - SETTLE_FACTOR) * (offset_lsb + trim_lsb());
         end
@@ -103,6 +111,7 @@ module mixcal_reset_tb;
         int  run_edge;
         real residual;
         logic [3:0] expected_lo;
+        string note = "";
 
         @(negedge clk);
         rst_n = 1'b0;
@@ -151,12 +160,14 @@ module mixcal_reset_tb;
                 fail($sformatf("hold or pd wrong after edge %0d", edge_index));
             if (sense !== (run_edge >= 1))
                 fail($sformatf("sense %b after edge %0d", sense, edge_index));
-            if (run_edge < 4 && trim_mag !== 4'b0000)
-                fail($sformatf("trim moved before run edge 4 (edge %0d)", edge_index));
-            if (run_edge < 3 && trim_sign !== 1'b0)
-                fail($sformatf("trim_sign set before run edge 3 (edge %0d)", edge_index));
-            if (run_edge == 4 && trim_mag[3] !== 1'b1)
-                fail("magnitude MSB not set at run edge 4");
+            if (run_edge <= SIGN_EDGE && trim_mag !== 4'b0000)
+                fail($sformatf("trim moved before run edge %0d (edge %0d)", SIGN_EDGE + 1,
+                               edge_index));
+            if (run_edge < SIGN_EDGE && trim_sign !== 1'b0)
+                fail($sformatf("trim_sign set before run edge %0d (edge %0d)", SIGN_EDGE,
+                               edge_index));
+            if (run_edge == SIGN_EDGE + 1 && trim_mag[3] !== 1'b1)
+                fail($sformatf("magnitude MSB not set at run edge %0d", SIGN_EDGE + 1));
         end
 
         // cal_cycles counts the rising edges from the rst_n rise through the one that raises done
@@ -183,8 +194,10 @@ module mixcal_reset_tb;
         if (!in_range && trim_mag !== 4'd15)
             fail($sformatf("trim %0d below full scale beyond range", trim_mag));
 
-        $display("offset %6.2f LSB, release %4.2f ns after a rise, late flop %0d: trim_sign %b trim_mag %2d residual %6.3f LSB, done at edge %0d",
-                 offset, release_ns, late, trim_sign, trim_mag, residual, done_edge);
+        if (disturbed)
+            note = ", two of five decisions inverted";
+        $display("offset %6.2f LSB, release %4.2f ns after a rise, late flop %0d: trim_sign %b trim_mag %2d residual %6.3f LSB, done at edge %0d%s",
+                 offset, release_ns, late, trim_sign, trim_mag, residual, done_edge, note);
 
         quiet_test();
     endtask
@@ -192,9 +205,9 @@ module mixcal_reset_tb;
     // After done only lo_code may move, and it follows lo
     task automatic quiet_test();
         logic [9:0]  held_outputs;
-        logic [10:0] held_state;
+        logic [13:0] held_state;
         held_outputs = {hold, az, sense, pd, trim_sign, trim_mag, done};
-        held_state = {dut.state, dut.wait_count, dut.bit_select, dut.lo_alternate};
+        held_state = {dut.state, dut.wait_count, dut.votes, dut.bit_select, dut.lo_alternate};
         repeat (40) begin
             @(negedge clk);
             lo = 4'($random(seed));
@@ -209,7 +222,8 @@ module mixcal_reset_tb;
                 fail($sformatf("lo_code %0d does not follow lo %0d", lo_code, lo));
             if ({hold, az, sense, pd, trim_sign, trim_mag, done} !== held_outputs)
                 fail("outputs moved after done");
-            if ({dut.state, dut.wait_count, dut.bit_select, dut.lo_alternate} !== held_state)
+            if ({dut.state, dut.wait_count, dut.votes, dut.bit_select, dut.lo_alternate}
+                !== held_state)
                 fail("internal state toggles after done");
         end
     endtask
@@ -256,6 +270,14 @@ module mixcal_reset_tb;
         calibrate(-11.6, 1'b1, 9.95, LATE_STATE);
         calibrate(11.6, 1'b1, 0.05, LATE_AZ);
         calibrate(-3.5, 1'b1, 4.95, LATE_AZ);
+
+        // the vote outweighs the inverted decisions
+        disturbed = 1'b1;
+        calibrate(5.5, 1'b1);
+        calibrate(-9.5, 1'b1);
+        calibrate(12.5, 1'b1);
+        calibrate(-0.5, 1'b1);
+        disturbed = 1'b0;
 
         async_reset_test();
 

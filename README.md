@@ -9,11 +9,20 @@ sharing itself is a first-order low-pass:
 
     Vout[k] = (Cout Vout[k-1] + (15 - 2 n[k]) Ci Vin[k]) / (15 Ci + Cout)
 
-At every power-up the input is held at vcm and a successive-approximation search (mixcal, in
-SystemVerilog) sets a 5-bit sign-magnitude capacitor trim until the comparator sees no output
-offset. Until done rises mixcal drives the LO code itself: 7 in reset, then 8 and 7 in turn from
-the first edge after its reset synchroniser releases. The array weight then alternates between
--1/15 and +1/15, so errors common to the cells average out as they do under a running LO.
+At every power-up a transmission-gate pair holds the input at vcm and a successive-approximation
+search (mixcal, in SystemVerilog) sets a 5-bit sign-magnitude capacitor trim until the comparator
+sees no output offset. Until done rises mixcal drives the LO code itself: 7 in reset, then 8 and 7
+in turn from the first edge after its reset synchroniser releases. The array weight then
+alternates between -1/15 and +1/15, so errors common to the cells average out as they do under a
+running LO.
+
+The IF need not be quiet during calibration. Behind the 200 ohm source the hold pair (55 ohm a
+side at slow_cold) only divides a live IF, so a full-scale 400 mV IF still reaches the cells at a
+fifth of its swing and lands on the output as a 40 MHz alias of the alternating LO, of 2.3 mV
+peak at slow_cold on the model. mixcal therefore takes each decision as the majority of five
+comparator decisions on consecutive edges, which see the alias at its five phases. The offset
+rows are run with the input quiet, and offset_residual_live_if and model_live_if_residual with
+the 400 mV IF present from power-up until done (runs/live_if.md).
 
 ## Block diagram
 
@@ -50,7 +59,7 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 |---|---|---|
 | vdd, vss | supply | 1.2 V, 1.08 to 1.32 V (the macro has separate supply pins vdd_sw, vdd_clk, vdd_dig, vdd_cmp) |
 | inp, inn | input | IF input, common mode 0.6 V, up to 400 mV differential peak |
-| vcm | input | 0.6 V common-mode reference, sources about 5 uA of trim charge; while hold is on it also takes the cells' sampling charge through the hold pair, pulses of about 0.6 mA a side at each fall of ph1 at typ |
+| vcm | input | 0.6 V common-mode reference, sources about 5 uA of trim charge; while hold is on it also takes the cells' sampling charge through the hold pair at each fall of ph1, and a live IF's current, which cancels between the two sides |
 | outp, outn | output | into the 2 pF differential IF load, read in phase 1 |
 | clk | input | 100 MHz, 50% duty |
 | lo[3:0] | input | LO code, launched on the rising clk edge; code n crosses n cells |
@@ -65,9 +74,9 @@ Every block is a hand-written SPICE subcircuit under `spice/`; the top level `mi
 | 0 to 1 | reset synchroniser | as in reset |
 | 2 | az off | LO code 8, then 7 and 8 in turn |
 | 3 to 4 | sense on | preamp settles |
-| 5 | sign from cmp | cmp = 1 (outp above outn) sets trim_sign = 1, which pulls outp down |
-| 6 to 41 | magnitude bits 3 to 0 | each bit set, WAIT = 7 cycles, kept unless cmp has flipped |
-| 42 | done | hold off, sense off, comparator powered down, trim held, LO code passed through |
+| 5 to 9 | sign, five votes of cmp | a majority of cmp = 1 (outp above outn) sets trim_sign = 1, which pulls outp down |
+| 10 to 53 | magnitude bits 3 to 0 | each bit set, WAIT = 5 cycles, then five votes of cmp; kept unless the majority has flipped |
+| 54 | done | hold off, sense off, comparator powered down, trim held, LO code passed through |
 
 rst_n is asserted at once and released through two flip-flops on clk, so a release inside a flop's
 recovery window costs at most one cycle. az is written on every edge after release.
@@ -92,14 +101,18 @@ Its parameters come from short block decks at the same corner and never from a w
 Ci and Cout from the simulated netlist, the time constants and the plate load from one cell with
 its drawn plates (benches/model_cell.sp), the phases' lengths and the array's charge from the
 clock generator with the array (benches/model_clock.sp), the trim charges from ten 3-cycle trim
-runs (benches/model_trim.sp), and the comparator's offset by its own bench's method
-(benches/comparator.sp). chequer/model.py builds and runs it in Icarus. The chip bench runs those
+runs (benches/model_trim.sp), the comparator's offset by its own bench's method
+(benches/comparator.sp), and the hold pair's resistance from its own bench (benches/hold.sp),
+which divides the IF while the input is held. chequer/model.py builds and runs it in Icarus. The chip bench runs those
 decks beside its records and prints model_agreement_db, the model's 50 mV difference-tone gain
 against the transistors' on the same stimulus. The model bench runs the decks and the model alone
 at each corner and prints its spur over sixteen LO starting phases (model_spur), its gain against
 the charge-sharing equation (model_gain) and its residual offset after calibrating 41 offsets
-across the trim range (model_offset_residual). `make model-records` runs the longer records on
-the typical parameters of benches/data/model_typ.args into runs/model/.
+across the trim range (model_offset_residual) and its residual after calibrating its own offset
+under a live 400 mV IF at 63 phases (model_live_if_residual). `make model-records` runs the
+longer records on the typical parameters of benches/data/model_typ.args into runs/model/, and
+`make live-if` the calibration under a live IF at slow_cold (benches/data/model_slow_cold.args)
+for searches and hold pairs side by side into runs/live_if_model.md.
 
 ## Logic
 

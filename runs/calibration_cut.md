@@ -1,6 +1,10 @@
 # Calibration bench with a short reset and tail
 
-The calibration bench now simulates 63 cycles instead of 82. The reset is released 150 ps before
+The voted search of runs/live_if.md takes 55 cycles from release to done, so the bench now
+simulates 75 cycles, its record still ending 14 cycles after done. The rest of this record is of
+the cut to 63 cycles from 82, when the search took 43.
+
+The calibration bench was cut to 63 cycles from 82. The reset is released 150 ps before
 clk edge 7 (mixcal sees the release about 50 ps before that edge, as it did before edge 17), the
 search takes its 43 cycles, and the record ends 14 cycles after done.
 

@@ -2,7 +2,7 @@
 
 ## The bench
 
-`make logic-bench` runs mixcal (rtl/mixcal.sv, WAIT = 7) around the real-number model of the
+`make logic-bench` runs mixcal (rtl/mixcal.sv, WAIT = 5 and five votes a decision) around the real-number model of the
 mixer (model/mixer_model.sv) in Icarus, in one simulation of 64 calibrations. The model takes the
 typical parameters of benches/data/model_typ.args and a zero IF amplitude, and the bench feeds an
 offset charge into it (coulomb a cycle, into outp against outn). clk is 100 MHz, lo is random and
@@ -37,7 +37,8 @@ The search keeps a bit only while cmp still agrees with the sign, so it keeps th
 magnitude that leaves the output on the offset's own side of the comparator's threshold: the code
 is truncated towards zero, not rounded, and the residual runs up to one step. The plan budgets
 exactly that (residual offset row: one step plus the comparator's offset), and the code check
-follows it. The threshold move covers a decision read after WAIT = 7 shares of the bit just set,
+follows it. On an output that settles monotonically, the majority of the five votes is the
+middle one, read after 7 shares of the bit just set, and the threshold move covers those shares,
 which leave 0.42 of the last step each at typ (Cout over the shared total), and the output's
 ripple. The bench also counts, as information and not as failures, the calibrations whose code
 leaves more than that move above the nearest level's output (`nearest_level_misses`); a
@@ -64,20 +65,24 @@ or a watchdog at 1 ms of simulated time.
 
 ## Result on the design
 
-The run of the RTL with its clock gated after done and the trim launched on the rising edge
-(2026-12-25, parameters of benches/data/model_typ.args from the settled block decks) gave
-`failures = 0` and `nearest_level_misses = 18`. Done rose 43 edges after release in all 64
-calibrations. The largest residual inside the trim range was 1.461 mV (offset +1.0 step, code
-0), against a largest step of 1.46 mV at typ; the 18 calibrations one code short of the nearest
-level are the cases whose offset lies more than about 0.56 of a step past a level, and an offset
-exactly on a positive level, whose output of 0 sits under the +0.070 mV threshold.
+The run of the RTL with five votes a decision (2026-12-26, parameters of
+benches/data/model_typ.args from the settled block decks with the hold pair of 19.9 ohm a side)
+gave `failures = 0` and `nearest_level_misses = 18`. The same bench with mixcal set to one vote
+and WAIT = 7, the search of 2026-12-25, gave the same 64 codes on these parameters. Done rose 55 edges after
+release in all 64 calibrations. The largest residual inside the trim range was 1.438 mV (offset
++1.0 step, code 0), against a largest step of 1.46 mV at typ; the 18 calibrations one code short
+of the nearest level are the cases whose offset lies more than about 0.56 of a step past a level,
+and an offset exactly on a positive level, whose output of 0 sits under the +0.070 mV threshold.
+
+The run of 2026-12-25, with one decision a bit and WAIT = 7, gave the same failures and misses,
+with done 43 edges after release and a largest residual of 1.461 mV.
 
 An earlier form of the bench judged every code against the nearest level and gave `failures = 36`
 on the same design, two for each of these 18 calibrations (doc/failures.rst).
 
 ## Planted fault
 
-tests/faults/mixcal_inverted_sign.patch makes the sign decision store the inverse of cmp. It was
+tests/faults/mixcal_inverted_sign.patch makes the sign decision store the inverse of the vote's majority. It was
 applied to a scratch copy of the project (`patch -p1 < tests/faults/mixcal_inverted_sign.patch`
 in that copy, then `make -s logic-bench` there), which gave `failures = 106` in 0.8 s of user
 CPU: 53 code, 47 residual and 6 full-scale failures. The tests in tests/test_logic_bench.py

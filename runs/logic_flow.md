@@ -51,7 +51,8 @@ machine shared with other work. CPU is user plus system time of the flow's make,
 | 1 | the files of commit de59825, by hand before the commit | 50 s | 59 s | routed, 0 violations |
 | 2 | the same files, through `make logic-flow` | 51 s | 61 s | the same figures |
 | 3 | commit de5ff40 from an empty build/flow, through `make test` | 55 s | 65 s | the same figures; `make test` took 2 min 15 s and 167 CPU s with pytest |
-| 4 | the RTL with its clock gated after done (2026-12-25), through `make logic-flow` | 51 s | 60 s | routed, 0 violations; the figures below |
+| 4 | the RTL with its clock gated after done (2026-12-25), through `make logic-flow` | 51 s | 60 s | routed, 0 violations |
+| 5 | the search with five votes a decision (2026-12-26), through `make logic-flow` | 103 s | 126 s | routed, 0 violations; the figures below |
 
 The three OpenSTA sessions take about 0.2 CPU s each. Of the flow's wall time, its stages take
 18 s (detailed routing 8 s), and the rest is the tools' start-up and the flow's pictures.
@@ -64,24 +65,25 @@ hit.
 
 ## Results
 
-The results of runs 1 to 3 were taken before mixcal's clock was gated; this section gives run 4.
-The design has 134 cells: 27 sg13g2_dfrbpq_1, the clock gate (one sg13g2_dllrq_1 latch that holds
-the enable while clk is low, and a NAND with inverters that CTS split into the gated tree), 12
-sg13g2_buf_4 and 25 sg13g2_buf_1 from the clock tree and the flow's repair, and 7 hold delay
-cells. They take 2391 um2 of cell area. Synthesis recoded the state as one-hot.
+The results of runs 1 to 3 were taken before mixcal's clock was gated, and those of run 4 before
+each decision became a vote of five (run 4 had 134 cells, setup slack 1.635 ns and 0.043 mW after
+done). This section gives run 5. The design has 176 cells: 30 sg13g2_dfrbpq_1, the clock gate
+(one sg13g2_dllrq_1 latch that holds the enable while clk is low, and a NAND with inverters that
+CTS split into the gated tree), 17 sg13g2_buf_4 and the sg13g2_buf_1 of the clock tree and the
+flow's repair, and the hold delay cells. They take 2919 um2 of cell area.
 
-Figures of run 4, from the routed design with the derate (ns):
+Figures of run 5, from the routed design with the derate (ns):
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack | 1.635 | 1.803 |
-| worst hold slack | 0.310 | 0.101 |
-| lo_code clock to output, max | 1.813 | 0.761 |
-| lo_code clock to output, min | 1.268 | 0.529 |
-| trim clock to output, max | 1.254 | 0.523 |
-| trim clock to output, min | 1.098 | 0.461 |
-| lo to lo_code, max | 1.083 | 0.448 |
-| lo to lo_code, min | 0.900 | 0.386 |
+| worst setup slack | 1.294 | 1.668 |
+| worst hold slack | 0.320 | 0.105 |
+| lo_code clock to output, max | 1.824 | 0.768 |
+| lo_code clock to output, min | 1.294 | 0.540 |
+| trim clock to output, max | 1.277 | 0.534 |
+| trim clock to output, min | 1.108 | 0.465 |
+| lo to lo_code, max | 1.060 | 0.443 |
+| lo to lo_code, min | 0.881 | 0.375 |
 
 The worst setup path is cmp into a register of the search (its arrival 3 ns after the clk fall).
 The worst hold path at fast is one register into another, at about the flow's hold margin of 0.1
@@ -101,8 +103,9 @@ Power is taken at sg13g2_stdcell_typ_1p20V_25C on the same routed design and SPE
 
 | Activity | Sequential, mW | Combinational, mW | Clock tree, mW | Total, mW |
 |---|---|---|---|---|
-| OpenSTA's default (0.1 a cycle on inputs, propagated) | 0.005 | 0.003 | 0.030 | 0.038 |
-| after done | 0.005 | 0.009 | 0.030 | 0.043 |
+| OpenSTA's default (0.1 a cycle on inputs, propagated), run 5 | | | | 0.187 |
+| after done, run 4 | 0.005 | 0.009 | 0.030 | 0.043 |
+| after done, run 5 | | | 0.034 | 0.047 |
 
 After done the gate's enable latch holds 0, so the gated clock and every flip-flop behind it are
 static; figures.tcl gives that latch's output a constant 0 (activity 0, duty 0), because
@@ -111,7 +114,7 @@ every other register output is set static. The LO code passes from lo to lo_code
 output between them is given 0.4 transitions a cycle (4 changes in 10 cycles a bit), an upper
 estimate of the code's rate, set on each cell because OpenSTA would otherwise pass only about
 half of it through the multiplexer. OpenSTA takes the clock's activity from its definition (100
-MHz). What remains is the clock tree up to the gate (0.030 mW) and the LO path.
+MHz). What remains is the clock tree up to the gate (0.034 mW in run 5) and the LO path. The default-activity figure of run 5 is printed for information, and the cause of its rise from run 4's 0.038 mW was not looked into.
 
 Before the gate, the same after-done activity gave 0.185 mW (run 3), almost all in the 27
 flip-flops' clock pins, which with the transistors' 0.794 mW at typ left the IP at about 0.98 mW

@@ -107,3 +107,9 @@ trim, code 8 (-8) kept, +0.727 mV left, 43 cycles to done, 315 CPU seconds. The 
 samples kept code 8 or 9 (trim_code -9 to -8) from 12.38 to 12.48 mV, with residuals of 0.48 to
 1.12 mV and 43 cycles each; their comparator and switch mismatch moves the flip point by more than
 the 0.02 mV that separates the case from the boundary, as expected at a boundary.
+
+With each decision a vote of five and the hold pair three times as wide (runs/live_if.md), the
+case at 1.047 was run once more at slow_cold without mismatch (`signoff sim` of a copy of
+signoff/mixer.toml, calibration at slow_cold with `--samples 0`, 2026-12-26). It kept code 8
+(-8): 12.41 mV before trim, +0.615 mV left, 55 cycles to done, 874 CPU seconds. The boundary was
+not searched again for the vote, so the case now sits near it, not exactly under it.
