@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chequer import lo, model, record, tones  # noqa: E402
+from chequer.benches import OFFSET_CYCLES  # noqa: E402
 from chequer.posts import chip as chip_post  # noqa: E402
 
 
@@ -86,7 +87,8 @@ def main(argv=None):
         offsets = np.linspace(-1.1 * reach, 1.1 * reach, 221)
         rows = []
         for charge in offsets:
-            run = model.run(binary, parameters, folder, "offset", record.CODES_FILE, 70, offset_charge=float(charge))
+            run = model.run(binary, parameters, folder, "offset", record.CODES_FILE, OFFSET_CYCLES,
+                            offset_charge=float(charge))
             untrimmed = charge / (15 * (parameters.ci + parameters.plate_load)) * 1e3
             rows.append((charge, untrimmed, model.residual_mv(run), int(run.trim_sign[-1]), int(run.trim_magnitude[-1]),
                          run.done_edge()))
