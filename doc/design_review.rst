@@ -123,17 +123,17 @@ Second review
    * - S2
      - The quiet 200 ohm source held the input by itself, so a weak hold pair went unseen.
      - breaks residual offset with the stage ahead off
-     - Hold pair sized to 165 ohm a side at slow_cold; the calibration bench feeds the source
-       through a high impedance until done rises.
-     - hold bench (``hold_resistance_ohm`` at most 200 ohm, own row), 165 ohm at slow_cold;
-       calibration bench
+     - Hold pair sized to 165 ohm a side at slow_cold, now 55 ohm for a live IF (D8); the
+       calibration bench feeds the source through a high impedance until done rises.
+     - hold bench (``hold_resistance_ohm`` at most 60 ohm, own row), 55.2 ohm at slow_cold in the
+       clean-clone run of commit 7738cac; calibration bench
    * - S3
      - The power row counted only the transistors, not the logic in the IP.
      - breaks power
      - ``power_mw`` is the supply power of the transistors plus the logic's power after done from
        its flow's report, and the chip bench fails without that report.
-     - chip bench: 0.794 mW of transistors and 0.043 mW of mixcal, 0.837 mW at typ in the
-       clean-clone run of commit 17ae64d. Passes
+     - chip bench: 0.791 mW of transistors and 0.047 mW of mixcal, 0.839 mW at typ in the
+       clean-clone run of commit 7738cac. Passes
 
 Review of the first cut
 -----------------------
@@ -314,7 +314,8 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        (3.4 a corner) and gave spurs of 33.88 to 34.16 dB, gain against the equation of at most
        0.706 dB and residual offsets of at most 2.18 mV; the trim DAC fault
        (tests/faults/trimdac_bit3_enable.patch) reran it in 10.2 CPU minutes and was caught by
-       model_offset_residual at 11.6 to 12.3 mV. Done
+       model_offset_residual at 11.6 to 12.3 mV. The bench now also runs the hold pair's deck,
+       and model_live_if_residual is on it (D8). Done
    * - D3
      - On the drawn lines the IP would draw 0.94 to 1.01 mW at typ with the logic's estimated share,
        since the clock generator sized for them draws 0.72 mW.
@@ -385,4 +386,4 @@ extraction, a new CPU budget) was then recounted from the measured costs.
      - A live 400 mV IF during calibration left 2.92 mV at slow_cold.
      - breaks the offset row
      - Five-vote decisions, hold pair three times as wide.
-     - offset_residual_live_if, model_live_if_residual; 0.11 mV at slow_cold (runs/live_if.md). Passes
+     - offset_residual_live_if, 0.107 mV at slow_cold; model_live_if_residual (clean-clone run of 7738cac). Passes

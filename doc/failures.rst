@@ -509,5 +509,14 @@ Calibration under a live IF
    decisions on consecutive edges, which see the alias at its five phases and err only within
    0.31 of its peak, and the hold pair is three times as wide (55 ohm a side at slow_cold), which
    halves the alias. On the model either change alone still left up to 3.5 mV for offsets across
-   the trim range (runs/live_if.md). The same case then ended at code 0 with +0.11 mV
-   (calibration bench at slow_cold, 2026-12-26), and the row offset_residual_live_if keeps it.
+   the trim range (runs/live_if.md). The same case then ended at code 0 with +0.107 mV, and
+   +0.097 mV at 3.89 rad (clean-clone run of commit 7738cac), and the row
+   offset_residual_live_if keeps both.
+
+Trim DAC bench stopped at its time-out
+   In the clean-clone run of commit 7738cac the trimdac bench's three runs were stopped after the
+   default 30 minutes, so trim_step_max had no value and the sign-off failed. Cause: its 202
+   whole-IP cycles took 17 minutes on the machine of the run of 2026-12-25, and this machine took
+   about 2.2 times the CPU a cycle, under the full load of the sign-off. A first time-out of 20
+   minutes was shorter still and stopped the runs again. Fix: the bench has a time-out of 60
+   minutes.

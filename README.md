@@ -222,118 +222,128 @@ writes benches/data/phase_sources.spice. The whole IP's benches simulate the sam
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-17ae64d on 2026-12-25 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 51 minutes on 8 cores (scripts/results_table.py made
-the tables from its values). The array's configuration ended SIGNOFF PASS and the whole IP's
-SIGNOFF OPEN: every failure is on the pending list (the comparator offset and the trim ranges).
-All three planted faults were caught (the hold pair's PMOS width by hold_resistance, the trim
-DAC's bit-3 enable by model_offset_residual, 11.6 to 12.3 mV, and mixcal's inverted sign by
-logic_bench, 106 failures). Every whole-IP row, the cell bench's included, simulates the
-extracted layout of the array with the other blocks as schematics. The comparator, hold and
-comparator_noise rows simulate their blocks alone, as schematics; the model rows come from the
-real-number model on the parameters of its block decks (the array extracted); logic_reset and
-logic_bench are Icarus runs of the RTL, and the logic_routing and slack rows come from mixcal's
-routed design in the stock flow (the worse of the slow and fast libraries). Rows with mismatch
-give the worst of their six fixed-seed samples. Rows that run at fewer corners have empty cells
-elsewhere.
+7738cac on 2026-12-26 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 113 minutes on 8 cores (scripts/results_table.py made
+the tables from its values). The array's configuration ended SIGNOFF PASS. The whole IP's ended
+SIGNOFF FAIL, because the trimdac bench's three runs were stopped at the default time-out of 30
+minutes, so trim_step_max had no value; every other failure is on the pending list (the
+comparator offset). The bench now has a time-out of its own, and the trim rows below come from
+TRIMDAC_RUN. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
+116 ohm, the trim DAC's bit-3 enable by model_offset_residual, 11.6 to 12.5 mV, and mixcal's
+inverted sign by logic_bench, 106 failures). Every whole-IP row, the cell bench's included,
+simulates the extracted layout of the array with the other blocks as schematics. The comparator,
+hold and comparator_noise rows simulate their blocks alone, as schematics; the model rows come
+from the real-number model on the parameters of its block decks (the array extracted);
+logic_reset and logic_bench are Icarus runs of the RTL, and the logic_routing and slack rows come
+from mixcal's routed design in the stock flow (the worse of the slow and fast libraries). Rows
+with mismatch give the worst of their six fixed-seed samples. Rows that run at fewer corners have
+empty cells elsewhere. offset_residual and the three rows of coupled offsets calibrate with the
+input quiet, offset_residual_live_if and model_live_if_residual with a 400 mV IF present from
+power-up until done.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical | at most 1.5 dB | 0.0853 |  |  |
-| function_corners | at most 1.5 dB | 0.0853 | 0.725 | 0.05 |
-| conversion_gain | at most 1.5 dB | 0.0853 | 0.725 | 0.05 |
-| spur | at least 26 dB | 33.2 |  |  |
-| offset_residual | at most 2.5 mV | 0.114 | 0.114 | 0.167 |
-| offset_untrimmed | reported mV | 0.113 | 0.126 | 0.153 |
-| calibration_time | at most 64 cycles | 43 | 43 | 43 |
-| compression | at most 1.0 dB | 0.00964 | 0.505 | 0.0252 |
-| power | at most 1.0 mW | 0.837 |  |  |
-| model_agreement | at most 0.5 dB | 0.217 | 0.0255 | 0.251 |
-| model_spur | at least 32 dB | 33.9 | 34.2 | 33.9 |
+| function_typical | at most 1.5 dB | 0.0437 |  |  |
+| function_corners | at most 1.5 dB | 0.0437 | 0.712 | 0.0502 |
+| conversion_gain | at most 1.5 dB | 0.0437 | 0.712 | 0.0502 |
+| spur | at least 26 dB | 33.1 |  |  |
+| offset_residual | at most 2.5 mV | 0.141 | 0.13 | 0.188 |
+| offset_untrimmed | reported mV | 0.159 | 0.133 | 0.208 |
+| calibration_time | at most 64 cycles | 55 | 55 | 55 |
+| compression | at most 1.0 dB | 0.0179 | 0.541 | 0.012 |
+| power | at most 1.0 mW | 0.839 |  |  |
+| model_agreement | at most 0.5 dB | 0.267 | 0.0315 | 0.246 |
+| model_spur | at least 32 dB | 33.9 | 34.3 | 34 |
 | logic_bench | at most 0 failures | 0 |  |  |
 | logic_reset | at most 0 outputs | 0 |  |  |
 | logic_routing | at most 0 violations | 0 |  |  |
-| logic_setup_slack | at least 0 ns | 1.64 |  |  |
-| logic_hold_slack | at least 0 ns | 0.101 |  |  |
-| trim_step_max | at most 1.59 mV | 1.49 | 1.43 | 1.52 |
-| trim_range_positive | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
-| trim_range_negative | at least 22.5 mV | 21.7 | 20.7 | 22.1 |
-| offset_residual_positive | at most 2.5 mV | 1.25 |  |  |
-| offset_residual_negative | at most 2.5 mV | 1.08 |  |  |
-| offset_residual_step_boundary | at most 2.5 mV |  | 0.727 |  |
-| model_gain | at most 1.5 dB | 0.259 | 0.706 | 0.158 |
-| model_offset_residual | at most 2.5 mV | 1.47 | 2.18 | 1.46 |
+| logic_setup_slack | at least 0 ns | 1.29 |  |  |
+| logic_hold_slack | at least 0 ns | 0.105 |  |  |
+| trim_step_max | at most 1.59 mV |  |  |  |
+| trim_range_positive | at least 22.5 mV |  |  |  |
+| trim_range_negative | at least 22.5 mV |  |  |  |
+| offset_residual_positive | at most 2.5 mV | 0.23 |  |  |
+| offset_residual_negative | at most 2.5 mV | 1.03 |  |  |
+| offset_residual_step_boundary | at most 2.5 mV |  | 0.615 |  |
+| offset_residual_live_if | at most 2.5 mV |  | 0.107 |  |
+| model_gain | at most 1.5 dB | 0.267 | 0.699 | 0.153 |
+| model_offset_residual | at most 2.5 mV | 1.48 | 2.2 | 1.47 |
+| model_live_if_residual | at most 2.5 mV | 0.11 | 0.278 | 0.152 |
 | sampling_time_constant | at most 2.4 ns | 1.51 | 2.29 | 1.31 |
-| hold_resistance | at most 200 ohm | 59.6 | 165 | 41.3 |
+| hold_resistance | at most 60 ohm | 19.9 | 55.2 | 13.8 |
 | comparator_offset | at most 0.4 mV | 0.633 | 0.758 | 0.695 |
 | comparator_noise_margin | at least 3 sigma | 4.96 | 3.48 | 4.53 |
 | nonoverlap | at least 0.15 ns | 0.315 | 0.499 | 0.22 |
-| nonoverlap_largest | at most 0.6 ns | 0.323 | 0.529 | 0.228 |
-| edge_ph1 | at most 0.15 ns | 0.0895 | 0.119 | 0.0725 |
-| edge_ph1b | at most 0.15 ns | 0.0778 | 0.105 | 0.0624 |
-| edge_ph2 | at most 0.15 ns | 0.0857 | 0.118 | 0.0667 |
-| edge_ph2b | at most 0.15 ns | 0.0974 | 0.127 | 0.0795 |
-| cross_bit_margin | at least 0 ns | 0.72 | 1.16 | 0.512 |
-| lo_setup_margin | at least 0 ns | 8.09 | 8.12 | 9.24 |
-| lo_hold_margin | at least 0 ns | 0.455 | 1.18 | 0.472 |
-| trim_setup_margin | at least 0 ns | 3.99 | 4.18 | 4.71 |
-| trim_hold_margin | at least 0 ns | 5.08 | 5.55 | 5.18 |
+| nonoverlap_largest | at most 0.6 ns | 0.323 | 0.53 | 0.227 |
+| edge_ph1 | at most 0.15 ns | 0.09 | 0.12 | 0.073 |
+| edge_ph1b | at most 0.15 ns | 0.0775 | 0.104 | 0.0621 |
+| edge_ph2 | at most 0.15 ns | 0.0854 | 0.118 | 0.0665 |
+| edge_ph2b | at most 0.15 ns | 0.0976 | 0.127 | 0.0796 |
+| cross_bit_margin | at least 0 ns | 0.721 | 1.16 | 0.513 |
+| lo_setup_margin | at least 0 ns | 8.08 | 8.11 | 9.23 |
+| lo_hold_margin | at least 0 ns | 0.466 | 1.21 | 0.483 |
+| trim_setup_margin | at least 0 ns | 3.96 | 4.15 | 4.7 |
+| trim_hold_margin | at least 0 ns | 5.08 | 5.56 | 5.19 |
 
 The drawn array alone (signoff/array.toml, extracted layout, same run):
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| array_conversion_gain | at most 1.5 dB | 0.0167 | 0.701 | 0.122 |
+| array_conversion_gain | at most 1.5 dB | 0.0113 | 0.691 | 0.112 |
 
 The chip bench runs the whole IP from a reset released 150 ps before a clk edge (about 50 ps
-ahead of it at mixcal) through calibration into a 50 mV record and, in a second ngspice run beside it, into a 400 mV record, each
-of 200 samples taken after done. Gain and compression come from the two calibrated records, the
-spur row from the 400 mV record with DC included. In the same run it printed:
+ahead of it at mixcal) through calibration into a 50 mV record and, in a second ngspice run
+beside it, into a 400 mV record, each of 200 samples taken after done. Gain and compression come
+from the two calibrated records, the spur row from the 400 mV record with DC included. In the
+same run it printed:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| gain error at 400 mV, dB | -0.095 | -0.220 | +0.025 |
-| spur of the 50 mV record, dB | 33.16 | 33.19 | 33.23 |
-| spur of the ideal codes of the LO table, dB | 33.30 | 33.29 | 33.30 |
-| DC of the 50 / 400 mV record, mV | +0.094 / +0.097 | +0.087 / +0.078 | +0.121 / +0.124 |
-| calibration, cycles (both records) | 43 | 43 | 43 |
-| power of the array, trim DAC and hold pair, mW | 0.172 | 0.136 | 0.216 |
-| power of the clock generator, mW | 0.586 | 0.447 | 0.762 |
-| power of the logic input buffers, LO register and decoder, mW | 0.036 | 0.029 | 0.048 |
-| power of the comparator (powered down), mW | 0.00001 | 0.00000 | 0.0006 |
-| power of the transistors after done, mW | 0.794 | 0.611 | 1.027 |
-| mixcal after done, from its flow at the typical library, mW | 0.043 | 0.043 | 0.043 |
-| power_mw, the two above, mW | 0.837 | 0.654 | 1.070 |
-| the model's 50 mV conversion gain, dB | -5.821 | -6.268 | -5.720 |
-| the model against the transistors, dB | -0.217 | -0.026 | -0.251 |
+| gain error at 400 mV, dB | -0.062 | -0.170 | +0.062 |
+| spur of the 50 mV record, dB | 33.17 | 33.14 | 33.22 |
+| spur of the ideal codes of the LO table, dB | 33.29 | 33.28 | 33.29 |
+| DC of the 50 / 400 mV record, mV | +0.095 / +0.096 | +0.083 / +0.085 | +0.121 / +0.124 |
+| calibration, cycles (both records) | 55 | 55 | 55 |
+| power of the array, trim DAC and hold pair, mW | 0.172 | 0.131 | 0.216 |
+| power of the clock generator, mW | 0.584 | 0.432 | 0.763 |
+| power of the logic input buffers, LO register and decoder, mW | 0.036 | 0.028 | 0.048 |
+| power of the comparator (powered down), mW | 0.00001 | 0.00002 | 0.0006 |
+| power of the transistors after done, mW | 0.791 | 0.590 | 1.028 |
+| mixcal after done, from its flow at the typical library, mW | 0.047 | 0.047 | 0.047 |
+| power_mw, the two above, mW | 0.839 | 0.638 | 1.075 |
+| the model's 50 mV conversion gain, dB | -5.829 | -6.261 | -5.715 |
+| the model against the transistors, dB | -0.267 | -0.032 | -0.246 |
 
-The power row is judged at typ, where the specification sets it; fast_hot's 1.070 mW is printed
+The power row is judged at typ, where the specification sets it; fast_hot's 1.075 mW is printed
 for information. mixcal's share at every corner is its flow's figure at the typical library,
 because the flow reports power there only. The model bench at the same corners gave gain against
-the equation of -0.259, -0.706 and -0.158 dB, a worst spur over the LO's starting phase of 33.88,
-34.16 and 33.92 dB, and residual offsets of 1.47, 2.18 and 1.46 mV after calibrating 41 offsets
-across the trim range (typ, slow_cold, fast_hot). The timing bench's interface margins use
-mixcal's flow figures: the LO code changes 0.455 ns after clkd and the flip-flop's hold at typ
-(taking the fast library's earliest delay there), 0.472 ns at fast_hot, and the trim code
-reaches its latches 3.99 to 4.71 ns before they close.
+the equation of -0.267, -0.699 and -0.153 dB, a worst spur over the LO's starting phase of 33.91,
+34.25 and 33.98 dB, residual offsets of 1.48, 2.20 and 1.47 mV after calibrating 41 offsets
+across the trim range, and 0.11, 0.28 and 0.15 mV after calibrating its own offset under the live
+400 mV IF at 63 phases (typ, slow_cold, fast_hot). The timing bench's interface margins use
+mixcal's flow figures: the LO code changes 0.466 ns after clkd and the flip-flop's hold at typ
+(taking the fast library's earliest delay there), 0.483 ns at fast_hot, and the trim code
+reaches its latches 3.96 to 4.70 ns before they close.
 
 The LO table is the worst LO phase of a 40000-point sweep at the chip bench's tone start, so the
 spur row is judged at its hardest case. The chip bench runs with `xtrtol=7`, which moves gain and
-compression by at most 0.08 dB against a tight reference (runs/simulator_options.md). Its 400 mV
-record at slow_cold stopped at 1.586 us on 'timestep too small' at vcm and was run again with the
-gear method, as the runner does, and one calibration run (slow_cold, sample 2) was rerun the same
-way. The step-boundary case at slow_cold kept trim code 8 and left 0.727 mV (runs/offset_cases.md,
-section "On the extracted array"), and the cases of about +15 and -15 mV at typ took codes -9 and
-+9 and left 1.25 and 1.08 mV. The trimdac bench walks the trim code inside the whole IP in the
-state of the search. On the drawn lines its LSB fell by about 5%, to 1.382 to 1.473 mV over the
-corners, so the largest step meets its row and the ranges miss theirs at every corner, and they
-stand in the pending list (runs/trim.md, section "On the extracted array"). The code-0 offset of
-the extraction is under a tenth of an LSB (doc/failures.rst, "Offset of the drawn array").
+compression by at most 0.08 dB against a tight reference (runs/simulator_options.md). Two of its
+six records stopped on 'timestep too small' at vcm and were run again with the gear method, as
+the runner does: the 50 mV record at slow_cold and the 400 mV record at fast_hot. Their cause was
+not looked into; the run of 2026-12-25 had one such stop. The calibration case under the live IF
+took code 0 at both phases and left 0.107 and 0.097 mV (3.05 and 3.89 rad). The step-boundary
+case at slow_cold kept trim code 8 and left 0.615 mV (runs/offset_cases.md), and the cases of
+about +15 and -15 mV at typ took codes -10 and +9 and left 0.23 and 1.03 mV. The trimdac bench
+walks the trim code inside the whole IP in the state of the search. On the drawn lines its LSB
+fell by about 5%, so the largest step meets its row and the ranges miss theirs at every corner,
+and they stand in the pending list (runs/trim.md, section "On the extracted array"). The code-0
+offset of the extraction is under a tenth of an LSB (doc/failures.rst, "Offset of the drawn
+array").
 
 ### Power
 
 The power row adds mixcal's power after done, from its flow's report, to the transistors' supply
-power: 0.794 + 0.043 = 0.837 mW at typ after done, against 1.0 mW. The plan's budget, against the shares measured at typ on the extraction. The chip bench's figures
+power: 0.791 + 0.047 = 0.839 mW at typ after done, against 1.0 mW. The plan's budget, against the shares measured at typ on the extraction. The chip bench's figures
 are from the clean-clone run above. The phase lines' charge is from `make phase-sources` run by
 hand on commit c43bb45, whose circuit and drawing are those of commit 2e5e92d, and the wiring from
 the extraction of that drawing:
@@ -343,18 +353,18 @@ the extraction of that drawing:
 | switch gates on the phase lines (1.53 pF) | 0.50 with the cell gating | 0.221 | the phase lines' charge a cycle, `make phase-sources` |
 | cell gating, trim DAC and hold pair (vdd_sw) | trim 0.02 | 0.172 | chip bench |
 | phase wiring (0.92 pF drawn in the array, 0.12 pF estimated between blocks) | 0.22 with the drivers | 0.150 | array_loads.py and the mixer's estimates |
-| the clock generator's own stages, clock input and non-overlap | 0.05 | 0.215 | chip bench's vdd_clk less the phase lines |
+| the clock generator's own stages, clock input and non-overlap | 0.05 | 0.213 | chip bench's vdd_clk less the phase lines |
 | input buffers, LO register, latches and decoder (vdd_dig) | 0.06 | 0.036 | chip bench |
 | comparator, powered down (vdd_cmp) | 0.01 | 0.00001 | chip bench |
-| mixcal after done, its clock gated | 0.05 | 0.043 | its flow's power report at the typical library (runs/logic_flow.md) |
-| total | 0.91 | 0.837 | chip bench, power_mw |
+| mixcal after done, its clock gated | 0.05 | 0.047 | its flow's power report at the typical library (runs/logic_flow.md) |
+| total | 0.91 | 0.839 | chip bench, power_mw |
 
 The phase lines take 2.58 pF a cycle at typ (783, 840, 671 and 282 fF on ph1, ph1b, ph2 and ph2b,
 the charge their drivers deliver on a rising edge over the supply), 0.371 mW of the clock
-generator's 0.586 mW. The drivers sized for the drawn lines cost their own gate and drain charge,
+generator's 0.584 mW. The drivers sized for the drawn lines cost their own gate and drain charge,
 which is why the clock generator's own share is four times the plan's. mixcal stays within its
 0.05 mW only with its clock gated after done: with the clock running on it drew 0.185 mW. The
-timing bench prints the same supply groups with the IF tone running (0.570, 0.175, 0.036 and
+timing bench prints the same supply groups with the IF tone running (0.571, 0.175, 0.036 and
 0.00004 mW at typ in the clean-clone run; its switch group includes the trim sign latch, which
 that bench toggles every cycle to time the trim interface).
 
@@ -363,40 +373,41 @@ generator (`clock.md`), mixcal's flow (`logic_flow.md`) and its bench around the
 (`logic_bench.md`), the model's long records (`model/summary.md`), the trim DAC (`trim.md`), the drawn array (`array.md`), the offset of the
 extracted array (`offset_extraction.md`), the crossings (`crossings.md`), the comparator's
 operating points (`comparator.md`), the calibration bench's reset and tail (`calibration_cut.md`),
-the offset cases (`offset_cases.md`) and the simulator settings (`simulator_options.md`).
+the offset cases (`offset_cases.md`), calibration under a live IF (`live_if.md` and
+`live_if_model.md`) and the simulator settings (`simulator_options.md`).
 
 ### Simulation time
 
-The whole run took 51 minutes on 8 cores and about 331 CPU minutes, against the 480 CPU minutes
+The whole run took 113 minutes on 8 cores and about 770 CPU minutes, against the 480 CPU minutes
 and 50-minute longest run set for this stage and CI's 120-minute cut-off; the longest run was the
-chip bench's slow_cold pair at 24.6 minutes. The clean-clone run of commit 2e5e92d, before the
-model and the flow, took 46 minutes and about 320 CPU minutes. CPU minutes below were sampled from
-the running processes of the run every 5 s; the chip, calibration and model benches also print
-the CPU seconds of each of their ngspice runs, taken from the kernel's accounting, which agree
-with the samples. The flow's figure is its own make's user and system time.
+chip bench's slow_cold pair at 83 minutes, with its 50 mV record rerun. The machine was slower
+than that of the run of 2026-12-25 (51 minutes, about 331 CPU minutes): one calibration run of
+the earlier design, 63 cycles at slow_cold, took 731 CPU seconds here (runs/live_if.md) against
+about 330 a run there. The design adds 12 calibration cycles to every whole-IP run, 10 cycles to
+each chip record and two calibration runs. CPU minutes below were sampled from the running
+processes of the run every 5 s; the chip, calibration and model benches also print the CPU
+seconds of each of their ngspice runs, taken from the kernel's accounting, which agree with the
+samples. The flow's figure is its own make's user and system time.
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| chip | 3, each two records and four model block decks side by side, one record rerun with gear | 269 a record | 111.0 | the slow_cold pair: 24.6 minutes, the 400 mV record 27.9 CPU minutes with its rerun |
-| calibration | 21 (18 mismatch samples, 3 offset cases), one rerun with gear | 63 | 115.2 | 11.3 minutes |
-| trimdac (whole IP) | 3 | 202 | 48.8 | 17.4 minutes |
-| model (block decks and the model) | 3, four decks each | | 9.5 | the trim deck at slow_cold, 1.7 CPU minutes |
-| the trim DAC fault on the model bench | 3, four decks each | | 10.2 | 1.8 CPU minutes |
-| array (extracted, bench sources) | 3 | 214 | 14.9 | 10.3 minutes |
-| timing | 3 | 14 | 8.1 | 2.8 CPU minutes |
-| comparator | 18 (6 mismatch samples a corner) | | 7.5 | under 1 |
-| cell (extracted array) | 3 | | 1.9 | 0.7 minutes |
-| logic_flow (`make logic-flow`, before the sign-off) | 1 flow and 3 timing sessions | | 1.2 | 59 s |
-| d_cosim runs of pytest | 3 | | 0.8 | |
+| calibration | 23 (18 mismatch samples, 3 offset cases, 2 live-IF cases) | 75 | 305.7 | 14.3 CPU minutes |
+| chip | 3, each two records and five model block decks side by side, two records rerun with gear | 279 a record | 255.3 | the slow_cold pair: 83 minutes, the 50 mV record 64.7 CPU minutes with its rerun |
+| trimdac (whole IP) | 3, stopped at the 30-minute time-out | 202 | 88.6 | 30 minutes |
+| array (extracted, bench sources) | 3 | 214 | 32.5 | |
+| model (block decks and the model) | 3, five decks each | | 22.2 | |
+| the trim DAC fault on the model bench | 3, five decks each | | 21.0 | |
+| comparator | 18 (6 mismatch samples a corner) | | 16.9 | |
+| timing | 3 | 14 | 14.5 | |
+| cell (extracted array) | 3 | | 5.6 | |
+| logic_flow (`make logic-flow`, before the sign-off) | 1 flow and 3 timing sessions | | 2.6 | 124 s |
+| pytest, its d_cosim runs included | | | 4.4 | |
 | logic_bench, logic_reset, the logic fault, hold, comparator_noise | | | under 1 | |
 
-The model's Icarus runs take under a second each. The chip bench's model decks add about 3.7 CPU
-minutes a corner beside its records, and the model bench about 3.4, of which the ten trim runs
-take 1.3 to 1.7. A whole-IP cycle costs about what it cost before: the chip bench 3.1 to 3.6 s
-of CPU a cycle with `xtrtol=7` where no record was rerun, the calibration bench about 5 s with
-ngspice's trtol of 1. The calibration bench keeps that tolerance because `xtrtol=7` moved its trim
-levels by 4% (runs/calibration_cut.md). The chip runner reruns a stopped record only once its
-pair has ended.
+The model's Icarus runs take under a second each. The chip runner reruns a stopped record only
+once its pair has ended, so a stop late in a record nearly doubles that corner's time. The
+calibration bench keeps ngspice's trtol of 1 because `xtrtol=7` moved its trim levels by 4%
+(runs/calibration_cut.md).
 
 ## Using it
 
@@ -412,6 +423,7 @@ the pending list `signoff/pending`, which CI prints.
     make logic-flow     # mixcal through the stock OpenROAD flow and its figures (about 1 CPU minute; part of make all)
     make logic-bench    # mixcal around the model in Icarus, 64 calibrations
     make model-records  # the model's long records on its typical parameters, into runs/model/
+    make live-if        # calibration under a live IF on the model at slow_cold, into runs/live_if_model.md
     make check    # builds everything, runs the Python and RTL tests, then signoff run on both configurations
 
 `make check` is the test command that CI (`.ci/run`) calls. It runs `signoff run` on

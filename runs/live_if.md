@@ -87,3 +87,10 @@ slow_cold leaves its largest residual (0.28 mV, code 0). The phase of 3.79 rad i
 was the worst of an earlier model sweep, before the model took the hold pair's resistance from
 its own deck. The step boundary case keeps code -8, and its offset was set at the boundary of the
 single-decision search, which was not searched again for the vote.
+
+## In the sign-off
+
+The clean-clone run of commit 7738cac (2026-12-26) gave, at slow_cold on the extracted array:
+code 0 and +0.107 mV at 3.05 rad (824 CPU seconds), code 0 and +0.097 mV at 3.89 rad (788 CPU
+seconds). The model bench gave model_live_if_residual of 0.11, 0.28 and 0.15 mV at typ,
+slow_cold and fast_hot. hold_resistance read 19.9, 55.2 and 13.8 ohm.

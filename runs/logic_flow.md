@@ -92,7 +92,8 @@ tree. The timing bench times them against the IP's own capture edges at every co
 lo_setup_margin, lo_hold_margin, trim_setup_margin and trim_hold_margin; chequer/interface.py):
 clkd rises 0.11 to 0.19 ns after clk and ph1 falls 5.34 to 5.68 ns after it (fast_hot to
 slow_cold on the schematic timing bench with the extracted array, 2026-12-25), and the earliest
-LO code change, 0.53 ns at fast, clears clkd and the flip-flop's hold by 0.47 ns. The LO code
+LO code change of run 5, 0.54 ns at fast, clears clkd and the flip-flop's hold by 0.466 ns at typ
+and 0.483 ns at fast_hot (timing bench, clean-clone run of commit 7738cac). The LO code
 that the d_cosim launches about 60 ps after the edge in the whole-IP benches does race clkd
 (Design failures, "Time step too small where the LO register captures mixcal's code"); the
 hardened logic does not.
