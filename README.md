@@ -227,8 +227,10 @@ signoff/array.toml at once and ended after 113 minutes on 8 cores (scripts/resul
 the tables from its values). The array's configuration ended SIGNOFF PASS. The whole IP's ended
 SIGNOFF FAIL, because the trimdac bench's three runs were stopped at the default time-out of 30
 minutes, so trim_step_max had no value; every other failure is on the pending list (the
-comparator offset). The bench now has a time-out of its own, and the trim rows below come from
-TRIMDAC_RUN. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
+comparator offset). The bench now has a time-out of 60 minutes, and its rows are empty below.
+A run of the trimdac bench alone at the three corners on a clean clone of commit 272ab4b had not
+ended when this was written, so the trim rows have no figure from this design yet; the pending
+list keeps the trim ranges' figures of the run of 2026-12-25. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
 116 ohm, the trim DAC's bit-3 enable by model_offset_residual, 11.6 to 12.5 mV, and mixcal's
 inverted sign by logic_bench, 106 failures). Every whole-IP row, the cell bench's included,
 simulates the extracted layout of the array with the other blocks as schematics. The comparator,
