@@ -227,10 +227,11 @@ signoff/array.toml at once and ended after 113 minutes on 8 cores (scripts/resul
 the tables from its values). The array's configuration ended SIGNOFF PASS. The whole IP's ended
 SIGNOFF FAIL, because the trimdac bench's three runs were stopped at the default time-out of 30
 minutes, so trim_step_max had no value; every other failure is on the pending list (the
-comparator offset). The bench now has a time-out of 60 minutes, and its rows are empty below.
-A run of the trimdac bench alone at the three corners on a clean clone of commit 272ab4b had not
-ended when this was written, so the trim rows have no figure from this design yet; the pending
-list keeps the trim ranges' figures of the run of 2026-12-25. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
+comparator offset). The bench now has a time-out of 60 minutes, and the trim rows below come
+from a run of the trimdac bench alone at the three corners on a clean clone of commit 272ab4b
+(`signoff sim signoff/mixer.toml trimdac --corner typ,slow_cold,fast_hot -j 3`, 2026-12-26,
+the longest run 46 minutes at slow_cold), in which trim_step_max was met and the ranges missed,
+as they stand in the pending list. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
 116 ohm, the trim DAC's bit-3 enable by model_offset_residual, 11.6 to 12.5 mV, and mixcal's
 inverted sign by logic_bench, 106 failures). Every whole-IP row, the cell bench's included,
 simulates the extracted layout of the array with the other blocks as schematics. The comparator,
@@ -261,9 +262,9 @@ power-up until done.
 | logic_routing | at most 0 violations | 0 |  |  |
 | logic_setup_slack | at least 0 ns | 1.29 |  |  |
 | logic_hold_slack | at least 0 ns | 0.105 |  |  |
-| trim_step_max | at most 1.59 mV |  |  |  |
-| trim_range_positive | at least 22.5 mV |  |  |  |
-| trim_range_negative | at least 22.5 mV |  |  |  |
+| trim_step_max | at most 1.59 mV | 1.49 | 1.44 | 1.51 |
+| trim_range_positive | at least 22.5 mV | 21.7 | 20.8 | 22.1 |
+| trim_range_negative | at least 22.5 mV | 21.6 | 20.8 | 22.1 |
 | offset_residual_positive | at most 2.5 mV | 0.23 |  |  |
 | offset_residual_negative | at most 2.5 mV | 1.03 |  |  |
 | offset_residual_step_boundary | at most 2.5 mV |  | 0.615 |  |
