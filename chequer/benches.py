@@ -116,7 +116,7 @@ def model_bench(folder):
     figures["spur_worst_phase_index"] = int(np.argmin(spurs))
 
     # offsets across the whole trim range, each cancelled by the search
-    reach = min(abs(parameters.trim_charge(sign, 15) - parameters.trim_zero) for sign in (0, 1))
+    reach = parameters.trim_reach()
     charges = np.linspace(-reach, reach, OFFSET_CASES)
     residuals = []
     for index, charge in enumerate(charges):

@@ -82,6 +82,10 @@ class Parameters:
             args += [f"+{name}{bit}={charge!r}" for bit, charge in enumerate(values.pop(name))]
         return args + [f"+{name}={value!r}" for name, value in values.items()]
 
+    def trim_reach(self):
+        """Charge a cycle that the full trim cancels, the smaller of the two signs'."""
+        return min(abs(self.trim_charge(sign, 15) - self.trim_zero) for sign in (0, 1))
+
     def trim_charge(self, sign, magnitude):
         steps = self.trim_negative if sign else self.trim_positive
         return self.trim_zero + sum(steps[bit] - self.trim_zero for bit in range(4) if magnitude >> bit & 1)

@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chequer import model, record  # noqa: E402
+from chequer.benches import OFFSET_CYCLES  # noqa: E402
 from chequer.posts import chip as chip_post  # noqa: E402
 from scripts.model_records import commit, read_parameters  # noqa: E402
 
-CYCLES = 80
 OWN_PHASES = 63
 RANGE_PHASES = 21
 RANGE_OFFSETS = 41
@@ -32,7 +32,7 @@ def sweep(binary, parameters, folder, amplitude, offsets, phases):
     """Worst residual in mV over offsets and phases, with the offset charge and phase that gave it."""
     worst = (0.0, 0.0, 0.0)
     for charge in offsets:
-        residuals = model.live_if_residuals(binary, parameters, folder, "live", CYCLES, amplitude, phases,
+        residuals = model.live_if_residuals(binary, parameters, folder, "live", OFFSET_CYCLES, amplitude, phases,
                                             offset_charge=float(charge))
         index = int(np.argmax(np.abs(residuals)))
         if abs(residuals[index]) > abs(worst[0]):
@@ -54,7 +54,7 @@ def main(argv=None):
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        reach = min(abs(built.trim_charge(sign, 15) - built.trim_zero) for sign in (0, 1))
+        reach = built.trim_reach()
         offsets = np.linspace(-reach, reach, RANGE_OFFSETS)
         for label, wait, votes in SEARCHES:
             binary = model.build(folder, wait=wait, votes=votes, name=f"search_{votes or 'built'}")

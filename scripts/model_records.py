@@ -83,7 +83,7 @@ def main(argv=None):
                   f"({spur_bin / (length * bench.period) / 1e6:.3f} MHz).", ""]
 
         # calibration over offsets across the whole trim range
-        reach = min(abs(parameters.trim_charge(sign, 15) - parameters.trim_zero) for sign in (0, 1))
+        reach = parameters.trim_reach()
         offsets = np.linspace(-1.1 * reach, 1.1 * reach, 221)
         rows = []
         for charge in offsets:
