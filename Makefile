@@ -21,7 +21,14 @@ signoff: all
 	wait $$array || status=$$?; \
 	cat build/signoff-array.log; cat signoff/pending; exit $$status
 
-check: test signoff
+# The tests run beside the sign-off, which takes far longer, and both verdicts count; their output
+# follows the sign-off's.
+check: all
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
+	wait $$tests || status=$$?; \
+	cat build/pytest.log; exit $$status
 
 # the whole IP from reset through calibration into mixing, at typical
 sim: all

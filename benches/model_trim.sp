@@ -55,7 +55,9 @@ while run < 10
   alterparam m0 = $&b0
   alterparam vd = $&across_value
   reset
-  tran 10p 30.2n
+  * 20 ps against 10 ps moved each charge by at most 0.23% and the model's figures by at most
+  * 0.005 mV, for a third less CPU (runs/model_step.md)
+  tran 20p 30.2n
   * charge into outp against outn over the last whole cycle
   meas tran qp integ i(vop) from=20.1n to=30.1n
   meas tran qn integ i(von) from=20.1n to=30.1n

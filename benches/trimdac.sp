@@ -2,7 +2,7 @@ chequer mixer trimdac: LSB, code steps and range of the trim DAC inside the whol
 .include spice/trimdac.spice
 .include spice/mixer.spice
 
-.param period=10n t0=5n cycles=202
+.param period=10n t0=5n cycles=194
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from chequer.record import ROOT
@@ -12,6 +13,7 @@ STALLED = re.compile(r"timestep too small", re.IGNORECASE)
 # ngspice reports a failed include, a bad model or an aborted analysis on lines such as these
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 GEAR = "method=gear"
+POLL_S = 1.0    # between looks at the running decks
 
 
 class RunError(RuntimeError):
@@ -50,11 +52,23 @@ def verdict(returncode, log_text):
     return "ok"
 
 
-def _wait(process):
-    """Wait for one run; returns its CPU seconds, user and system, from the kernel's accounting."""
-    _, status, usage = os.wait4(process.pid, 0)
+def _poll(process):
+    """CPU seconds, user and system, of a run that has ended, from the kernel's accounting; None while it runs."""
+    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+    if pid == 0:
+        return None
     process.returncode = os.waitstatus_to_exitcode(status)
     return usage.ru_utime + usage.ru_stime
+
+
+def _next_ended(running):
+    """The name of the first of the running decks to end, and its CPU seconds."""
+    while True:
+        for name, process in running.items():
+            seconds = _poll(process)
+            if seconds is not None:
+                return name, seconds
+        time.sleep(POLL_S)
 
 
 def _start(folder, name, text):
@@ -75,31 +89,33 @@ def run_records(template, folder, values, records):
 
 
 def run_decks(folder, decks):
-    """As run_records, for records of different templates: decks maps a name to (template, values)."""
+    """As run_records, for records of different templates: decks maps a name to (template, values).
+
+    A record that stalls is rerun with gear as soon as it stops, while the others still run, so a
+    stop costs its corner no more than the stopped part and the rerun.
+    """
     folder = Path(folder)
     rendered = {name: (template, {**values, "RECORD": name}) for name, (template, values) in decks.items()}
     running = {name: _start(folder, name, render(template, {**value, "METHOD": ""}))
                for name, (template, value) in rendered.items()}
 
-    rerun, failures, cpu = [], [], {}
-    for name, process in running.items():
-        cpu[name] = _wait(process)
+    rerun, failures, cpu = [], [], {name: 0.0 for name in rendered}
+    while running:
+        name, seconds = _next_ended(running)
+        process = running.pop(name)
+        cpu[name] += seconds
         log = folder / f"{name}.log"
         result = verdict(process.returncode, log.read_text(errors="replace"))
-        if result == "stalled":
+        if name in rerun:
+            if result != "ok":
+                failures.append(f"{name} with {GEAR} (exit {process.returncode}, see {log})")
+        elif result == "stalled":
             log.rename(folder / f"{name}.stalled.log")
             rerun.append(name)
             template, value = rendered[name]
             running[name] = _start(folder, name, render(template, {**value, "METHOD": GEAR}))
         elif result == "failed":
             failures.append(f"{name} (exit {process.returncode}, see {log})")
-
-    for name in rerun:
-        process = running[name]
-        cpu[name] += _wait(process)
-        log = folder / f"{name}.log"
-        if verdict(process.returncode, log.read_text(errors="replace")) != "ok":
-            failures.append(f"{name} with {GEAR} (exit {process.returncode}, see {log})")
 
     if failures:
         raise RunError("ngspice failed: " + "; ".join(failures))

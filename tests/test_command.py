@@ -56,16 +56,20 @@ def test_a_failing_run_fails(tmp_path):
 
 
 class FakeRun:
-    """Stands in for ngspice: writes a log as a stalled or a clean run would."""
+    """Stands in for ngspice: writes a log as a stalled or a clean run would, and ends after some looks."""
 
-    def __init__(self, folder, name, text, stall):
+    def __init__(self, folder, name, text, stall, looks=1):
+        self.name = name
         self.returncode = 0
+        self.looks = looks
         log = (CASES / ("ngspice_stalled.log" if stall else "ngspice_ok.log")).read_text()
         (Path(folder) / f"{name}.log").write_text(log)
 
 
-def fake_wait(process):
-    return 10.0
+def fake_poll(process):
+    """10 CPU seconds once the run has been looked at as often as it lasts."""
+    process.looks -= 1
+    return 10.0 if process.looks <= 0 else None
 
 
 def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
@@ -77,7 +81,7 @@ def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
         return FakeRun(folder, name, text, stall=(name == "first" and "method=gear" not in text))
 
     monkeypatch.setattr(command, "_start", start)
-    monkeypatch.setattr(command, "_wait", fake_wait)
+    monkeypatch.setattr(command, "_poll", fake_poll)
     values = {"SCALE": "1", "EXIT": "0"}
     rerun, cpu = command.run_records(TEMPLATE, tmp_path, values, {"first": {}, "second": {}})
     assert rerun == ["first"]
@@ -89,9 +93,35 @@ def test_a_stalled_run_is_rerun_once_with_gear(tmp_path, monkeypatch):
 
 def test_a_run_that_stalls_with_gear_too_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(command, "_start", lambda folder, name, text: FakeRun(folder, name, text, stall=True))
-    monkeypatch.setattr(command, "_wait", fake_wait)
+    monkeypatch.setattr(command, "_poll", fake_poll)
     with pytest.raises(command.RunError, match="method=gear"):
         command.run_records(TEMPLATE, tmp_path, {"SCALE": "1", "EXIT": "0"}, {"only": {}})
+
+
+def test_a_stalled_run_is_rerun_while_the_others_still_run(tmp_path, monkeypatch):
+    events = []
+
+    def start(folder, name, text):
+        gear = "method=gear" in text
+        events.append(("start", name, gear))
+        # early stops at once without gear; late runs for five looks
+        return FakeRun(folder, name, text, stall=(name == "early" and not gear), looks=5 if name == "late" else 1)
+
+    def poll(process):
+        seconds = fake_poll(process)
+        if seconds is not None:
+            events.append(("end", process.name))
+        return seconds
+
+    monkeypatch.setattr(command, "_start", start)
+    monkeypatch.setattr(command, "_poll", poll)
+    monkeypatch.setattr(command, "POLL_S", 0)
+    # late is started and looked at first, so a runner that waits in order would rerun early after it
+    rerun, cpu = command.run_records(TEMPLATE, tmp_path, {"SCALE": "1", "EXIT": "0"}, {"late": {}, "early": {}})
+    assert rerun == ["early"]
+    assert cpu == {"late": 10.0, "early": 20.0}
+    assert events.index(("start", "early", True)) < events.index(("end", "late"))
+    assert events[-1] == ("end", "late")
 
 
 def test_bench_figures_name_each_record(tmp_path, monkeypatch):

@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "tests"
+# apart from build/tests, which make logic-reset writes while the sign-off runs beside these tests
+BUILD = ROOT / "build" / "tests" / "pytest"
 
 
 def run_icarus(testbench: Path, sources: list[Path]) -> str:

@@ -9,7 +9,7 @@ from chequer import posts, record, waveform
 
 # staircase from -15 to +15 codes, one code a step; (sign, magnitude), sign 1 pulls outp down
 CODES = [(1, magnitude) for magnitude in range(15, 0, -1)] + [(0, magnitude) for magnitude in range(16)]
-FIRST_CYCLES = 20
+FIRST_CYCLES = 12   # from power-up; the first code moved its level by at most 5 uV against 20 (runs/trim.md)
 CYCLES_PER_CODE = 6
 LSB_TARGET_MV = 1.5
 PH1 = "v(xmix.ph1)"

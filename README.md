@@ -407,8 +407,8 @@ samples. The flow's figure is its own make's user and system time.
 | pytest, its d_cosim runs included | | | 4.4 | |
 | logic_bench, logic_reset, the logic fault, hold, comparator_noise | | | under 1 | |
 
-The model's Icarus runs take under a second each. The chip runner reruns a stopped record only
-once its pair has ended, so a stop late in a record nearly doubles that corner's time. The
+The model's Icarus runs take under a second each. The chip runner reruns a stopped record with
+gear as soon as it stops, while the other record of its pair runs on. The
 calibration bench keeps ngspice's trtol of 1 because `xtrtol=7` moved its trim levels by 4%
 (runs/calibration_cut.md).
 

@@ -93,7 +93,8 @@ and took 130 to 160 s of CPU each.
 
 The trimdac bench holds the input at vcm through the hold pair, runs the array on code 0 with
 the clock generator, and walks the trim from -15 to +15 codes one code at a time. The first code
-is held 20 cycles from power-up and every other code 6, so the deck runs 202 cycles. Codes
+is held 12 cycles from power-up and every other code 6, so the deck runs 194 cycles (20 and 202
+until the cut in section "A shorter first hold"). Codes
 change 2.5 ns after the clk rise, inside phase 1 at every corner. The post takes the last
 phase-1 sample of each code and fails if it still moves by more than 0.05 LSB (0.075 mV) from
 the sample before. The negative range is printed as a magnitude, level(0) - level(-15).
@@ -366,3 +367,23 @@ The spread of the LSB over the corners is 6.6%, against about 6% that the rows l
 least LSB for the range (1.5 mV) and the largest step (1.59 mV). Units about 4% larger would put
 the ranges at typ and fast_hot and the largest step at fast_hot within 1% of their limits and
 still miss the ranges at slow_cold, so the unit size was left as it is.
+
+## A shorter first hold
+
+The first code, -15, is set from power-up, so its hold also covers the start-up transient. The
+records of the trimdac bench's clean-clone run of commit 272ab4b (`signoff sim
+signoff/mixer.toml trimdac --corner typ,slow_cold,fast_hot -j 3`, 2026-12-26, 20-cycle first hold)
+were read again with the post's sampling at shorter holds, by hand:
+
+| First hold, cycles | Settling left at its last sample, LSB (typ / slow_cold / fast_hot) | Its level against 20 cycles, mV (typ / slow_cold / fast_hot) |
+|---|---|---|
+| 20 | 0.0029 / 0.0044 / 0.0023 | 0 / 0 / 0 |
+| 14 | 0.0033 / 0.0035 / 0.0013 | +0.0003 / -0.0013 / +0.0027 |
+| 12 | 0.0049 / 0.0048 / 0.0024 | +0.0021 / -0.0052 / +0.0027 |
+| 10 | 0.0034 / 0.0076 / 0.0018 | +0.0027 / +0.0027 / +0.0040 |
+
+The first hold is now 12 cycles (194 cycles in all), which moves the level of -15 by at most
+5 uV. The other codes keep their 6 cycles: read at 5, the same records settle to 0.058 LSB at
+slow_cold, over the post's 0.05 LSB, and the largest step there reads 1.464 mV against 1.441 mV.
+These readings take a later sample of a code whose predecessor had settled for 6 cycles, so they
+only bound what a shorter walk would give. The bench on 194 cycles has run in the sign-off only.
