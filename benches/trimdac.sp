@@ -1,8 +1,11 @@
-chequer mixer trimdac: LSB, code steps and range of the trim DAC inside the whole IP
-.include spice/trimdac.spice
-.include spice/mixer.spice
+chequer mixer trimdac: one of the two records of the trim walk inside the whole IP, from power-up
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/mixer.spice
 
-.param period=10n t0=5n cycles=194
+* Both records, from -15 to 0 and from 0 to +15 codes, run side by side; each takes the cycles
+* of 16 codes (chequer/posts/trimdac.py).
+.param period=10n t0=5n cycles=104
 .csparam tstop={t0+cycles*period}
 
 * supplies of the IP, one a block group
@@ -42,9 +45,9 @@ Xpd_level pd vdd_tb vdd_tb 0 sg13g2_buf_1
 Xaz_level az 0 vdd_tb 0 sg13g2_buf_1
 Xsense_level sense 0 vdd_tb 0 sg13g2_buf_1
 
-* trim code sequence through driver cells
+* trim code sequence of this record, through driver cells
 Atrim [sign_d mag3_d mag2_d mag1_d mag0_d] trim_source
-.model trim_source d_source(input_file="$ROOT/benches/data/trim_codes.txt")
+.model trim_source d_source(input_file="$ROOT/benches/data/$TABLE")
 Abr [sign_d mag3_d mag2_d mag1_d mag0_d] [sign_a mag3_a mag2_a mag1_a mag0_a] trim_bridge
 .model trim_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
 XBS sign sign_a vdd_tb 0 sg13g2_buf_1
@@ -65,10 +68,15 @@ XCL outp outn cap_cmim w=36.5u l=36.5u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu
+option reltol=1e-3 chgtol=1e-13 abstol=1e-10 klu $METHOD
 save v(outp) v(outn) v(xmix.ph1)
 tran 0.5n $&tstop uic
-wrdata trimdac.txt v(outp) v(outn) v(xmix.ph1)
 rusage all
+* a run stopped early still reaches this point, so the bench is told by the exit code
+if time[length(time) - 1] < tstop - 1e-9
+  quit 1
+end
+wrdata $RECORD.txt v(outp) v(outn) v(xmix.ph1)
+quit 0
 .endc
 .end

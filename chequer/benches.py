@@ -9,6 +9,7 @@ import numpy as np
 from chequer import command, lo, model, posts, record, tones
 from chequer.posts import calibration as calibration_post
 from chequer.posts import chip as chip_post
+from chequer.posts import trimdac as trimdac_post
 
 BENCHES = record.ROOT / "benches"
 
@@ -144,7 +145,14 @@ def calibration(folder):
     return {**calibration_post.measure(folder, record.supply()), **runs}
 
 
-COMMANDS = {"chip": chip, "calibration": calibration, "model": model_bench}
+def trimdac(folder):
+    """The trim walk in its two records side by side, each from power-up, then the post on both."""
+    records = {trimdac_post.record_name(half): {"TABLE": f"trim_codes_{half}.txt"} for half in trimdac_post.HALVES}
+    runs = run("trimdac.sp", folder, records)
+    return {**trimdac_post.measure(folder, record.supply()), **runs}
+
+
+COMMANDS = {"chip": chip, "calibration": calibration, "model": model_bench, "trimdac": trimdac}
 
 
 def main(argv=None):

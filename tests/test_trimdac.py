@@ -23,16 +23,16 @@ def signed(code):
     return -magnitude if sign else magnitude
 
 
-def code_of_share():
-    """Index of the code that acts in the phase 2 of every cycle of the record."""
+def code_of_share(codes):
+    """Index of the code that acts in the phase 2 of every cycle of a record."""
     cycles = np.arange(trimdac.record_cycles())
-    return np.clip(np.searchsorted(trimdac.launch_cycles(), cycles, side="right") - 1, 0, None)
+    return np.clip(np.searchsorted(trimdac.launch_cycles(codes), cycles, side="right") - 1, 0, None)
 
 
-def staircase(path, levels, pole=0.0, cycles=None):
+def record(path, levels, codes, pole=0.0, cycles=None):
     """Phase 1 from 0.2 to 4.8 ns of each cycle; the share of cycle n moves the output at n + 7.5 ns
     by (1 - pole) of its remaining distance to the level of the acting code (levels in V)."""
-    index = code_of_share()
+    index = code_of_share(codes)
     output, value = [], 0.0
     for code in index:
         value += (1 - pole) * (levels[code] - value)
@@ -51,6 +51,14 @@ def staircase(path, levels, pole=0.0, cycles=None):
     path.write_text("\n".join(lines) + "\n")
 
 
+def staircase(folder, levels, pole=0.0, cycles=None):
+    """Both records of the walk, from the levels of the 31 codes from -15 to +15 (in V)."""
+    zero = trimdac.CODES.index((0, 0))
+    parts = {"negative": levels[:zero + 1], "positive": levels[zero:]}
+    for half, codes in trimdac.HALVES.items():
+        record(folder / f"{trimdac.record_name(half)}.txt", parts[half], codes, pole, cycles)
+
+
 def levels_from_steps(steps_mv, zero_mv=0.0):
     """Levels in V of the staircase codes for the 30 steps from -15 up to +15."""
     zero = trimdac.CODES.index((0, 0))
@@ -61,11 +69,14 @@ def levels_from_steps(steps_mv, zero_mv=0.0):
 def test_sequence_is_a_staircase():
     values = [signed(code) for code in trimdac.CODES]
     assert values == list(range(-15, 16))
+    # the two records meet at code 0, each ends where the other starts
+    assert [signed(code) for code in trimdac.HALVES["negative"]] == list(range(-15, 1))
+    assert [signed(code) for code in trimdac.HALVES["positive"]] == list(range(0, 16))
 
 
 @pytest.mark.parametrize("lsb", [1.5, 3.0])
 def test_ideal_steps(tmp_path, lsb):
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, lsb), zero_mv=0.3))
+    staircase(tmp_path, levels_from_steps(np.full(30, lsb), zero_mv=0.3))
     figures = trimdac.measure(tmp_path, VDD)
     assert figures["trim_lsb_mv"] == pytest.approx(lsb, abs=1e-6)
     assert figures["trim_step_max_mv"] == pytest.approx(lsb, abs=1e-6)
@@ -73,11 +84,12 @@ def test_ideal_steps(tmp_path, lsb):
     assert figures["trim_range_positive_mv"] == pytest.approx(15 * lsb, abs=1e-6)
     assert figures["trim_range_negative_mv"] == pytest.approx(15 * lsb, abs=1e-6)
     assert figures["trim_zero_offset_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["trim_zero_after_negative_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_first_order_settling_reads_the_settled_levels(tmp_path):
     # half of the remaining error a cycle: 0.023 mV is left of a 1.5 mV step after 6 cycles
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, 1.5), zero_mv=-0.4), pole=0.5)
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5), zero_mv=-0.4), pole=0.5)
     figures = trimdac.measure(tmp_path, VDD)
     assert figures["trim_lsb_mv"] == pytest.approx(1.5, abs=0.002)
     assert figures["trim_step_max_mv"] == pytest.approx(1.5, abs=0.002)
@@ -88,7 +100,7 @@ def test_first_order_settling_reads_the_settled_levels(tmp_path):
 
 
 def test_slow_settling_fails(tmp_path):
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, 1.5)), pole=0.75)
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5)), pole=0.75)
     with pytest.raises(waveform.WaveformError, match="still moves"):
         trimdac.measure(tmp_path, VDD)
 
@@ -98,7 +110,7 @@ def test_unequal_steps_in_both_orders(tmp_path, large, small):
     steps = np.full(30, 1.5)
     steps[large] = 1.9
     steps[small] = 1.2
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(steps), pole=0.5)
+    staircase(tmp_path, levels_from_steps(steps), pole=0.5)
     figures = trimdac.measure(tmp_path, VDD)
     assert figures["trim_step_max_mv"] == pytest.approx(1.9, abs=0.01)
     assert figures["trim_step_min_mv"] == pytest.approx(1.2, abs=0.01)
@@ -113,7 +125,7 @@ def test_swapped_sign_shows_as_a_negative_range(tmp_path):
     levels = levels_from_steps(np.full(30, 1.5))
     zero = trimdac.CODES.index((0, 0))
     levels[:zero] = -levels[:zero]
-    staircase(tmp_path / "trimdac.txt", levels, pole=0.5)
+    staircase(tmp_path, levels, pole=0.5)
     figures = trimdac.measure(tmp_path, VDD)
     # the staircase turns at code 0, so the two unsettled tails of 0.023 mV add here
     assert figures["trim_range_negative_mv"] == pytest.approx(-22.5, abs=0.06)
@@ -125,29 +137,39 @@ def test_missing_record_fails(tmp_path):
         trimdac.measure(tmp_path, VDD)
 
 
+def test_one_missing_record_fails(tmp_path):
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5)))
+    (tmp_path / "trimdac_positive.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        trimdac.measure(tmp_path, VDD)
+
+
 def test_garbled_record_fails(tmp_path):
-    (tmp_path / "trimdac.txt").write_text((CASES / "trimdac_garbled.txt").read_text())
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5)))
+    (tmp_path / "trimdac_positive.txt").write_text((CASES / "trimdac_garbled.txt").read_text())
     with pytest.raises(waveform.WaveformError, match="not a number"):
         trimdac.measure(tmp_path, VDD)
 
 
 def test_short_record_fails(tmp_path):
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, 1.5)), cycles=trimdac.record_cycles() - 3)
-    with pytest.raises(waveform.WaveformError, match="record ends before code 30"):
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5)), cycles=trimdac.record_cycles() - 3)
+    with pytest.raises(waveform.WaveformError, match="record ends before code 0 settles"):
         trimdac.measure(tmp_path, VDD)
 
 
 def test_record_without_phase1_fails(tmp_path):
-    staircase(tmp_path / "trimdac.txt", levels_from_steps(np.full(30, 1.5)))
-    text = (tmp_path / "trimdac.txt").read_text().replace(trimdac.PH1, "v(xmix.ph2)", 1)
-    (tmp_path / "trimdac.txt").write_text(text)
+    staircase(tmp_path, levels_from_steps(np.full(30, 1.5)))
+    text = (tmp_path / "trimdac_positive.txt").read_text().replace(trimdac.PH1, "v(xmix.ph2)", 1)
+    (tmp_path / "trimdac_positive.txt").write_text(text)
     with pytest.raises(waveform.WaveformError, match="no column 'v\\(xmix.ph1\\)'"):
         trimdac.measure(tmp_path, VDD)
 
 
-def test_deck_and_table_follow_the_post():
+def test_deck_and_tables_follow_the_post(tmp_path):
     deck = (ROOT / "benches" / "trimdac.sp").read_text()
     assert int(re.search(r"cycles=(\d+)", deck).group(1)) == trimdac.record_cycles()
-    table = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_table.py"), "--output", "/dev/stdout"],
-                           capture_output=True, text=True, check=True).stdout
-    assert table == (ROOT / "benches" / "data" / "trim_codes.txt").read_text()
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_table.py"), "--folder", str(tmp_path)],
+                   capture_output=True, text=True, check=True)
+    for half in trimdac.HALVES:
+        name = f"trim_codes_{half}.txt"
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / "data" / name).read_text()
