@@ -203,8 +203,9 @@ and what became of them:
      - The trimdac post read the negative end of the range 5 and 6 cycles after a jump from +15
        to -15 codes, while the output still crept (-25.66 against -26.87 mV settled at slow_cold).
      - wrong figures
-     - The bench walks from -15 to +15 codes one code at a time and holds each for 6 cycles (194
-       cycles, the first code 12 from power-up). The post takes the last phase-1 sample of each code and fails if it still moves by
+     - The bench walks from -15 to +15 codes one code at a time and holds each for 6 cycles, in
+       two records side by side of 104 cycles each (-15 to 0 and 0 to +15, the first code of each
+       held 12 cycles from power-up). The post takes the last phase-1 sample of each code and fails if it still moves by
        more than 0.05 LSB from the one before.
      - post tests on ideal steps, on a first-order settling record, on unequal steps in both
        orders and on missing or garbled records (tests/test_trimdac.py). Passes
@@ -295,7 +296,7 @@ extraction, a new CPU budget) was then recounted from the measured costs.
        the extracted array from bench sources (about 6 CPU minutes a corner, was 40). The chip
        bench takes xtrtol=7 (32% fewer iterations, errors against each row's margin in
        runs/simulator_options.md); the calibration bench does not, because it moved the trim
-       levels by 4%. The trimdac bench keeps its walk of 6 cycles a code (194 cycles), because a walk on phase sources
+       levels by 4%. The trimdac bench keeps its walk of 6 cycles a code (two records of 104 cycles side by side), because a walk on phase sources
        failed to settle at slow_cold (doc/failures.rst), and now holds the whole IP, whose phase
        lines set how far the trim units recharge.
      - the README's table of each bench's runs, cycles and CPU minutes from the clean-clone run

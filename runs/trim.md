@@ -92,12 +92,14 @@ and took 130 to 160 s of CPU each.
 ## Bench
 
 The trimdac bench holds the input at vcm through the hold pair, runs the array on code 0 with
-the clock generator, and walks the trim from -15 to +15 codes one code at a time. The first code
-is held 12 cycles from power-up and every other code 6, so the deck runs 194 cycles (20 and 202
-until the cut in section "A shorter first hold"). Codes
+the clock generator, and walks the trim from -15 to +15 codes one code at a time, in two records that run side by
+side, each from power-up: -15 to 0 and 0 to +15 codes. The first code of each is held 12 cycles
+and every other code 6, so each record runs 104 cycles (one record of 20 and 202 cycles until the
+cut in section "A shorter first hold", and of 194 until section "Two records"). Codes
 change 2.5 ns after the clk rise, inside phase 1 at every corner. The post takes the last
 phase-1 sample of each code and fails if it still moves by more than 0.05 LSB (0.075 mV) from
-the sample before. The negative range is printed as a magnitude, level(0) - level(-15).
+the sample before. The negative range is printed as a magnitude, level(0) - level(-15), each range
+within its own record, and the LSB is the sum of the two ranges over 30.
 
 One run costs 840 to 925 s of CPU (ngspice's total analysis time), about 4.4 s a cycle for the
 fifteen cells, the dummy cell, the clock generator and the trim DAC.
@@ -387,3 +389,30 @@ The first hold is now 12 cycles (194 cycles in all), which moves the level of -1
 slow_cold, over the post's 0.05 LSB, and the largest step there reads 1.464 mV against 1.441 mV.
 These readings take a later sample of a code whose predecessor had settled for 6 cycles, so they
 only bound what a shorter walk would give. The bench on 194 cycles has run in the sign-off only.
+
+## Two records
+
+In the sign-off the trimdac runs start about an hour in, once the whole IP's locked rows have
+all started, and one 194-cycle record took about 45 minutes under the sign-off's load (clean-clone
+run of commit f7460a6, 2026-12-26), so those runs set the end of the run. The walk is now two
+records of 104 cycles that run side by side as one command bench (`python3 -m chequer.benches
+trimdac`): -15 to 0 codes, and 0 to +15 codes, each from power-up with the first code held 12
+cycles. Both records hold code 0, at the end of the first after -1 and at the start of the
+second from power-up; the post prints both (trim_zero_after_negative_mv and
+trim_zero_offset_mv). The walk takes 208 cycles in all, 14 more than one record, and the bench's
+longest run about half as long.
+
+`signoff sim` of a copy of signoff/mixer.toml, bench trimdac, `--corner slow_cold`, on a clone of
+the commit that split the walk (2026-12-26, beside the last 15 minutes of a clean-clone sign-off),
+against the one-record walk's run of commit 272ab4b at the same corner:
+
+| Figure | One record of 202 cycles | Two records of 104 cycles |
+|---|---|---|
+| LSB, mV | 1.387 | 1.387 |
+| largest / least step, mV | 1.441 / 1.343 | 1.442 / 1.345 |
+| range + / -, mV | 20.82 / 20.79 | 20.80 / 20.80 |
+| code 0, mV | 0.052 | 0.069 from power-up, 0.052 after -1 |
+| largest settling left, LSB | 0.022 | 0.022 |
+| CPU s | | 977 and 971 |
+
+Code 0 from power-up sits 0.017 mV above code 0 after -1, about 1% of an LSB.
