@@ -520,3 +520,16 @@ Trim DAC bench stopped at its time-out
    about 2.2 times the CPU a cycle, under the full load of the sign-off. A first time-out of 20
    minutes was shorter still and stopped the runs again. Fix: the bench has a time-out of 60
    minutes.
+
+Sign-off past CI's cut-off
+   The project's CI of commit df95357 was stopped at its 120-minute cut-off, before its verdict.
+   Cause: on this machine a whole-IP cycle costs about twice the CPU of the machine of the runs of
+   2026-12-25; the voted search added 12 cycles to every whole-IP run; the trimdac runs, which
+   start about an hour in, once the runs of the locked rows have all started, now ran their whole
+   walk of about 45 minutes instead of stopping at 30; the chip runner reran a stopped record
+   only once the other record of its pair had ended; and pytest ran before the sign-off. Fix: a
+   stopped record is rerun as soon as it stops; pytest runs beside the sign-off; the trimdac walk
+   runs as two records of 104 cycles side by side, with its first hold cut from 20 to 12 cycles;
+   the model's trim deck takes 20 ps steps instead of 10 ps. The figures moved by at most 5 uV
+   on the model and 0.02 mV in the trim walk (runs/trim.md, runs/model_step.md). The clean-clone
+   runs of commits f7460a6 and 6b914bc took 98 and 96 minutes on 8 cores.

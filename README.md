@@ -222,16 +222,11 @@ writes benches/data/phase_sources.spice. The whole IP's benches simulate the sam
 ## Results
 
 The figures below come from one `make check`, run by `.ci/run` on a clean clone of commit
-7738cac on 2026-12-26 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
-signoff/array.toml at once and ended after 113 minutes on 8 cores (scripts/results_table.py made
+6b914bc on 2026-12-26 with an empty HOME, which ran `signoff run` on signoff/mixer.toml and
+signoff/array.toml at once and ended after 96 minutes on 8 cores (scripts/results_table.py made
 the tables from its values). The array's configuration ended SIGNOFF PASS. The whole IP's ended
-SIGNOFF FAIL, because the trimdac bench's three runs were stopped at the default time-out of 30
-minutes, so trim_step_max had no value; every other failure is on the pending list (the
-comparator offset). The bench now has a time-out of 60 minutes, and the trim rows below come
-from a run of the trimdac bench alone at the three corners on a clean clone of commit 272ab4b
-(`signoff sim signoff/mixer.toml trimdac --corner typ,slow_cold,fast_hot -j 3`, 2026-12-26,
-the longest run 46 minutes at slow_cold), in which trim_step_max was met and the ranges missed,
-as they stand in the pending list. All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
+SIGNOFF OPEN: every failure is on the pending list (the comparator offset and the two trim
+ranges). All three planted faults were caught (the hold pair's PMOS width by hold_resistance,
 116 ohm, the trim DAC's bit-3 enable by model_offset_residual, 11.6 to 12.5 mV, and mixcal's
 inverted sign by logic_bench, 106 failures). Every whole-IP row, the cell bench's included,
 simulates the extracted layout of the array with the other blocks as schematics. The comparator,
@@ -263,14 +258,14 @@ power-up until done.
 | logic_setup_slack | at least 0 ns | 1.29 |  |  |
 | logic_hold_slack | at least 0 ns | 0.105 |  |  |
 | trim_step_max | at most 1.59 mV | 1.49 | 1.44 | 1.51 |
-| trim_range_positive | at least 22.5 mV | 21.7 | 20.8 | 22.1 |
+| trim_range_positive | at least 22.5 mV | 21.6 | 20.8 | 22.1 |
 | trim_range_negative | at least 22.5 mV | 21.6 | 20.8 | 22.1 |
 | offset_residual_positive | at most 2.5 mV | 0.23 |  |  |
 | offset_residual_negative | at most 2.5 mV | 1.03 |  |  |
 | offset_residual_step_boundary | at most 2.5 mV |  | 0.615 |  |
 | offset_residual_live_if | at most 2.5 mV |  | 0.107 |  |
 | model_gain | at most 1.5 dB | 0.267 | 0.699 | 0.153 |
-| model_offset_residual | at most 2.5 mV | 1.48 | 2.2 | 1.47 |
+| model_offset_residual | at most 2.5 mV | 1.47 | 2.2 | 1.46 |
 | model_live_if_residual | at most 2.5 mV | 0.11 | 0.278 | 0.152 |
 | sampling_time_constant | at most 2.4 ns | 1.51 | 2.29 | 1.31 |
 | hold_resistance | at most 60 ohm | 19.9 | 55.2 | 13.8 |
@@ -321,7 +316,7 @@ The power row is judged at typ, where the specification sets it; fast_hot's 1.07
 for information. mixcal's share at every corner is its flow's figure at the typical library,
 because the flow reports power there only. The model bench at the same corners gave gain against
 the equation of -0.267, -0.699 and -0.153 dB, a worst spur over the LO's starting phase of 33.91,
-34.25 and 33.98 dB, residual offsets of 1.48, 2.20 and 1.47 mV after calibrating 41 offsets
+34.25 and 33.98 dB, residual offsets of 1.47, 2.20 and 1.46 mV after calibrating 41 offsets
 across the trim range, and 0.11, 0.28 and 0.15 mV after calibrating its own offset under the live
 400 mV IF at 63 phases (typ, slow_cold, fast_hot). The timing bench's interface margins use
 mixcal's flow figures: the LO code changes 0.466 ns after clkd and the flip-flop's hold at typ
@@ -332,8 +327,11 @@ The LO table is the worst LO phase of a 40000-point sweep at the chip bench's to
 spur row is judged at its hardest case. The chip bench runs with `xtrtol=7`, which moves gain and
 compression by at most 0.08 dB against a tight reference (runs/simulator_options.md). Two of its
 six records stopped on 'timestep too small' at vcm and were run again with the gear method, as
-the runner does: the 50 mV record at slow_cold and the 400 mV record at fast_hot. Their cause was
-not looked into; the run of 2026-12-25 had one such stop. The calibration case under the live IF
+the runner does: the 50 mV record at slow_cold at 2.096 us and the 400 mV record at fast_hot at
+0.846 us, where the run of commit 7738cac stopped them too; the run of commit f7460a6 stopped only
+the second. These stops were not taken apart; the one that was, on the calibration bench, came
+from the trapezoidal rule ringing across a fall of ph1 at vcm (runs/simulator_options.md,
+section "Where the time step collapses"). The calibration case under the live IF
 took code 0 at both phases and left 0.107 and 0.097 mV (3.05 and 3.89 rad). The step-boundary
 case at slow_cold kept trim code 8 and left 0.615 mV (runs/offset_cases.md), and the cases of
 about +15 and -15 mV at typ took codes -10 and +9 and left 0.23 and 1.03 mV. The trimdac bench
@@ -377,40 +375,49 @@ generator (`clock.md`), mixcal's flow (`logic_flow.md`) and its bench around the
 extracted array (`offset_extraction.md`), the crossings (`crossings.md`), the comparator's
 operating points (`comparator.md`), the calibration bench's reset and tail (`calibration_cut.md`),
 the offset cases (`offset_cases.md`), calibration under a live IF (`live_if.md` and
-`live_if_model.md`) and the simulator settings (`simulator_options.md`).
+`live_if_model.md`), the time step of the model's trim deck (`model_step.md`) and the simulator
+settings (`simulator_options.md`).
 
 ### Simulation time
 
-The whole run took 113 minutes on 8 cores and about 770 CPU minutes, against the 480 CPU minutes
-and 50-minute longest run set for this stage and CI's 120-minute cut-off; the longest run was the
-chip bench's slow_cold pair at 83 minutes, with its 50 mV record rerun. The machine was slower
-than that of the run of 2026-12-25 (51 minutes, about 331 CPU minutes): one calibration run of
-the earlier design, 63 cycles at slow_cold, took 731 CPU seconds here (runs/live_if.md) against
-about 330 a run there. The design adds 12 calibration cycles to every whole-IP run, 10 cycles to
-each chip record and two calibration runs. CPU minutes below were sampled from the running
-processes of the run every 5 s; the chip, calibration and model benches also print the CPU
-seconds of each of their ngspice runs, taken from the kernel's accounting, which agree with the
-samples. The flow's figure is its own make's user and system time.
+The whole run took 96 minutes on 8 cores and about 720 CPU minutes, against the 480 CPU minutes
+and 50-minute longest run set for this stage and CI's 120-minute cut-off. The longest run was the
+chip bench's slow_cold pair at 88 minutes: its 50 mV record stopped at 2.096 us and was rerun with
+gear from the start. The clean-clone run of commit f7460a6, the same but for the trimdac walk in
+one record of 194 cycles, took 98 minutes and about 707 CPU minutes; its slow_cold pair did not
+stop, and its trimdac runs ended last, 30 to 33 minutes after they started about an hour in. The
+run of commit 7738cac took 113 minutes with those runs cut off at 30 minutes, and the project's CI
+of commit df95357, which gave them 60, ran past its cut-off (doc/failures.rst, "Sign-off past CI's
+cut-off"). The machine was slower than that of the run of 2026-12-25 (51 minutes, about 331 CPU
+minutes): one calibration run of the earlier design, 63 cycles at slow_cold, took 731 CPU seconds
+here (runs/live_if.md) against about 330 a run there, and a bench's cost on this machine varied
+between runs: the trimdac walk took about 13.7 s a cycle in the run of commit 272ab4b (wall time
+of three runs alone on 8 cores) and 9.6 CPU seconds a cycle in that of commit f7460a6. The design adds 12 calibration cycles to
+every whole-IP run, 10 cycles to each chip record and two calibration runs. CPU minutes below
+were sampled from the running processes of the run every 5 s; the chip, calibration, trimdac and
+model benches also print the CPU seconds of each of their ngspice runs, taken from the kernel's
+accounting, which agree with the samples. The flow's figure is its own make's user and system
+time.
 
 | Bench | Runs | Cycles a run | CPU minutes | Longest run |
 |---|---|---|---|---|
-| calibration | 23 (18 mismatch samples, 3 offset cases, 2 live-IF cases) | 75 | 305.7 | 14.3 CPU minutes |
-| chip | 3, each two records and five model block decks side by side, two records rerun with gear | 279 a record | 255.3 | the slow_cold pair: 83 minutes, the 50 mV record 64.7 CPU minutes with its rerun |
-| trimdac (whole IP) | 3, stopped at the 30-minute time-out | 202 | 88.6 | 30 minutes |
-| array (extracted, bench sources) | 3 | 214 | 32.5 | |
-| model (block decks and the model) | 3, five decks each | | 22.2 | |
-| the trim DAC fault on the model bench | 3, five decks each | | 21.0 | |
-| comparator | 18 (6 mismatch samples a corner) | | 16.9 | |
-| timing | 3 | 14 | 14.5 | |
-| cell (extracted array) | 3 | | 5.6 | |
-| logic_flow (`make logic-flow`, before the sign-off) | 1 flow and 3 timing sessions | | 2.6 | 124 s |
-| pytest, its d_cosim runs included | | | 4.4 | |
+| calibration | 23 (18 mismatch samples, 3 offset cases, 2 live-IF cases) | 75 | 291.2 | 15.3 CPU minutes |
+| chip | 3, each two records and five model block decks side by side, two records rerun with gear | 279 a record | 239.6 | the slow_cold pair: 88 minutes, the 50 mV record 63.2 CPU minutes with its rerun |
+| trimdac (whole IP) | 3, each two records side by side | 104 a record | 97.6 | the slow_cold pair: 23 minutes, 16.9 CPU minutes a record |
+| array (extracted, bench sources) | 3 | 214 | 24.7 | |
+| model (block decks and the model) | 3, five decks each | | 18.2 | 4.4 minutes |
+| comparator | 18 (6 mismatch samples a corner) | | 13.4 | |
+| the trim DAC fault on the model bench | 3, five decks each | | 13.3 | |
+| timing | 3 | 14 | 13.2 | |
+| cell (extracted array) | 3 | | 3.7 | |
+| pytest, its d_cosim runs included, beside the sign-off | | | 4.9 with make all | 7.7 minutes |
+| logic_flow (`make logic-flow`, before the sign-off) | 1 flow and 3 timing sessions | | 1.7 | 81 s |
 | logic_bench, logic_reset, the logic fault, hold, comparator_noise | | | under 1 | |
 
 The model's Icarus runs take under a second each. The chip runner reruns a stopped record with
-gear as soon as it stops, while the other record of its pair runs on. The
-calibration bench keeps ngspice's trtol of 1 because `xtrtol=7` moved its trim levels by 4%
-(runs/calibration_cut.md).
+gear as soon as it stops, while the other record of its pair runs on, so a stop late in a record
+still nearly doubles that corner's time. The calibration and trimdac benches keep ngspice's trtol
+of 1 because `xtrtol=7` moved the trim levels by 4% (runs/calibration_cut.md).
 
 ## Using it
 

@@ -101,8 +101,8 @@ phase-1 sample of each code and fails if it still moves by more than 0.05 LSB (0
 the sample before. The negative range is printed as a magnitude, level(0) - level(-15), each range
 within its own record, and the LSB is the sum of the two ranges over 30.
 
-One run costs 840 to 925 s of CPU (ngspice's total analysis time), about 4.4 s a cycle for the
-fifteen cells, the dummy cell, the clock generator and the trim DAC.
+In the clean-clone sign-off of commit 6b914bc each record took 947 to 1014 s of CPU, 9.1 to 9.8 s
+a cycle of the whole IP (README, section "Simulation time").
 
 ## Clock loads
 
