@@ -147,7 +147,7 @@ def calibration(folder):
 
 def trimdac(folder):
     """The trim walk in its two records side by side, each from power-up, then the post on both."""
-    records = {trimdac_post.record_name(half): {"TABLE": f"trim_codes_{half}.txt"} for half in trimdac_post.HALVES}
+    records = {trimdac_post.record_name(half): {"TABLE": trimdac_post.table_name(half)} for half in trimdac_post.HALVES}
     runs = run("trimdac.sp", folder, records)
     return {**trimdac_post.measure(folder, record.supply()), **runs}
 

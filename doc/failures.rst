@@ -526,8 +526,9 @@ Sign-off past CI's cut-off
    Cause: on this machine a whole-IP cycle costs about twice the CPU of the machine of the runs of
    2026-12-25; the voted search added 12 cycles to every whole-IP run; the trimdac runs, which
    start about an hour in, once the runs of the locked rows have all started, now ran their whole
-   walk of about 45 minutes instead of stopping at 30; the chip runner reran a stopped record
-   only once the other record of its pair had ended; and pytest ran before the sign-off. Fix: a
+   walk (46 minutes for 202 cycles in a run of that bench alone on this machine) instead of
+   stopping at 30; the chip runner reran a stopped record only once the other record of its pair
+   had ended; and pytest ran before the sign-off. Fix: a
    stopped record is rerun as soon as it stops; pytest runs beside the sign-off; the trimdac walk
    runs as two records of 104 cycles side by side, with its first hold cut from 20 to 12 cycles;
    the model's trim deck takes 20 ps steps instead of 10 ps. The figures moved by at most 5 uV

@@ -29,10 +29,6 @@ def bits(sign, magnitude):
     return [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def table_name(half):
-    return f"trim_codes_{half}.txt"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "benches" / "data"))
@@ -40,7 +36,7 @@ def main():
     # Codes change 2.5 ns after the clk rise, inside phase 1 at every corner. At slow_cold phase 2
     # ends up to 0.9 ns after the rise, and a code edge there moved the last share by 0.08 mV.
     for half, codes in trimdac.HALVES.items():
-        (Path(args.folder) / table_name(half)).write_text(table(codes, 5e-9, 10e-9, 2.5e-9))
+        (Path(args.folder) / trimdac.table_name(half)).write_text(table(codes, 5e-9, 10e-9, 2.5e-9))
 
 
 if __name__ == "__main__":

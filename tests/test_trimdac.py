@@ -171,5 +171,5 @@ def test_deck_and_tables_follow_the_post(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_table.py"), "--folder", str(tmp_path)],
                    capture_output=True, text=True, check=True)
     for half in trimdac.HALVES:
-        name = f"trim_codes_{half}.txt"
+        name = trimdac.table_name(half)
         assert (tmp_path / name).read_text() == (ROOT / "benches" / "data" / name).read_text()

@@ -30,6 +30,11 @@ def record_name(half):
     return f"trimdac_{half}"
 
 
+def table_name(half):
+    """The d_source table of a record's codes, in benches/data, written by scripts/trim_table.py."""
+    return f"trim_codes_{half}.txt"
+
+
 def label(code):
     sign, magnitude = code
     return f"{'-' if sign else '+'}{magnitude}" if magnitude else "0"

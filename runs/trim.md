@@ -393,7 +393,7 @@ only bound what a shorter walk would give. The bench on 194 cycles has run in th
 ## Two records
 
 In the sign-off the trimdac runs start about an hour in, once the whole IP's locked rows have
-all started, and one 194-cycle record took about 45 minutes under the sign-off's load (clean-clone
+all started, and one 194-cycle record took 30 to 33 minutes under the sign-off's load (clean-clone
 run of commit f7460a6, 2026-12-26), so those runs set the end of the run. The walk is now two
 records of 104 cycles that run side by side as one command bench (`python3 -m chequer.benches
 trimdac`): -15 to 0 codes, and 0 to +15 codes, each from power-up with the first code held 12
